@@ -1,0 +1,107 @@
+mode decoder through all 16 input combinations
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+.include ../circuits/tgate.sp
+.include ../circuits/decoder.sp
+
+* SUPPLY
+Vdd vdd 0 PWL(0 0 10n {vdd})
+Vss vss 0 0
+
+* INPUTS
+* Binary count with mode0 as the lowest bit and en as the highest, one step every 50 ns.
+Vmode0 mode0_src 0 PWL(0 0 50n 0 51n {vdd} 100n {vdd} 101n 0 150n 0 151n {vdd} 200n {vdd} 201n 0
++ 250n 0 251n {vdd} 300n {vdd} 301n 0 350n 0 351n {vdd} 400n {vdd} 401n 0 450n 0 451n {vdd}
++ 500n {vdd} 501n 0 550n 0 551n {vdd} 600n {vdd} 601n 0 650n 0 651n {vdd} 700n {vdd} 701n 0
++ 750n 0 751n {vdd})
+Vmode1 mode1_src 0 PWL(0 0 100n 0 101n {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0
++ 500n 0 501n {vdd} 600n {vdd} 601n 0 700n 0 701n {vdd})
+Vrange range_src 0 PWL(0 0 200n 0 201n {vdd} 400n {vdd} 401n 0 600n 0 601n {vdd})
+Ven en_src 0 PWL(0 0 400n 0 401n {vdd})
+Xbuf_mode0 mode0 mode0_src vdd vss sg13g2_buf_1
+Xbuf_mode1 mode1 mode1_src vdd vss sg13g2_buf_1
+Xbuf_range range range_src vdd vss sg13g2_buf_1
+Xbuf_en en en_src vdd vss sg13g2_buf_1
+
+Xdut mode0 mode1 range en sel1 sel1_n sel2 sel2_n sel3 sel3_n rng rng_n vdd vss decoder
+
+* STEERING GATES
+Vin vin_src 0 {vcm}
+Rin vin_src vin 1k
+Vvcm vcm_src 0 {vcm}
+Rvcm vcm_src vcm 1k
+Xvin1 vin x1 sel1 sel1_n vdd vss tgate
+Xvcm1 vcm x1 sel1_n sel1 vdd vss tgate
+Xvin2 vin x2 sel2 sel2_n vdd vss tgate
+Xvcm2 vcm x2 sel2_n sel2 vdd vss tgate
+Xvin3 vin x3 sel3 sel3_n vdd vss tgate
+Xvcm3 vcm x3 sel3_n sel3 vdd vss tgate
+Cx1 x1 vss 0.3p
+Cx2 x2 vss 0.3p
+Cx3 x3 vss 0.3p
+
+* WIRING AND RANGE SWITCH LOADS
+Csel1 sel1 vss 20f
+Csel1_n sel1_n vss 20f
+Csel2 sel2 vss 20f
+Csel2_n sel2_n vss 20f
+Csel3 sel3 vss 20f
+Csel3_n sel3_n vss 20f
+Crng rng vss 20f
+Crng_n rng_n vss 20f
+
+.control
+set num_threads=1
+save v(vdd) v(sel1) v(sel1_n) v(sel2) v(sel2_n) v(sel3) v(sel3_n) v(rng) v(rng_n)
+tran 0.5n 800n
+linearize
+
+let last = length(v(vdd)) - 1
+let supply = v(vdd)[last]
+let high = 0.9 * supply
+let low = 0.1 * supply
+let failures = 0
+let checks = 0
+
+* CHECK EVERY STEP
+* Each sample starts at mid-rail, so a sample that is not taken counts as a failure. An index
+* past the end must be caught here, because ngspice clamps it to the last point with a warning.
+let step = 0
+while step < 16
+  let mode0 = step % 2
+  let mode1 = floor(step / 2) % 2
+  let range = floor(step / 4) % 2
+  let en = floor(step / 8) % 2
+  let expect_sel1 = en * mode0
+  let expect_sel2 = en * (1 - mode0) * (1 - mode1)
+  let expect_sel3 = en * mode1
+  let expect_rng = en * range
+  let expect_sel1_n = 1 - expect_sel1
+  let expect_sel2_n = 1 - expect_sel2
+  let expect_sel3_n = 1 - expect_sel3
+  let expect_rng_n = 1 - expect_rng
+  let index = (50n * step + 48n) / 0.5n
+  foreach output sel1 sel1_n sel2 sel2_n sel3 sel3_n rng rng_n
+    let level = supply / 2
+    if index <= last
+      let level = v($output)[index]
+    end
+    let expected = expect_$output
+    let checks = checks + 1
+    if expected > 0.5
+      if level < high
+        let failures = failures + 1
+      end
+    else
+      if level > low
+        let failures = failures + 1
+      end
+    end
+  end
+  let step = step + 1
+end
+
+echo failures = $&failures
+echo checks = $&checks
+.endc
+.end

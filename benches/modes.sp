@@ -1,0 +1,73 @@
+nosvdba low-pass, high-pass and notch responses, low range
+.include ../circuits/nosvdba.sp
+
+.param vcm=0.6 m0=1 m1=0
+
+* SUPPLY AND MID-RAIL
+Vdd vdd 0 {vdd}
+Vmid mid 0 {vcm}
+Rmid mid vcm 1k
+
+* INPUT
+Vsig sig 0 dc {vcm} ac 1
+Rsig sig vin 1k
+
+* CONTROL PINS THROUGH KIT BUFFERS
+Vmode0 m0sel 0 {m0*vdd}
+Vmode1 m1sel 0 {m1*vdd}
+Xbm0 mode0 m0sel vdd 0 sg13g2_buf_1
+Xbm1 mode1 m1sel vdd 0 sg13g2_buf_1
+Xbr range 0 vdd 0 sg13g2_buf_1
+Xben en vdd vdd 0 sg13g2_buf_1
+
+* FILTER AND CONVERTER LOAD
+Xdut vin vout vcm mode0 mode1 range en vdd 0 nosvdba
+Cload vout 0 1p
+
+.control
+save v(vout)
+
+* LOW-PASS, MODE 01
+ac dec 200 100k 100meg
+meas ac lp_dc_gain_db find vdb(vout) at=100k
+let lp_edge = lp_dc_gain_db - 3
+meas ac lp_f3db_hz when vdb(vout)=lp_edge fall=1
+let lp_f3db_mhz = lp_f3db_hz/1e6
+print lp_f3db_mhz
+
+* HIGH-PASS, MODE 10
+* f0 is taken where the phase crosses 90 deg, and the pass band is read at ten times that.
+alterparam m0=0
+alterparam m1=1
+reset
+ac dec 200 100k 100meg
+let hp_phase = cph(v(vout))
+meas ac hp_f0_hz when hp_phase=1.5708
+let hp_fpass = 10*hp_f0_hz
+meas ac hp_gain_db find vdb(vout) at=hp_fpass
+let hp_edge = hp_gain_db - 3
+meas ac hp_f3db_hz when vdb(vout)=hp_edge rise=1
+let hp_f3db_mhz = hp_f3db_hz/1e6
+print hp_f3db_mhz
+
+* NOTCH, MODE 11
+* A 200 a decade sweep steps past the zero, so the minimum is found where the slope of the
+* magnitude changes sign and then resolved by a linear sweep of 0.02% steps around it.
+alterparam m0=1
+reset
+ac dec 200 100k 100meg
+meas ac notch_ref_db find vdb(vout) at=100k
+let notch_slope = deriv(vdb(vout))
+meas ac notch_coarse_hz when notch_slope=0 cross=1
+set notch_ref = "$&notch_ref_db"
+let notch_start = 0.97*notch_coarse_hz
+let notch_stop = 1.03*notch_coarse_hz
+ac lin 301 $&notch_start $&notch_stop
+let notch_db = vdb(vout)
+meas ac notch_min_db min notch_db
+meas ac notch_f_hz min_at notch_db
+let notch_depth_db = notch_min_db - $notch_ref
+let notch_f_mhz = notch_f_hz/1e6
+print notch_depth_db notch_f_mhz
+.endc
+.end

@@ -1,0 +1,40 @@
+nosvdba bias start-up from 10 ns and 100 us supply ramps
+.include ../circuits/nosvdba.sp
+
+.param vcm=0.6 ramp=10n
+
+* SUPPLY AND MID-RAIL
+Vdd vdd 0 pwl(0 0 {ramp} {vdd})
+Vmid mid 0 pwl(0 0 {ramp} {vcm})
+Rmid mid vcm 1k
+Rsig mid vin 1k
+
+* CONTROL PINS THROUGH KIT BUFFERS
+Vhigh hi 0 pwl(0 0 {ramp} {vdd})
+Xbm0 mode0 0 vdd 0 sg13g2_buf_1
+Xbm1 mode1 0 vdd 0 sg13g2_buf_1
+Xbr range 0 vdd 0 sg13g2_buf_1
+Xben en hi vdd 0 sg13g2_buf_1
+
+* WHOLE FILTER AS THE BIAS LOAD
+Xdut vin vout vcm mode0 mode1 range en vdd 0 nosvdba
+Cload vout 0 1p
+
+.control
+* The core current is read across the rppd resistor itself, so a dead core cannot pass on the
+* start-up's own current.
+tran 5n 20.01u 0 20n
+let last = length(time) - 1
+let icore_10n_ua = 1e6*v(xdut.xbias.nr)[last]/@n.xdut.xbias.xr1.nr1[r_dc]
+let inject_10n_na = 1e9*abs(@n.xdut.xbias.xs3.nsg13_lv_nmos[ids])
+print icore_10n_ua inject_10n_na
+
+alterparam ramp=100u
+reset
+tran 50n 120u 0 200n
+let last = length(time) - 1
+let icore_100u_ua = 1e6*v(xdut.xbias.nr)[last]/@n.xdut.xbias.xr1.nr1[r_dc]
+let inject_100u_na = 1e9*abs(@n.xdut.xbias.xs3.nsg13_lv_nmos[ids])
+print icore_100u_ua inject_100u_na
+.endc
+.end

@@ -1,0 +1,61 @@
+nosvdba distortion at f0, band-pass, low range, 100 mVpp
+.include ../circuits/nosvdba.sp
+
+.param vcm=0.6
+
+* SUPPLY AND MID-RAIL
+Vdd vdd 0 {vdd}
+Vmid mid 0 {vcm}
+Rmid mid vcm 1k
+
+* INPUT
+Vsig sig 0 dc {vcm} ac 1 sin({vcm} 50m 2.2meg)
+Rsig sig vin 1k
+
+* CONTROL PINS THROUGH KIT BUFFERS
+Xbm0 mode0 0 vdd 0 sg13g2_buf_1
+Xbm1 mode1 0 vdd 0 sg13g2_buf_1
+Xbr range 0 vdd 0 sg13g2_buf_1
+Xben en vdd vdd 0 sg13g2_buf_1
+
+* FILTER AND CONVERTER LOAD
+Xdut vin vout vcm mode0 mode1 range en vdd 0 nosvdba
+Cload vout 0 1p
+
+.control
+* f0 from the half-power points of the AC response
+ac dec 100 200k 20meg
+meas ac peak max vm(vout)
+let edge = peak/sqrt(2)
+meas ac f_lower when vm(vout)=edge rise=1
+meas ac f_upper when vm(vout)=edge fall=1
+let f0 = sqrt(f_lower*f_upper)
+print f0
+set fsig = $&f0
+
+* tone at f0, settled over 6 periods, Fourier over the last 10
+let vmid = @vmid[dc]
+let amplitude = 0.05
+alter @vsig[sin] = [ $&vmid $&amplitude $&f0 0 0 0 ]
+let period = 1/f0
+let tstep = period/200
+let tstop = 16*period
+tran $&tstep $&tstop 0 $&tstep
+linearize v(vout)
+let points = length(time)
+let window = 2000
+let first = points - window
+let t = time[first,points-1]
+let vo = v(vout)[first,points-1]
+let h1 = sqrt(mean(vo*sin(2*pi*$fsig*t))^2 + mean(vo*cos(2*pi*$fsig*t))^2)
+let h2 = sqrt(mean(vo*sin(4*pi*$fsig*t))^2 + mean(vo*cos(4*pi*$fsig*t))^2)
+let h3 = sqrt(mean(vo*sin(6*pi*$fsig*t))^2 + mean(vo*cos(6*pi*$fsig*t))^2)
+let h4 = sqrt(mean(vo*sin(8*pi*$fsig*t))^2 + mean(vo*cos(8*pi*$fsig*t))^2)
+let h5 = sqrt(mean(vo*sin(10*pi*$fsig*t))^2 + mean(vo*cos(10*pi*$fsig*t))^2)
+let hd2_db = 20*log10(h2/h1)
+let hd3_db = 20*log10(h3/h1)
+let thd_db = 10*log10((h2^2 + h3^2 + h4^2 + h5^2)/h1^2)
+let vout_peak_mv = 2000*h1
+print hd2_db hd3_db thd_db vout_peak_mv
+.endc
+.end

@@ -1,0 +1,28 @@
+.subckt bias vbn vdd vss
+
+* BETA MULTIPLIER, K = 4
+* The unit device matches one input-pair device of the OTAs in size and current density, so the pairs'
+* gm follows 1/R of xr1 across process and temperature.
+XM1 n1 n1 vss vss sg13_lv_nmos w=5u l=1u ng=1 $ unit, same as an OTA pair device
+XM2A n2 n1 nr vss sg13_lv_nmos w=5u l=1u ng=1 $ four unit copies make K = 4
+XM2B n2 n1 nr vss sg13_lv_nmos w=5u l=1u ng=1
+XM2C n2 n1 nr vss sg13_lv_nmos w=5u l=1u ng=1
+XM2D n2 n1 nr vss sg13_lv_nmos w=5u l=1u ng=1
+XR1 nr vss vss rppd w=1u l=29u b=0 $ about 7.5 kohm, gm of the unit near 145 uA/V at typical
+XM3 n1 n2 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ long PMOS mirror, low Vds sensitivity
+XM4 n2 n2 vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+
+* OUTPUT LEG
+* vbn is the gate of a w=4u l=2u NMOS carrying the core current, the unit of every tail.
+XM5 vbn n2 vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+XM6 vbn vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 $ tail unit, long for output resistance
+
+* START-UP
+* The sense device watches the core's own gate n1, not the supply, so it fires from any ramp and
+* releases only once the core carries current. Its pull-up is weak enough that the running n1
+* (0.25 V at ff_hot) holds s near vss, which leaves the injector with zero Vgs.
+XS1 s vss vdd vdd sg13_lv_pmos w=0.3u l=30u ng=1 $ weak pull-up, tens of nA
+XS2 s n1 vss vss sg13_lv_nmos w=4u l=1u ng=1 $ sense, sinks uA at the running n1
+XS3 n2 s vss vss sg13_lv_nmos w=0.5u l=5u ng=1 $ injector, long to keep its hot leakage near 1 nA once released
+
+.ends bias

@@ -1,0 +1,41 @@
+.subckt nosvdba vin vout vcm mode0 mode1 range en vdd vss
+
+* MODE DECODE
+Xdecoder mode0 mode1 range en sel1 sel1_n sel2 sel2_n sel3 sel3_n rng rng_n vdd vss decoder
+
+* INPUT STEERING
+* Each node x1..x3 is a gate load only, so vin and vcm never see a capacitor plate.
+Xsw1i vin x1 sel1 sel1_n vdd vss tgate
+Xsw1c vcm x1 sel1_n sel1 vdd vss tgate
+Xsw2i vin x2 sel2 sel2_n vdd vss tgate
+Xsw2c vcm x2 sel2_n sel2 vdd vss tgate
+Xsw3i vin x3 sel3 sel3_n vdd vss tgate
+Xsw3c vcm x3 sel3_n sel3 vdd vss tgate
+
+* PLATE DRIVERS
+Xdrive2 x2 v2 v2 vbn vdd vss buffer
+Xdrive3 x3 v3 v3 vbn vdd vss buffer
+
+* INTEGRATORS
+Xvdba1 x1 z2 z1 w1 w1 v2 rng rng_n vbn vdd vss vdba
+Xvdba2 w1 vout z2 vout vout v3 rng rng_n vbn vdd vss vdba
+
+* BIAS
+Xbias vbn vdd vss bias
+
+* ESTIMATED WIRE LOADS
+* The plates carry their Metal5 bottom-plate area to substrate, about 6 aF/um2 over 6700 um2.
+XCw_x1 x1 vss cparasitic c=20f
+XCw_x2 x2 vss cparasitic c=20f
+XCw_x3 x3 vss cparasitic c=20f
+XCw_z1 z1 vss cparasitic c=100f
+XCw_z2 z2 vss cparasitic c=150f
+XCw_w1 w1 vss cparasitic c=60f
+XCw_vout vout vss cparasitic c=60f
+XCw_v2 v2 vss cparasitic c=50f
+XCw_v3 v3 vss cparasitic c=50f
+XCw_vbn vbn vss cparasitic c=80f
+XCw_vin vin vss cparasitic c=30f
+XCw_vcm vcm vss cparasitic c=30f
+
+.ends nosvdba

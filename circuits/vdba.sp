@@ -1,0 +1,47 @@
+.subckt vdba p n z w ws cb rng rng_n vbn vdd vss
+
+* OTA A, ALWAYS ON
+* Each pair device matches the bias unit (w=5u l=1u) at the same current, so gm tracks 1/R.
+* L of 1 um keeps the threshold low enough for 0.53 V common mode at ss_cold.
+XPA dpa p sa vss sg13_lv_nmos w=5u l=1u ng=1 $ gm about 140 uA/V at 9.6 uA
+XNA dna n sa vss sg13_lv_nmos w=5u l=1u ng=1
+XTA1 sa vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 $ two tail units, one core current per side
+XTA2 sa vbn vss vss sg13_lv_nmos w=4u l=2u ng=1
+XLPA dpa dpa vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ weak inversion, short L for a mirror pole near 300 MHz
+XLNA dna dna vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XOPA z dpa vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ sources the p-side current into z
+XONA dma dna vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XMDA dma dma vss vss sg13_lv_nmos w=8u l=2u ng=2 $ NMOS mirror, ratio 1, long for z output resistance
+XMOA z dma vss vss sg13_lv_nmos w=8u l=2u ng=2 $ sinks the n-side current from z
+
+* OTA B, HIGH RANGE
+* A copy of OTA A with its own loads and mirrors. Shared loads would see twice the pair
+* conductance at twice the current and give only 1.91 times the gm.
+XPB dpb p sb vss sg13_lv_nmos w=5u l=1u ng=1
+XNB dnb n sb vss sg13_lv_nmos w=5u l=1u ng=1
+XTB1 sb tg vss vss sg13_lv_nmos w=4u l=2u ng=1
+XTB2 sb tg vss vss sg13_lv_nmos w=4u l=2u ng=1
+XLPB dpb dpb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XLNB dnb dnb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XOPB z dpb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XONB dmb dnb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XMDB dmb dmb vss vss sg13_lv_nmos w=8u l=2u ng=2
+XMOB z dmb vss vss sg13_lv_nmos w=8u l=2u ng=2
+
+* RANGE SWITCH ON THE SECOND TAIL GATE
+* Only the gate is switched, so nothing sits in the signal or tail path.
+XSN vbn rng tg vss sg13_lv_nmos w=1u l=0.5u ng=1 $ passes vbn (0.35 to 0.42 V)
+XSP vbn rng_n tg vdd sg13_lv_pmos w=1u l=0.5u ng=1
+XSG tg rng_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ holds the off tail at vss
+
+* BUFFER Z TO W
+XBUF z w ws vbn vdd vss buffer
+
+* INTEGRATING CAPACITOR, 10 PF
+* Four equal plates keep each under the kit's largest cmim.
+XC1 z cb cap_cmim w=40.8u l=40.8u
+XC2 z cb cap_cmim w=40.8u l=40.8u
+XC3 z cb cap_cmim w=40.8u l=40.8u
+XC4 z cb cap_cmim w=40.8u l=40.8u
+
+.ends vdba

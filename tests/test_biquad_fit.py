@@ -1,0 +1,327 @@
+import importlib.util
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+TOOL = ROOT / "tools" / "biquad_fit.py"
+RLC_DECK = ROOT / "tests" / "cases" / "rlc_bandpass.sp"
+
+spec = importlib.util.spec_from_file_location("biquad_fit", TOOL)
+biquad_fit = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(biquad_fit)
+
+SWEEP = np.logspace(5, 8, 601)  # ac dec 200 100k 100meg
+
+# RLC deck elements
+INDUCTANCE = 4.7e-6
+CAPACITANCE = 1e-9
+RESISTANCE = 68.0
+
+# filter node equation
+GM1 = GM2 = 145e-6
+A1 = A2 = 0.995
+
+
+# HELPERS
+
+def bandpass(freq, f0, q, gain):
+    s = 2j * np.pi * freq
+    w0 = 2 * np.pi * f0
+    return gain * (w0 / q) * s / (s ** 2 + (w0 / q) * s + w0 ** 2)
+
+
+def node_response(freq, c1, c2):
+    s = 2j * np.pi * freq
+    return s * c1 * GM2 * A1 * A2 / (s ** 2 * c1 * c2 + s * GM2 * c1 * A2 + GM1 * GM2 * A1)
+
+
+def node_f0(c1, c2):
+    return math.sqrt(GM1 * GM2 * A1 / (c1 * c2)) / (2 * math.pi)
+
+
+def node_q(c1, c2):
+    return math.sqrt(GM1 * c2 * A1 / (GM2 * c1)) / A2
+
+
+def wrdata_lines(freq, h):
+    return [f" {f:.8e}  {v.real:.8e}  {v.imag:.8e} \n" for f, v in zip(freq, h)]
+
+
+def write_wrdata(path, freq, h):
+    path.write_text("".join(wrdata_lines(freq, h)))
+    return path
+
+
+def run_tool(*args):
+    return subprocess.run([sys.executable, str(TOOL), *map(str, args)],
+                          capture_output=True, text=True, timeout=120)
+
+
+def parse_figures(stdout):
+    figures = []
+    for line in stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        assert match, f"not a figure line: {line!r}"
+        figures.append((match.group(1), float(match.group(2))))
+    return figures
+
+
+def relative_error(value, expected):
+    return abs(value / expected - 1)
+
+
+# ANALYTIC RESPONSES
+
+CASES = [(2.3e6, 1.0, 1.0), (4.6e6, 0.7, 0.891), (1.8e6, 1.4, 1.122)]
+
+
+@pytest.mark.parametrize("f0, q, gain", CASES)
+def test_analytic_biquad(f0, q, gain):
+    fit = biquad_fit.fit_bandpass(SWEEP, bandpass(SWEEP, f0, q, gain))
+    assert relative_error(fit.f0_hz, f0) < 0.005
+    assert relative_error(fit.q, q) < 0.005
+    assert abs(fit.gain_db - 20 * math.log10(gain)) < 0.05
+    assert fit.gain > 0
+    assert fit.points >= 20
+
+
+@pytest.mark.parametrize("f0, q, gain", CASES)
+def test_far_pole(f0, q, gain):
+    s = 2j * np.pi * SWEEP
+    h = bandpass(SWEEP, f0, q, gain) / (1 + s / (2 * np.pi * 20 * f0))
+    fit = biquad_fit.fit_bandpass(SWEEP, h)
+    assert relative_error(fit.f0_hz, f0) < 0.02
+    assert relative_error(fit.q, q) < 0.02
+    assert abs(fit.gain_db - 20 * math.log10(gain)) < 0.1
+    assert fit.delay_s > 0
+
+
+def test_inverted_response_keeps_its_sign():
+    fit = biquad_fit.fit_bandpass(SWEEP, -bandpass(SWEEP, 2.3e6, 1.0, 1.0))
+    assert relative_error(fit.f0_hz, 2.3e6) < 0.005
+    assert relative_error(fit.q, 1.0) < 0.005
+    assert fit.gain < 0
+
+
+def test_swapped_phase_sign_is_rejected():
+    with pytest.raises(biquad_fit.FitError, match="residual"):
+        biquad_fit.fit_bandpass(SWEEP, np.conj(bandpass(SWEEP, 2.3e6, 1.0, 1.0)))
+
+
+def test_fit_that_stops_early_fails(monkeypatch):
+    s = 2j * np.pi * SWEEP
+    h = bandpass(SWEEP, 2.3e6, 1.0, 1.0) / (1 + s / (2 * np.pi * 46e6))
+    monkeypatch.setattr(biquad_fit, "MAX_EVALUATIONS", 2)
+    with pytest.raises(biquad_fit.FitError, match="converge"):
+        biquad_fit.fit_bandpass(SWEEP, h)
+
+
+# FILTER NODE EQUATION
+
+@pytest.mark.parametrize("c1, c2", [(10e-12, 14e-12), (14e-12, 10e-12)])
+def test_node_equation(c1, c2):
+    fit = biquad_fit.fit_bandpass(SWEEP, node_response(SWEEP, c1, c2))
+    assert relative_error(fit.f0_hz, node_f0(c1, c2)) < 0.005
+    assert relative_error(fit.q, node_q(c1, c2)) < 0.005
+    assert relative_error(fit.q, node_q(c2, c1)) > 0.1
+    assert abs(fit.gain_db - 20 * math.log10(A1)) < 0.05
+
+
+def test_node_equation_capacitor_order():
+    forward = biquad_fit.fit_bandpass(SWEEP, node_response(SWEEP, 10e-12, 14e-12))
+    swapped = biquad_fit.fit_bandpass(SWEEP, node_response(SWEEP, 14e-12, 10e-12))
+    assert relative_error(forward.f0_hz, swapped.f0_hz) < 0.005
+    assert forward.q > 1.3 * swapped.q
+    assert relative_error(forward.q / swapped.q, 14 / 10) < 0.005
+
+
+# READER
+
+def test_read_ac_values(tmp_path):
+    freq = SWEEP[:30]
+    h = bandpass(freq, 2.3e6, 1.0, 1.0)
+    read_freq, read_h = biquad_fit.read_ac(write_wrdata(tmp_path / "bp.dat", freq, h))
+    assert np.allclose(read_freq, freq, rtol=1e-8)
+    assert np.allclose(read_h, h, rtol=1e-7)
+
+
+def test_read_ac_vector_name_header(tmp_path):
+    path = tmp_path / "bp.dat"
+    header = " frequency       v(vout)         v(vout)        \n"
+    path.write_text(header + "".join(wrdata_lines(SWEEP, bandpass(SWEEP, 2.3e6, 1.0, 1.0))))
+    freq, _ = biquad_fit.read_ac(path)
+    assert freq.size == SWEEP.size
+
+
+def test_read_ac_missing_file(tmp_path):
+    with pytest.raises(biquad_fit.FitError, match="no such file"):
+        biquad_fit.read_ac(tmp_path / "absent.dat")
+
+
+# COMMAND LINE
+
+def test_command_low_high(tmp_path):
+    low = write_wrdata(tmp_path / "bp_low.dat", SWEEP, bandpass(SWEEP, 2.2e6, 0.9, 0.95))
+    high = write_wrdata(tmp_path / "bp_high.dat", SWEEP, bandpass(SWEEP, 4.7e6, 1.2, 1.05))
+    result = run_tool("--low", low, "--high", high)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+
+    figures = parse_figures(result.stdout)
+    assert [name for name, _ in figures] == [
+        "f0_low_mhz", "f0_high_mhz", "f0_ratio", "q_low", "q_high", "gain_low_db", "gain_high_db"]
+    values = dict(figures)
+    assert relative_error(values["f0_low_mhz"], 2.2) < 0.005
+    assert relative_error(values["f0_high_mhz"], 4.7) < 0.005
+    assert relative_error(values["f0_ratio"], 4.7 / 2.2) < 0.005
+    assert relative_error(values["q_low"], 0.9) < 0.005
+    assert relative_error(values["q_high"], 1.2) < 0.005
+    assert abs(values["gain_low_db"] - 20 * math.log10(0.95)) < 0.05
+    assert abs(values["gain_high_db"] - 20 * math.log10(1.05)) < 0.05
+
+
+def test_command_single_file(tmp_path):
+    path = write_wrdata(tmp_path / "bp.dat", SWEEP, bandpass(SWEEP, 1.8e6, 1.4, 1.122))
+    result = run_tool(path, "--name", "mid")
+    assert result.returncode == 0, result.stderr
+
+    figures = parse_figures(result.stdout)
+    assert [name for name, _ in figures] == ["f0_mid_mhz", "q_mid", "gain_mid_db"]
+    values = dict(figures)
+    assert relative_error(values["f0_mid_mhz"], 1.8) < 0.005
+    assert relative_error(values["q_mid"], 1.4) < 0.005
+    assert abs(values["gain_mid_db"] - 20 * math.log10(1.122)) < 0.05
+
+
+@pytest.mark.parametrize("args", [[], ["--low", "a.dat"], ["a.dat"], ["a.dat", "--name", "x", "--low", "b.dat"]])
+def test_command_usage(args):
+    result = run_tool(*args)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+# NGSPICE OUTPUT
+
+def test_ngspice_rlc(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    run = subprocess.run([ngspice, "-b", str(RLC_DECK)], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    path = tmp_path / "bp_rlc.dat"
+    assert path.is_file(), run.stdout + run.stderr
+
+    freq, h = biquad_fit.read_ac(path)
+    assert freq.size == 601
+    assert freq[0] == pytest.approx(1e5) and freq[-1] == pytest.approx(1e8)
+
+    f0 = 1 / (2 * math.pi * math.sqrt(INDUCTANCE * CAPACITANCE))
+    q = math.sqrt(INDUCTANCE / CAPACITANCE) / RESISTANCE
+    fit = biquad_fit.fit_bandpass(freq, h)
+    assert relative_error(fit.f0_hz, f0) < 0.005
+    assert relative_error(fit.q, q) < 0.005
+    assert abs(fit.gain_db) < 0.05
+
+    result = run_tool(path, "--name", "rlc")
+    assert result.returncode == 0, result.stderr
+    assert relative_error(dict(parse_figures(result.stdout))["f0_rlc_mhz"], f0 / 1e6) < 0.005
+
+
+# FAULTY FILES
+
+def good_lines():
+    return wrdata_lines(SWEEP, bandpass(SWEEP, 2.3e6, 1.0, 1.0))
+
+
+def short_last_line(path):
+    lines = good_lines()
+    lines[-1] = " ".join(lines[-1].split()[:2]) + "\n"
+    path.write_text("".join(lines))
+
+
+def cut_mid_line(path):
+    path.write_text("".join(good_lines())[:-12])
+
+
+def garbled_line(path):
+    lines = good_lines()
+    lines[300] = " 2.29e+06  ****  overflow \n"
+    path.write_text("".join(lines))
+
+
+def frequency_step_back(path):
+    lines = good_lines()
+    lines[200], lines[201] = lines[201], lines[200]
+    path.write_text("".join(lines))
+
+
+def nan_value(path):
+    lines = good_lines()
+    lines[250] = f" {SWEEP[250]:.8e}  nan  nan \n"
+    path.write_text("".join(lines))
+
+
+def ends_before_upper_edge(path):
+    freq = SWEEP[SWEEP < 1.4 * 2.3e6]
+    write_wrdata(path, freq, bandpass(freq, 2.3e6, 1.0, 1.0))
+
+
+def starts_after_lower_edge(path):
+    freq = SWEEP[SWEEP > 2.3e6 / 1.4]
+    write_wrdata(path, freq, bandpass(freq, 2.3e6, 1.0, 1.0))
+
+
+def two_peaks(path):
+    write_wrdata(path, SWEEP, bandpass(SWEEP, 2.0e6, 1.0, 1.0) + bandpass(SWEEP, 6.0e6, 1.0, 1.0))
+
+
+def phase_sign_swapped(path):
+    write_wrdata(path, SWEEP, np.conj(bandpass(SWEEP, 2.3e6, 1.0, 1.0)))
+
+
+FAULTS = [
+    pytest.param(None, "no such file", id="missing"),
+    pytest.param(lambda path: path.write_text(""), "empty", id="empty"),
+    pytest.param(short_last_line, "truncated", id="short_last_line"),
+    pytest.param(cut_mid_line, "truncated", id="cut_mid_line"),
+    pytest.param(garbled_line, "not a number", id="garbled_line"),
+    pytest.param(frequency_step_back, "not increasing", id="frequency_step_back"),
+    pytest.param(nan_value, "NaN", id="nan_value"),
+    pytest.param(ends_before_upper_edge, "upper half-power", id="ends_before_upper_edge"),
+    pytest.param(starts_after_lower_edge, "lower half-power", id="starts_after_lower_edge"),
+    pytest.param(two_peaks, "residual", id="two_peaks"),
+    pytest.param(phase_sign_swapped, "residual", id="phase_sign_swapped"),
+]
+
+
+@pytest.mark.parametrize("write, message", FAULTS)
+def test_faulty_file_fails(tmp_path, write, message):
+    path = tmp_path / "bp_fault.dat"
+    if write:
+        write(path)
+
+    with pytest.raises(biquad_fit.FitError, match=message):
+        biquad_fit.fit_file(path)
+
+    result = run_tool(path, "--name", "fault")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert str(path) in result.stderr and message in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1
+
+
+def test_faulty_high_file_prints_nothing(tmp_path):
+    low = write_wrdata(tmp_path / "bp_low.dat", SWEEP, bandpass(SWEEP, 2.3e6, 1.0, 1.0))
+    high = tmp_path / "bp_high.dat"
+    ends_before_upper_edge(high)
+    result = run_tool("--low", low, "--high", high)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert str(high) in result.stderr and str(low) not in result.stderr

@@ -1,0 +1,239 @@
+#!/usr/bin/env python3
+import argparse
+import dataclasses
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+WINDOW_LEVEL = 0.3      # fit band, fraction of the sampled peak
+MIN_POINTS = 20
+MAX_RESIDUAL = 0.05     # rms of |model/data - 1| over the fit band
+MAX_PEAK_ERROR_DB = 0.5
+MAX_EVALUATIONS = 400
+
+
+class FitError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class BandpassFit:
+    f0_hz: float
+    q: float
+    gain: float         # signed K, so an inverted response is visible
+    gain_db: float
+    delay_s: float      # excess phase of the far poles, as a delay
+    residual: float
+    points: int
+
+
+# READING WRDATA FILES
+
+def read_ac(path):
+    """Read one complex AC vector as written by ngspice wrdata.
+
+    Every line holds frequency, real part and imaginary part. A first line
+    starting with "frequency" (written under wr_vecnames) is skipped.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise FitError(f"{path}: file is empty")
+
+    lines = text.splitlines()
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if number == 1 and fields[0] == "frequency":
+            continue
+        last = number == len(lines)
+        if len(fields) != 3:
+            fault = "truncated last line" if last and len(fields) < 3 else "expected 3 columns"
+            raise FitError(f"{path}: line {number}: {fault} (frequency, real, imaginary), found {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise FitError(f"{path}: line {number}: not a number: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise FitError(f"{path}: line {number}: NaN or infinite value")
+        rows.append(values)
+
+    # A file cut inside its last number still parses. wrdata ends every line with a newline,
+    # so a missing one is taken as truncation.
+    if not text.endswith("\n"):
+        raise FitError(f"{path}: line {len(lines)}: truncated last line (no line end)")
+    if len(rows) < MIN_POINTS:
+        raise FitError(f"{path}: only {len(rows)} points, at least {MIN_POINTS} needed")
+
+    data = np.array(rows)
+    freq = data[:, 0]
+    if freq[0] <= 0:
+        raise FitError(f"{path}: frequencies must be positive")
+    steps = np.diff(freq)
+    if np.any(steps <= 0):
+        bad = int(np.argmax(steps <= 0)) + 2
+        raise FitError(f"{path}: frequency not increasing at point {bad}")
+    return freq, data[:, 1] + 1j * data[:, 2]
+
+
+# FITTING
+
+def bandpass(freq, f0_hz, q, gain):
+    s = 2j * np.pi * np.asarray(freq)
+    w0 = 2 * np.pi * f0_hz
+    return gain * (w0 / q) * s / (s * s + (w0 / q) * s + w0 * w0)
+
+
+def _crossing(freq, magnitude, below, above, level):
+    # interpolate on log frequency
+    fraction = (level - magnitude[below]) / (magnitude[above] - magnitude[below])
+    return math.exp(math.log(freq[below]) + fraction * (math.log(freq[above]) - math.log(freq[below])))
+
+
+def initial_estimate(freq, h):
+    magnitude = np.abs(h)
+    peak = int(np.argmax(magnitude))
+    half = magnitude[peak] / math.sqrt(2)
+
+    lower = np.nonzero(magnitude[:peak] < half)[0]
+    if lower.size == 0:
+        raise FitError("sweep starts above the lower half-power point, peak not bracketed")
+    upper = np.nonzero(magnitude[peak + 1:] < half)[0]
+    if upper.size == 0:
+        raise FitError("sweep ends before the upper half-power point, peak not bracketed")
+
+    below_low = int(lower[-1])
+    above_high = peak + 1 + int(upper[0])
+    f_low = _crossing(freq, magnitude, below_low, below_low + 1, half)
+    f_high = _crossing(freq, magnitude, above_high, above_high - 1, half)
+    f0_hz = math.sqrt(f_low * f_high)
+    q = f0_hz / (f_high - f_low)
+    gain = math.copysign(magnitude[peak], h[peak].real)
+    return peak, f0_hz, q, gain
+
+
+def fit_window(magnitude, peak):
+    level = WINDOW_LEVEL * magnitude[peak]
+    start = peak
+    while start > 0 and magnitude[start - 1] >= level:
+        start -= 1
+    stop = peak
+    while stop < magnitude.size - 1 and magnitude[stop + 1] >= level:
+        stop += 1
+    return start, stop + 1
+
+
+def fit_bandpass(freq, h):
+    """Fit K (w0/Q) s / (s^2 + (w0/Q) s + w0^2) to the response around its peak."""
+    freq = np.asarray(freq, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if freq.size != h.size or freq.size < MIN_POINTS:
+        raise FitError(f"need at least {MIN_POINTS} points of frequency and response")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(h))):
+        raise FitError("NaN or infinite value in the data")
+    if np.any(np.diff(freq) <= 0):
+        raise FitError("frequency not increasing")
+
+    magnitude = np.abs(h)
+    peak, f0_start, q_start, gain_start = initial_estimate(freq, h)
+    start, stop = fit_window(magnitude, peak)
+    if stop - start < MIN_POINTS:
+        raise FitError(f"only {stop - start} points above {WINDOW_LEVEL} of the peak, at least {MIN_POINTS} needed")
+    band_freq = freq[start:stop]
+    band_h = h[start:stop]
+
+    # Poles far above f0 are taken as a pure delay. Left out, their phase lag pulls f0 low by
+    # 2.5% for a single pole at 20 f0, while with it the error stays under 0.5%.
+    w_start = 2 * np.pi * f0_start
+
+    def model(params, freq):
+        delay = np.exp(-2j * np.pi * freq * params[3] / w_start)
+        return bandpass(freq, math.exp(params[0]), math.exp(params[1]), params[2]) * delay
+
+    # Fit log f0 and log Q so both stay positive, and weigh every point by its own magnitude.
+    def residual(params):
+        ratio = model(params, band_freq) / band_h - 1
+        return np.concatenate([ratio.real, ratio.imag])
+
+    result = least_squares(residual, [math.log(f0_start), math.log(q_start), gain_start, 0.0],
+                           x_scale=[0.1, 0.1, abs(gain_start), 0.1], max_nfev=MAX_EVALUATIONS)
+    if not result.success:
+        raise FitError(f"fit did not converge: {result.message}")
+
+    f0_hz = math.exp(result.x[0])
+    q = math.exp(result.x[1])
+    gain = float(result.x[2])
+    delay_s = float(result.x[3]) / w_start
+    rms = math.sqrt(2 * np.mean(result.fun ** 2))
+    if rms > MAX_RESIDUAL:
+        raise FitError(f"fit residual {rms:.3g} above {MAX_RESIDUAL}, response is not a second-order band-pass")
+    if not band_freq[0] < f0_hz < band_freq[-1]:
+        raise FitError(f"fitted f0 {f0_hz:.6g} Hz outside the fit band")
+
+    gain_db = 20 * math.log10(abs(gain))
+    sampled_db = 20 * math.log10(magnitude[peak])
+    if abs(gain_db - sampled_db) > MAX_PEAK_ERROR_DB:
+        raise FitError(f"fitted peak {gain_db:.3f} dB against sampled maximum {sampled_db:.3f} dB")
+    return BandpassFit(f0_hz, q, gain, gain_db, delay_s, rms, stop - start)
+
+
+def fit_file(path):
+    freq, h = read_ac(path)
+    try:
+        return fit_bandpass(freq, h)
+    except FitError as error:
+        raise FitError(f"{path}: {error}") from None
+
+
+# COMMAND LINE
+
+def figures(name, fit):
+    return [(f"f0_{name}_mhz", fit.f0_hz / 1e6), (f"q_{name}", fit.q), (f"gain_{name}_db", fit.gain_db)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Fit a second-order band-pass to ngspice wrdata AC output.")
+    parser.add_argument("file", nargs="?", help="one AC file, printed under --name")
+    parser.add_argument("--name", help="figure name for a single file")
+    parser.add_argument("--low", help="AC file of the low range")
+    parser.add_argument("--high", help="AC file of the high range")
+    args = parser.parse_args(argv)
+
+    pair = args.low is not None or args.high is not None
+    if pair and (args.low is None or args.high is None or args.file or args.name):
+        parser.error("give --low and --high together, without FILE or --name")
+    if not pair and (args.file is None or args.name is None):
+        parser.error("give FILE with --name, or --low and --high")
+    if args.name is not None and not re.fullmatch(r"\w+", args.name):
+        parser.error("--name must be letters, digits and underscores")
+
+    # Fit everything before printing so that a failure leaves no figures behind.
+    try:
+        if pair:
+            low = fit_file(args.low)
+            high = fit_file(args.high)
+            low_figures = figures("low", low)
+            high_figures = figures("high", high)
+            lines = [low_figures[0], high_figures[0], ("f0_ratio", high.f0_hz / low.f0_hz),
+                     low_figures[1], high_figures[1], low_figures[2], high_figures[2]]
+        else:
+            lines = figures(args.name, fit_file(args.file))
+    except FitError as error:
+        print(f"biquad_fit: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
