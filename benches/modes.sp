@@ -1,7 +1,7 @@
 nosvdba low-pass, high-pass and notch responses, low range
 .include ../circuits/nosvdba.sp
 
-.param vcm=0.6 m0=1 m1=0
+.param vcm=0.6 bit0=1 bit1=0
 
 * SUPPLY AND MID-RAIL
 Vdd vdd 0 {vdd}
@@ -13,10 +13,10 @@ Vsig sig 0 dc {vcm} ac 1
 Rsig sig vin 1k
 
 * CONTROL PINS THROUGH KIT BUFFERS
-Vmode0 m0sel 0 {m0*vdd}
-Vmode1 m1sel 0 {m1*vdd}
-Xbm0 mode0 m0sel vdd 0 sg13g2_buf_1
-Xbm1 mode1 m1sel vdd 0 sg13g2_buf_1
+Vmode0 mode0_in 0 {bit0*vdd}
+Vmode1 mode1_in 0 {bit1*vdd}
+Xbm0 mode0 mode0_in vdd 0 sg13g2_buf_1
+Xbm1 mode1 mode1_in vdd 0 sg13g2_buf_1
 Xbr range 0 vdd 0 sg13g2_buf_1
 Xben en vdd vdd 0 sg13g2_buf_1
 
@@ -37,28 +37,30 @@ print lp_f3db_mhz
 
 * HIGH-PASS, MODE 10
 * f0 is taken where the phase crosses 90 deg, and the pass band is read at ten times that.
-alterparam m0=0
-alterparam m1=1
+alterparam bit0=0
+alterparam bit1=1
 reset
 ac dec 200 100k 100meg
 let hp_phase = cph(v(vout))
 meas ac hp_f0_hz when hp_phase=1.5708
-let hp_fpass = 10*hp_f0_hz
-meas ac hp_gain_db find vdb(vout) at=hp_fpass
+let hp_pass_hz = 10*hp_f0_hz
+meas ac hp_gain_db find vdb(vout) at=hp_pass_hz
 let hp_edge = hp_gain_db - 3
 meas ac hp_f3db_hz when vdb(vout)=hp_edge rise=1
 let hp_f3db_mhz = hp_f3db_hz/1e6
 print hp_f3db_mhz
 
 * NOTCH, MODE 11
-* A 200 a decade sweep steps past the zero, so the minimum is found where the slope of the
-* magnitude changes sign and then resolved by a linear sweep of 0.02% steps around it.
-alterparam m0=1
+* The coarse sweep steps past the zero. The minimum is located where the slope of the magnitude
+* changes sign, then resolved by a linear sweep in 0.02% steps.
+alterparam bit0=1
 reset
 ac dec 200 100k 100meg
 meas ac notch_ref_db find vdb(vout) at=100k
 let notch_slope = deriv(vdb(vout))
 meas ac notch_coarse_hz when notch_slope=0 cross=1
+
+* Vectors stay in the plot of their own analysis, so the 100 kHz level goes to the fine sweep as a variable.
 set notch_ref = "$&notch_ref_db"
 let notch_start = 0.97*notch_coarse_hz
 let notch_stop = 1.03*notch_coarse_hz

@@ -8,7 +8,7 @@ XM2A n2 n1 nr vss sg13_lv_nmos w=5u l=1u ng=1 $ four unit copies make K = 4
 XM2B n2 n1 nr vss sg13_lv_nmos w=5u l=1u ng=1
 XM2C n2 n1 nr vss sg13_lv_nmos w=5u l=1u ng=1
 XM2D n2 n1 nr vss sg13_lv_nmos w=5u l=1u ng=1
-XR1 nr vss vss rppd w=1u l=29u b=0 $ about 7.5 kohm, gm of the unit near 145 uA/V at typical
+XR1 nr vss vss rppd w=1u l=26.3u b=0 $ about 7 kohm, centres f0 in its window from ss_cold to ff_hot
 XM3 n1 n2 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ long PMOS mirror, low Vds sensitivity
 XM4 n2 n2 vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 

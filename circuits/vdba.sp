@@ -7,12 +7,16 @@ XPA dpa p sa vss sg13_lv_nmos w=5u l=1u ng=1 $ gm about 140 uA/V at 9.6 uA
 XNA dna n sa vss sg13_lv_nmos w=5u l=1u ng=1
 XTA1 sa vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 $ two tail units, one core current per side
 XTA2 sa vbn vss vss sg13_lv_nmos w=4u l=2u ng=1
-XLPA dpa dpa vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ weak inversion, short L for a mirror pole near 300 MHz
+XLPA dpa dpa vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ weak inversion, short L keeps the mirror pole near 300 MHz
 XLNA dna dna vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 XOPA z dpa vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ sources the p-side current into z
-XONA dma dna vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-XMDA dma dma vss vss sg13_lv_nmos w=8u l=2u ng=2 $ NMOS mirror, ratio 1, long for z output resistance
-XMOA z dma vss vss sg13_lv_nmos w=8u l=2u ng=2 $ sinks the n-side current from z
+XONA casa dna vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+* The kit's NMOS output conductance barely falls with length, so the sink into z is cascoded.
+* The stacked diodes give the bottom pair equal Vds and leave z 0.1 V above one Vgs.
+XMCA casa casa dma vss sg13_lv_nmos w=8u l=0.5u ng=2 $ cascode diode, stacked on the mirror input
+XMDA dma dma vss vss sg13_lv_nmos w=4u l=1u ng=1 $ NMOS mirror, ratio 1, short for a mirror pole near 500 MHz
+XMKA z casa zca vss sg13_lv_nmos w=8u l=0.5u ng=2 $ output cascode
+XMOA zca dma vss vss sg13_lv_nmos w=4u l=1u ng=1 $ sinks the n-side current from z
 
 * OTA B, HIGH RANGE
 * A copy of OTA A with its own loads and mirrors. Shared loads would see twice the pair
@@ -24,9 +28,11 @@ XTB2 sb tg vss vss sg13_lv_nmos w=4u l=2u ng=1
 XLPB dpb dpb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 XLNB dnb dnb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 XOPB z dpb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-XONB dmb dnb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-XMDB dmb dmb vss vss sg13_lv_nmos w=8u l=2u ng=2
-XMOB z dmb vss vss sg13_lv_nmos w=8u l=2u ng=2
+XONB casb dnb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XMCB casb casb dmb vss sg13_lv_nmos w=8u l=0.5u ng=2
+XMDB dmb dmb vss vss sg13_lv_nmos w=4u l=1u ng=1
+XMKB z casb zcb vss sg13_lv_nmos w=8u l=0.5u ng=2
+XMOB zcb dmb vss vss sg13_lv_nmos w=4u l=1u ng=1
 
 * RANGE SWITCH ON THE SECOND TAIL GATE
 * Only the gate is switched, so nothing sits in the signal or tail path.

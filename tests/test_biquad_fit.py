@@ -325,3 +325,108 @@ def test_faulty_high_file_prints_nothing(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert str(high) in result.stderr and str(low) not in result.stderr
+
+
+# F0 DRIFT OVER TEMPERATURE
+
+TEMPCO_DECK = ROOT / "tests" / "cases" / "rlc_tempco.sp"
+CAPACITOR_TC1 = 1e-3    # per kelvin, from 27 C
+REFERENCE_F0 = 2.2e6
+
+
+def write_drift_files(tmp_path, offsets):
+    reference = write_wrdata(tmp_path / "bp_t27.dat", SWEEP, bandpass(SWEEP, REFERENCE_F0, 1.0, 1.0))
+    paths = []
+    for index, (offset, q, gain) in enumerate(zip(offsets, (0.95, 1.05), (0.97, 1.02))):
+        h = bandpass(SWEEP, REFERENCE_F0 * (1 + offset), q, gain)
+        paths.append(write_wrdata(tmp_path / f"bp_step{index}.dat", SWEEP, h))
+    return reference, paths
+
+
+def rlc_f0(temp):
+    capacitance = CAPACITANCE * (1 + CAPACITOR_TC1 * (temp - 27))
+    return 1 / (2 * math.pi * math.sqrt(INDUCTANCE * capacitance))
+
+
+# One step drifts each way and either can be the worst. The inverse ratio f0(REF)/f0(FILE) would
+# read 5.26 or 6.54.
+DRIFTS = [
+    pytest.param([-0.05, 0.03], 5.0, id="low_side_worst"),
+    pytest.param([0.03, -0.05], 5.0, id="low_side_worst_swapped"),
+    pytest.param([-0.02, 0.07], 7.0, id="high_side_worst"),
+    pytest.param([0.07, -0.02], 7.0, id="high_side_worst_swapped"),
+]
+
+
+@pytest.mark.parametrize("offsets, expected", DRIFTS)
+def test_command_drift(tmp_path, offsets, expected):
+    reference, paths = write_drift_files(tmp_path, offsets)
+    result = run_tool("--drift", reference, *paths)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+
+    figures = parse_figures(result.stdout)
+    assert [name for name, _ in figures] == ["f0_drift_pct"]
+    assert figures[0][1] == pytest.approx(expected, abs=0.01)
+
+
+def test_command_drift_single_file(tmp_path):
+    reference, paths = write_drift_files(tmp_path, [-0.04])
+    result = run_tool("--drift", reference, *paths)
+    assert result.returncode == 0, result.stderr
+    assert dict(parse_figures(result.stdout))["f0_drift_pct"] == pytest.approx(4.0, abs=0.01)
+
+
+DRIFT_FAULTS = [
+    pytest.param(None, "no such file", id="missing"),
+    pytest.param(cut_mid_line, "truncated", id="cut_mid_line"),
+    pytest.param(ends_before_upper_edge, "upper half-power", id="ends_before_upper_edge"),
+]
+
+
+@pytest.mark.parametrize("position", [0, 1, 2], ids=["reference", "first", "last"])
+@pytest.mark.parametrize("write, message", DRIFT_FAULTS)
+def test_drift_faulty_file_fails(tmp_path, write, message, position):
+    reference, paths = write_drift_files(tmp_path, [-0.05, 0.03])
+    files = [reference, *paths]
+    bad = tmp_path / "bp_fault.dat"
+    if write:
+        write(bad)
+    files[position] = bad
+
+    result = run_tool("--drift", *files)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert str(bad) in result.stderr and message in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1
+
+
+# argparse exits with 2, so a usage error is not mistaken for a failed fit.
+@pytest.mark.parametrize("args", [
+    ["--drift"],
+    ["--drift", "a.dat"],
+    ["--drift", "a.dat", "b.dat", "--name", "x"],
+    ["a.dat", "--drift", "b.dat", "c.dat"],
+    ["--drift", "a.dat", "b.dat", "--low", "c.dat", "--high", "d.dat"],
+])
+def test_drift_usage(args):
+    result = run_tool(*args)
+    assert result.returncode == 2
+    assert result.stdout == ""
+
+
+def test_ngspice_tempco(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    run = subprocess.run([ngspice, "-b", str(TEMPCO_DECK)], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    paths = {temp: tmp_path / f"bp_t{temp}.dat" for temp in (0, 27, 85)}
+    for temp, path in paths.items():
+        assert path.is_file(), run.stdout + run.stderr
+        assert relative_error(biquad_fit.fit_file(path).f0_hz, rlc_f0(temp)) < 0.005
+
+    expected = 100 * max(abs(rlc_f0(temp) / rlc_f0(27) - 1) for temp in (0, 85))
+    result = run_tool("--drift", paths[27], paths[0], paths[85])
+    assert result.returncode == 0, result.stderr
+    assert relative_error(dict(parse_figures(result.stdout))["f0_drift_pct"], expected) < 0.005

@@ -199,18 +199,30 @@ def figures(name, fit):
     return [(f"f0_{name}_mhz", fit.f0_hz / 1e6), (f"q_{name}", fit.q), (f"gain_{name}_db", fit.gain_db)]
 
 
+def drift_pct(reference, fits):
+    """Largest unsigned f0 departure from the reference, in percent."""
+    return 100 * max(abs(fit.f0_hz / reference.f0_hz - 1) for fit in fits)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit a second-order band-pass to ngspice wrdata AC output.")
     parser.add_argument("file", nargs="?", help="one AC file, printed under --name")
     parser.add_argument("--name", help="figure name for a single file")
     parser.add_argument("--low", help="AC file of the low range")
     parser.add_argument("--high", help="AC file of the high range")
+    parser.add_argument("--drift", nargs="+", metavar=("REF", "FILE"),
+                        help="reference AC file, then the files whose f0 is compared with it")
     args = parser.parse_args(argv)
 
     pair = args.low is not None or args.high is not None
+    drift = args.drift is not None
+    if drift and (pair or args.file or args.name):
+        parser.error("give --drift alone, without FILE, --name, --low or --high")
+    if drift and len(args.drift) < 2:
+        parser.error("give --drift a reference file and at least one file to compare")
     if pair and (args.low is None or args.high is None or args.file or args.name):
         parser.error("give --low and --high together, without FILE or --name")
-    if not pair and (args.file is None or args.name is None):
+    if not pair and not drift and (args.file is None or args.name is None):
         parser.error("give FILE with --name, or --low and --high")
     if args.name is not None and not re.fullmatch(r"\w+", args.name):
         parser.error("--name must be letters, digits and underscores")
@@ -224,6 +236,10 @@ def main(argv=None):
             high_figures = figures("high", high)
             lines = [low_figures[0], high_figures[0], ("f0_ratio", high.f0_hz / low.f0_hz),
                      low_figures[1], high_figures[1], low_figures[2], high_figures[2]]
+        elif drift:
+            reference = fit_file(args.drift[0])
+            fits = [fit_file(path) for path in args.drift[1:]]
+            lines = [("f0_drift_pct", drift_pct(reference, fits))]
         else:
             lines = figures(args.name, fit_file(args.file))
     except FitError as error:
