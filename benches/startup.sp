@@ -25,16 +25,16 @@ Cload vout 0 1p
 * start-up's own current.
 tran 5n 20.01u 0 20n
 let last = length(time) - 1
-let icore_10n_ua = 1e6*v(xdut.xbias.nr)[last]/@n.xdut.xbias.xr1.nr1[r_dc]
-let inject_10n_na = 1e9*abs(@n.xdut.xbias.xs3.nsg13_lv_nmos[ids])
+let icore_10n_ua = 1e6*v(xdut.xcore.xbias.nr)[last]/@n.xdut.xcore.xbias.xr1.nr1[r_dc]
+let inject_10n_na = 1e9*abs(@n.xdut.xcore.xbias.xs3.nsg13_lv_nmos[ids])
 print icore_10n_ua inject_10n_na
 
 alterparam ramp=100u
 reset
 tran 50n 120u 0 200n
 let last = length(time) - 1
-let icore_100u_ua = 1e6*v(xdut.xbias.nr)[last]/@n.xdut.xbias.xr1.nr1[r_dc]
-let inject_100u_na = 1e9*abs(@n.xdut.xbias.xs3.nsg13_lv_nmos[ids])
+let icore_100u_ua = 1e6*v(xdut.xcore.xbias.nr)[last]/@n.xdut.xcore.xbias.xr1.nr1[r_dc]
+let inject_100u_na = 1e9*abs(@n.xdut.xcore.xbias.xs3.nsg13_lv_nmos[ids])
 print icore_100u_ua inject_100u_na
 .endc
 .end

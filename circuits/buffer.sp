@@ -10,8 +10,8 @@ XM3 d1 d1 vdd vdd sg13_lv_pmos w=8.7u l=0.2u ng=2 $ short for a low Vsg, holds t
 XM4 x d1 vdd vdd sg13_lv_pmos w=8.7u l=0.2u ng=2 $ matches XM3
 
 * OUTPUT STAGE
-XM6 out x vdd vdd sg13_lv_pmos w=104.4u l=0.2u ng=24 $ twelve copies of XM3 for 120 uA, short to keep the gate node light
-XM7 out vbn vss vss sg13_lv_nmos w=48u l=2u ng=12 $ twelve bias units, enough for 50 ohm at 4.6 MHz with the cold bias
+XM6 out x vdd vdd sg13_lv_pmos w=113.1u l=0.2u ng=26 $ thirteen copies of XM3 for 130 uA, short to keep the gate node light
+XM7 out vbn vss vss sg13_lv_nmos w=52u l=2u ng=13 $ thirteen bias units, enough for 50 ohm at 4.6 MHz with the cold bias
 
 * COMPENSATION
 XR1 x rc vss rppd w=1u l=16u b=0 $ about 4 kohm, zero near the unity-gain frequency

@@ -1,4 +1,9 @@
 .subckt nosvdba vin vout vcm mode0 mode1 range en vdd vss
+* Every buffer loop closes here, so that a testbench can open it at its sense input.
+Xcore vin vout vcm mode0 mode1 range en w1 w1 vout v2 v2 v3 v3 vdd vss nosvdba_core
+.ends nosvdba
+
+.subckt nosvdba_core vin vout vcm mode0 mode1 range en w1 sense1 sense2 v2 sense3 v3 sense4 vdd vss
 
 * MODE DECODE
 Xdecoder mode0 mode1 range en sel1 sel1_n sel2 sel2_n sel3 sel3_n rng rng_n vdd vss decoder
@@ -13,12 +18,12 @@ Xsw3i vin x3 sel3 sel3_n vdd vss tgate
 Xsw3c vcm x3 sel3_n sel3 vdd vss tgate
 
 * PLATE DRIVERS
-Xdrive2 x2 v2 v2 vbn vdd vss buffer
-Xdrive3 x3 v3 v3 vbn vdd vss buffer
+Xdrive2 x2 v2 sense3 vbn vdd vss buffer
+Xdrive3 x3 v3 sense4 vbn vdd vss buffer
 
 * INTEGRATORS
-Xvdba1 x1 z2 z1 w1 w1 v2 rng rng_n vbn vdd vss vdba
-Xvdba2 w1 vout z2 vout vout v3 rng rng_n vbn vdd vss vdba
+Xvdba1 x1 z2 z1 w1 sense1 v2 rng rng_n vbn vdd vss vdba
+Xvdba2 w1 vout z2 vout sense2 v3 rng rng_n vbn vdd vss vdba
 
 * BIAS
 Xbias vbn vdd vss bias
@@ -38,4 +43,4 @@ XCw_vbn vbn vss cparasitic c=80f
 XCw_vin vin vss cparasitic c=30f
 XCw_vcm vcm vss cparasitic c=30f
 
-.ends nosvdba
+.ends nosvdba_core

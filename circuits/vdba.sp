@@ -1,12 +1,12 @@
 .subckt vdba p n z w ws cb rng rng_n vbn vdd vss
 
 * OTA A, ALWAYS ON
-* Each pair device matches the bias unit (w=5u l=1u) at the same current, so gm tracks 1/R.
+* Each pair device runs at the current density of the bias unit, so gm tracks 1/R.
 * L of 1 um keeps the threshold low enough for 0.53 V common mode at ss_cold.
-XPA dpa p sa vss sg13_lv_nmos w=5u l=1u ng=1 $ gm about 140 uA/V at 9.6 uA
-XNA dna n sa vss sg13_lv_nmos w=5u l=1u ng=1
-XTA1 sa vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 $ two tail units, one core current per side
-XTA2 sa vbn vss vss sg13_lv_nmos w=4u l=2u ng=1
+XPA dpa p sa vss sg13_lv_nmos w=4u l=1u ng=1 $ gm about 140 uA/V at 10 uA, Vgs 0.41 V at ss_cold
+XNA dna n sa vss sg13_lv_nmos w=4u l=1u ng=1
+XTA1 sa vbn vss vss sg13_lv_nmos w=4.8u l=2u ng=1 $ each carries one pair current, as the bias leg does
+XTA2 sa vbn vss vss sg13_lv_nmos w=4.8u l=2u ng=1
 XLPA dpa dpa vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ weak inversion, short L keeps the mirror pole near 300 MHz
 XLNA dna dna vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 XOPA z dpa vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ sources the p-side current into z
@@ -21,10 +21,10 @@ XMOA zca dma vss vss sg13_lv_nmos w=4u l=1u ng=1 $ sinks the n-side current from
 * OTA B, HIGH RANGE
 * A copy of OTA A with its own loads and mirrors. Shared loads would see twice the pair
 * conductance at twice the current and give only 1.91 times the gm.
-XPB dpb p sb vss sg13_lv_nmos w=5u l=1u ng=1
-XNB dnb n sb vss sg13_lv_nmos w=5u l=1u ng=1
-XTB1 sb tg vss vss sg13_lv_nmos w=4u l=2u ng=1
-XTB2 sb tg vss vss sg13_lv_nmos w=4u l=2u ng=1
+XPB dpb p sb vss sg13_lv_nmos w=4u l=1u ng=1
+XNB dnb n sb vss sg13_lv_nmos w=4u l=1u ng=1
+XTB1 sb tg vss vss sg13_lv_nmos w=4.8u l=2u ng=1
+XTB2 sb tg vss vss sg13_lv_nmos w=4.8u l=2u ng=1
 XLPB dpb dpb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 XLNB dnb dnb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 XOPB z dpb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
