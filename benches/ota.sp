@@ -35,9 +35,6 @@ foreach level 0.53 0.6 0.67
   let tail = v(xdut.sa)
   let rbias = @n.xbias.xr1.nr1[r_dc]
   set rbias = "$&rbias"
-  let gmunit = @n.xbias.xm1.nsg13_lv_nmos[gm]*rbias
-  let gmpair = @n.xdut.xpa.nsg13_lv_nmos[gm]*rbias
-  print gmunit gmpair
   set tail$index = "$&tail"
 
   * samples at -50, -25, 0, +25, +50 mV

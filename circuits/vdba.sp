@@ -4,7 +4,7 @@
 * Each pair device runs at the current density of the bias unit, so gm tracks 1/R.
 * L of 2 um has a lower threshold on this kit than 1 um, which leaves room for a stronger inversion
 * level (HD3 under -45 dB at 50 mV peak) at 0.53 V common mode at ss_cold.
-XPA dpa p sa vss sg13_lv_nmos w=6u l=2u ng=1 $ gm about 140 uA/V at 12 uA, Vgs 0.41 V at ss_cold
+XPA dpa p sa vss sg13_lv_nmos w=6u l=2u ng=1 $ gm about 140 uA/V at 15 uA, Vgs 0.41 V at ss_cold
 XNA dna n sa vss sg13_lv_nmos w=6u l=2u ng=1
 XTA1 sa vbn vss vss sg13_lv_nmos w=9.6u l=2u ng=2 $ each carries one pair current, as the bias leg does, at low Vdsat for the 0.53 V trough
 XTA2 sa vbn vss vss sg13_lv_nmos w=9.6u l=2u ng=2
@@ -50,7 +50,7 @@ XKN dnb rng vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 XBUF z w ws vbn vdd vss buffer
 
 * INTEGRATING CAPACITOR, 10 PF
-* Four equal plates keep each under the kit's largest cmim.
+* Four equal plates of 2.5 pF each, for a layout that can interleave them.
 XC1 z cb cap_cmim w=40.8u l=40.8u
 XC2 z cb cap_cmim w=40.8u l=40.8u
 XC3 z cb cap_cmim w=40.8u l=40.8u
