@@ -207,14 +207,18 @@ def test_command_usage(args):
     assert result.stdout == ""
 
 
+def run_ngspice(deck, folder):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    run = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return run
+
+
 # NGSPICE OUTPUT
 
 def test_ngspice_rlc(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    run = subprocess.run([ngspice, "-b", str(RLC_DECK)], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0, run.stdout + run.stderr
+    run = run_ngspice(RLC_DECK, tmp_path)
     path = tmp_path / "bp_rlc.dat"
     assert path.is_file(), run.stdout + run.stderr
 
@@ -416,11 +420,7 @@ def test_drift_usage(args):
 
 
 def test_ngspice_tempco(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    run = subprocess.run([ngspice, "-b", str(TEMPCO_DECK)], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0, run.stdout + run.stderr
+    run = run_ngspice(TEMPCO_DECK, tmp_path)
     paths = {temp: tmp_path / f"bp_t{temp}.dat" for temp in (0, 27, 85)}
     for temp, path in paths.items():
         assert path.is_file(), run.stdout + run.stderr
