@@ -15,7 +15,7 @@ XM4 n2 n2 vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 
 * OUTPUT LEG
 * The leg carries one pair current into a w=9.6u diode. An OTA tail device of the same size carries
-* it again, and the tail unit of the buffers (w=8u l=2u) carries 5/6 of it, about 10 uA at typical.
+* it again, and the tail unit of the buffers (w=8u l=2u) carries 5/6 of it, about 12 uA at typical.
 XM5 vbn n2 vdd vdd sg13_lv_pmos w=5u l=2u ng=1 $ 1.25 times the core current, one pair current
 XM6 vbn vbn vss vss sg13_lv_nmos w=9.6u l=2u ng=2 $ long for tail output resistance, wide for a low tail Vdsat
 

@@ -37,7 +37,7 @@ XMOB zcb dmb vss vss sg13_lv_nmos w=4u l=1u ng=1
 
 * RANGE SWITCH ON THE SECOND TAIL GATE
 * Only the gate is switched, so nothing sits in the signal or tail path.
-XSN vbn rng tg vss sg13_lv_nmos w=1u l=0.5u ng=1 $ passes vbn (0.35 to 0.42 V)
+XSN vbn rng tg vss sg13_lv_nmos w=1u l=0.5u ng=1 $ passes vbn (0.32 to 0.37 V)
 XSP vbn rng_n tg vdd sg13_lv_pmos w=1u l=0.5u ng=1
 XSG tg rng_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ holds the off tail at vss
 
