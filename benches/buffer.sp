@@ -14,7 +14,8 @@ Vsup_out vdd vdd_out 0
 Vsup_plate vdd vdd_plate 0
 
 * BIAS
-Xbias vbn vdd 0 bias
+* The buffers sit on the bias cell's vbb line, which is wired here as their vbn.
+Xbias vbn_tail vbn vdd 0 bias
 
 * INPUT
 Vsig src 0 dc {vcm} ac {drive} sin({vcm} 50m 2.3meg 1u)

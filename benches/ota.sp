@@ -1,11 +1,13 @@
 nosvdba OTA transconductance against differential and common-mode input
 .include ../circuits/vdba.sp
 
-.param cm=0.6 high=0
+.param cm=0.6 high=0 vota={vdd}
 
 * SUPPLY AND BIAS
+* The OTA has a supply of its own, so that its gm can be read against supply at a fixed bias.
 Vdd vdd 0 {vdd}
-Xbias vbn vdd 0 bias
+Vdd_ota vdd_ota 0 {vota}
+Xbias vbn vbb vdd 0 bias
 
 * INPUTS AROUND THE COMMON MODE
 Vdiff d 0 0
@@ -15,12 +17,12 @@ En n c d 0 -0.5
 
 * RANGE GATES FROM KIT CELLS
 Vrange rsel 0 {high*vdd}
-Xrng rng rsel vdd 0 sg13g2_buf_1
-Xrng_n rng_n rsel vdd 0 sg13g2_inv_1
+Xrng rng rsel vdd_ota 0 sg13g2_buf_1
+Xrng_n rng_n rsel vdd_ota 0 sg13g2_inv_1
 
 * OTA WITH Z HELD AT MID-RAIL
 * The buffer follows z into its real gate load, and the plate goes to the held node.
-Xdut p n z w w z rng rng_n vbn vdd 0 vdba
+Xdut p n z w w z rng rng_n vbn vbb vdd_ota 0 vdba
 Vz z 0 0.6
 
 .control
@@ -33,6 +35,8 @@ foreach level 0.53 0.6 0.67
   reset
   op
   let tail = v(xdut.sa)
+  let tail_sat = @n.xdut.xta1.nsg13_lv_nmos[vdss]
+  set tail_sat$index = "$&tail_sat"
   let rbias = @n.xbias.xr1.nr1[r_dc]
   set rbias = "$&rbias"
   set tail$index = "$&tail"
@@ -53,6 +57,18 @@ foreach level 0.53 0.6 0.67
   set hd3$index = "$&hd3"
 end
 
+* gm at a fixed bias while the OTA's own supply goes from 1.08 to 1.32 V
+set index = 0
+foreach supply 1.08 1.32
+  let index = $index + 1
+  set index = "$&index"
+  alterparam vota=$supply
+  reset
+  dc vdiff -0.01 0.01 0.01
+  let gm_supply = (i(vz)[2] - i(vz)[0])/0.02
+  set gm_supply$index = "$&gm_supply"
+end
+
 * z output conductance at mid-rail, from a 100 mV step of the held node
 alterparam cm=0.6
 reset
@@ -70,6 +86,9 @@ let hd3_worst_db = max(max($hd31, $hd32), $hd33)
 let tail_vds_v = $tail2
 let tail_vds_053_v = $tail1
 let pair_vgs_v = 0.6 - $tail2
+let tail_margin_053_mv = 1000*($tail1 - $tail_sat1)
+let gm_supply_pct = 100*($gm_supply2/$gm_supply1 - 1)
 print gm_r gm_rz gm_us gm_dev_053_pct gm_dev_067_pct hd2_worst_db hd3_worst_db tail_vds_v tail_vds_053_v pair_vgs_v
+print tail_margin_053_mv gm_supply_pct
 .endc
 .end

@@ -18,15 +18,15 @@ Xsw3i vin x3 sel3 sel3_n vdd vss tgate
 Xsw3c vcm x3 sel3_n sel3 vdd vss tgate
 
 * PLATE DRIVERS
-Xdrive2 x2 v2 sense3 vbn vdd vss buffer
-Xdrive3 x3 v3 sense4 vbn vdd vss buffer
+Xdrive2 x2 v2 sense3 vbb vdd vss buffer
+Xdrive3 x3 v3 sense4 vbb vdd vss buffer
 
 * INTEGRATORS
-Xvdba1 x1 z2 z1 w1 sense1 v2 rng rng_n vbn vdd vss vdba
-Xvdba2 w1 vout z2 vout sense2 v3 rng rng_n vbn vdd vss vdba
+Xvdba1 x1 z2 z1 w1 sense1 v2 rng rng_n vbn vbb vdd vss vdba
+Xvdba2 w1 vout z2 vout sense2 v3 rng rng_n vbn vbb vdd vss vdba
 
 * BIAS
-Xbias vbn vdd vss bias
+Xbias vbn vbb vdd vss bias
 
 * ESTIMATED WIRE LOADS
 * The plates carry their Metal5 bottom-plate area to substrate, about 6 aF/um2 over 6700 um2.
@@ -40,6 +40,7 @@ XCw_vout vout vss cparasitic c=60f
 XCw_v2 v2 vss cparasitic c=50f
 XCw_v3 v3 vss cparasitic c=50f
 XCw_vbn vbn vss cparasitic c=80f
+XCw_vbb vbb vss cparasitic c=80f
 XCw_vin vin vss cparasitic c=30f
 XCw_vcm vcm vss cparasitic c=30f
 

@@ -1,43 +1,63 @@
-.subckt vdba p n z w ws cb rng rng_n vbn vdd vss
+.subckt vdba p n z w ws cb rng rng_n vbn vbb vdd vss
+
+* CASCODE BIAS
+* Each gate line comes from a stack of a cascode replica over a device in triode, both at a
+* quarter of the mirror current. The triode device sets the mirror Vds and tracks the mirror's
+* own saturation voltage over corners, which a plain diode would not.
+XBS vcp vbn vss vss sg13_lv_nmos w=9.6u l=2u ng=2 $ a quarter of one tail device
+XBPT vcp vcp ypc vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ a quarter of one PMOS cascode
+XBPB ypc vcp vdd vdd sg13_lv_pmos w=4u l=4u ng=1 $ sets the PMOS mirror Vsd near 0.2 V
+XBQT vcn vcp yqc vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ copies the vcp stack into the vcn stack
+XBQB yqc vcp vdd vdd sg13_lv_pmos w=4u l=4u ng=1
+XBNT vcn vcn ync vss sg13_lv_nmos w=2u l=0.5u ng=1 $ a quarter of one NMOS cascode
+XBNB ync vcn vss vss sg13_lv_nmos w=2u l=8u ng=1 $ sets the NMOS mirror Vds
 
 * OTA A, ALWAYS ON
-* Each pair device runs at the current density of the bias unit, so gm tracks 1/R.
-* L of 2 um has a lower threshold on this kit than 1 um, which leaves room for a stronger inversion
-* level (HD3 under -45 dB at 50 mV peak) at 0.53 V common mode at ss_cold.
-XPA dpa p sa vss sg13_lv_nmos w=6u l=2u ng=1 $ gm about 140 uA/V at 15 uA, Vgs 0.41 V at ss_cold
-XNA dna n sa vss sg13_lv_nmos w=6u l=2u ng=1
-XTA1 sa vbn vss vss sg13_lv_nmos w=9.6u l=2u ng=2 $ each carries one pair current, as the bias leg does, at low Vdsat for the 0.53 V trough
-XTA2 sa vbn vss vss sg13_lv_nmos w=9.6u l=2u ng=2
-XLPA dpa dpa vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ weak inversion, short L keeps the mirror pole near 300 MHz
-XLNA dna dna vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-XOPA z dpa vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ sources the p-side current into z
-XONA casa dna vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-* The kit's NMOS output conductance barely falls with length, so the sink into z is cascoded.
-* The stacked diodes give the bottom pair equal Vds and leave z 0.1 V above one Vgs.
-XMCA casa casa dma vss sg13_lv_nmos w=8u l=0.5u ng=2 $ cascode diode, stacked on the mirror input
-XMDA dma dma vss vss sg13_lv_nmos w=4u l=1u ng=1 $ NMOS mirror, ratio 1, short for a mirror pole near 500 MHz
-XMKA z casa zca vss sg13_lv_nmos w=8u l=0.5u ng=2 $ output cascode
-XMOA zca dma vss vss sg13_lv_nmos w=4u l=1u ng=1 $ sinks the n-side current from z
+* The pairs run at the bias unit's current density, so gm tracks 1/R. L = 3 um has a lower
+* threshold than 2 um on this kit, which keeps the tails saturated at the 0.53 V trough at ss_hot.
+XPA dpa p sa vss sg13_lv_nmos w=10u l=3u ng=1 $ gm about 150 uA/V at tt, Vgs 0.38 V at ss_cold
+XNA dna n sa vss sg13_lv_nmos w=10u l=3u ng=1
+XTA1 sa vbn vss vss sg13_lv_nmos w=38.4u l=2u ng=8 $ wide for a low Vdsat, one pair current each
+XTA2 sa vbn vss vss sg13_lv_nmos w=38.4u l=2u ng=8
+* The PMOS mirrors are wide-swing cascodes, so every mirror device sees the same Vsd whatever
+* the supply and gm holds within 1% from 1.08 to 1.32 V.
+XLPA mpa dpa vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 $ weak inversion, 16 um2 for matching
+XCLPA dpa vcp mpa vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XOPA mopa dpa vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 $ sources the p-side current into z
+XCOPA z vcp mopa vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XLNA mna dna vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+XCLNA dna vcp mna vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XONA mona dna vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+XCONA casa vcp mona vdd sg13_lv_pmos w=16u l=0.5u ng=4
+* The kit's NMOS output conductance barely falls with length, so the sink into z is cascoded too.
+XMCA casa vcn dma vss sg13_lv_nmos w=8u l=0.5u ng=2
+XMDA dma casa vss vss sg13_lv_nmos w=16u l=1u ng=4 $ NMOS mirror, ratio 1, 16 um2 for matching
+XMKA z vcn zca vss sg13_lv_nmos w=8u l=0.5u ng=2 $ output cascode
+XMOA zca casa vss vss sg13_lv_nmos w=16u l=1u ng=4 $ sinks the n-side current from z
 
 * OTA B, HIGH RANGE
 * A copy of OTA A with its own loads and mirrors. Shared loads would see twice the pair
 * conductance at twice the current and give only 1.91 times the gm.
-XPB dpb p sb vss sg13_lv_nmos w=6u l=2u ng=1
-XNB dnb n sb vss sg13_lv_nmos w=6u l=2u ng=1
-XTB1 sb tg vss vss sg13_lv_nmos w=9.6u l=2u ng=2
-XTB2 sb tg vss vss sg13_lv_nmos w=9.6u l=2u ng=2
-XLPB dpb dpb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-XLNB dnb dnb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-XOPB z dpb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-XONB casb dnb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-XMCB casb casb dmb vss sg13_lv_nmos w=8u l=0.5u ng=2
-XMDB dmb dmb vss vss sg13_lv_nmos w=4u l=1u ng=1
-XMKB z casb zcb vss sg13_lv_nmos w=8u l=0.5u ng=2
-XMOB zcb dmb vss vss sg13_lv_nmos w=4u l=1u ng=1
+XPB dpb p sb vss sg13_lv_nmos w=10u l=3u ng=1
+XNB dnb n sb vss sg13_lv_nmos w=10u l=3u ng=1
+XTB1 sb tg vss vss sg13_lv_nmos w=38.4u l=2u ng=8
+XTB2 sb tg vss vss sg13_lv_nmos w=38.4u l=2u ng=8
+XLPB mpb dpb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+XCLPB dpb vcp mpb vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XOPB mopb dpb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+XCOPB z vcp mopb vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XLNB mnb dnb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+XCLNB dnb vcp mnb vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XONB monb dnb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+XCONB casb vcp monb vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XMCB casb vcn dmb vss sg13_lv_nmos w=8u l=0.5u ng=2
+XMDB dmb casb vss vss sg13_lv_nmos w=16u l=1u ng=4
+XMKB z vcn zcb vss sg13_lv_nmos w=8u l=0.5u ng=2
+XMOB zcb casb vss vss sg13_lv_nmos w=16u l=1u ng=4
 
 * RANGE SWITCH ON THE SECOND TAIL GATE
 * Only the gate is switched, so nothing sits in the signal or tail path.
-XSN vbn rng tg vss sg13_lv_nmos w=1u l=0.5u ng=1 $ passes vbn (0.32 to 0.37 V)
+XSN vbn rng tg vss sg13_lv_nmos w=1u l=0.5u ng=1 $ passes vbn (0.3 to 0.37 V)
 XSP vbn rng_n tg vdd sg13_lv_pmos w=1u l=0.5u ng=1
 XSG tg rng_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ holds the off tail at vss
 
@@ -47,7 +67,9 @@ XKP dpb rng vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ on in the low range only
 XKN dnb rng vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 
 * BUFFER Z TO W
-XBUF z w ws vbn vdd vss buffer
+* The buffers take their own bias line at the first cut's current density, because the
+* OTA tails now run four times sparser on vbn.
+XBUF z w ws vbb vdd vss buffer
 
 * INTEGRATING CAPACITOR, 10 PF
 * Four equal plates of 2.5 pF each, for a layout that can interleave them.
