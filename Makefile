@@ -1,18 +1,35 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main test
+.PHONY: setup main test crossings layout
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+layout:
+	$(or $(PYTHON_EXE),python3) layout/vdba.py build/gds/vdba.gds
 
 main:
 	signoff sim signoff/nosvdba.toml bandpass --corner tt --samples 0
 
 # The open items are printed whatever the verdict, and any failure fails the target.
-test:
+test: layout
 	@status=0; \
+	$(PYTHON) tools/layout_rules.py build/gds/vdba.gds || status=1; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# Each block's shortest bench at the crossings outside CI. A run that misses a row is recorded too.
+CROSSING_BENCHES := ota switch buffer decoder startup bandpass
+CROSSING_CORNERS := ss_cold ff_hot ss_bcs ff_wcs
+CROSSING_SIM = signoff sim signoff/crossings/nosvdba.toml $$bench --corner $$corner --at temp=0,85 --at vdd=1.08,1.32 --samples 0
+
+crossings:
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do ( for corner in $(CROSSING_CORNERS); do \
+		$(CROSSING_SIM) > build/crossings/$$bench.$$corner.log 2>&1; \
+		cp build/signoff/crossings.sim.$$bench/spec/table.md build/crossings/$$bench.$$corner.md; \
+	done ) & done; wait
+	$(PYTHON) tools/crossings_table.py build/crossings --command 'signoff sim signoff/crossings/nosvdba.toml BENCH --corner CORNER --at temp=0,85 --at vdd=1.08,1.32 --samples 0' > doc/crossings.rst

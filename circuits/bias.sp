@@ -17,7 +17,7 @@ XM4 n2 n2 vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 * The leg carries one pair current into a w=9.6u diode. An OTA tail device of the same size carries
 * it again, and the tail unit of the buffers (w=8u l=2u) carries 5/6 of it, about 12 uA at typical.
 XM5 vbn n2 vdd vdd sg13_lv_pmos w=5u l=2u ng=1 $ 1.25 times the core current, one pair current
-XM6 vbn vbn vss vss sg13_lv_nmos w=38.4u l=2u ng=8 $ long for tail output resistance, wide for a low tail Vdsat
+XM6 vbn vbn vss vss sg13_lv_nmos w=76.8u l=4u ng=16 $ long for tail output resistance, wide for a low tail Vdsat
 
 * START-UP
 * The sense device watches the core's own gate n1, not the supply, so it fires from any ramp and

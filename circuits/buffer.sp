@@ -14,7 +14,7 @@ XM6 out x vdd vdd sg13_lv_pmos w=95.7u l=0.2u ng=22 $ eleven copies of XM3 for a
 XM7 out vbn vss vss sg13_lv_nmos w=88u l=2u ng=22 $ eleven bias units, enough for 50 ohm at 4.6 MHz with the cold bias
 
 * COMPENSATION
-XR1 x rc vss rppd w=1u l=16u b=0 $ about 4 kohm, zero near the unity-gain frequency
-XC1 rc out cap_cmim w=14u l=14u $ about 0.3 pF, bottom plate on the output
+XR1 x rc vss rppd w=1u l=10u b=0 $ about 2.6 kohm, zero near the unity-gain frequency
+XC1 rc out cap_cmim w=14.5u l=14.5u $ about 0.32 pF, 50 deg with 0.35 pF on the far Z node
 
 .ends buffer

@@ -29,17 +29,17 @@ Xvdba2 w1 vout z2 vout sense2 v3 rng rng_n vbn vbb vdd vss vdba
 Xbias vbn vbb vdd vss bias
 
 * ESTIMATED WIRE LOADS
-* The plates carry their Metal5 bottom-plate area to substrate, about 6 aF/um2 over 6700 um2.
-XCw_x1 x1 vss cparasitic c=20f
+* The drawn vdba carries its own wiring and its plates' Metal5 area, so what is left here are the
+* routes between cells. The VDBAs sit side by side, about 250 um of Metal3 apart (about 0.2 fF/um).
+XCw_x1 x1 vss cparasitic c=20f $ switches to the first VDBA's P input
 XCw_x2 x2 vss cparasitic c=20f
 XCw_x3 x3 vss cparasitic c=20f
-XCw_z1 z1 vss cparasitic c=100f
-XCw_z2 z2 vss cparasitic c=150f
-XCw_w1 w1 vss cparasitic c=60f
-XCw_vout vout vss cparasitic c=60f
-XCw_v2 v2 vss cparasitic c=50f
-XCw_v3 v3 vss cparasitic c=50f
-XCw_vbn vbn vss cparasitic c=80f
+XCw_z2 z2 vss cparasitic c=50f $ second VDBA's Z to the first VDBA's N input
+XCw_w1 w1 vss cparasitic c=50f $ first VDBA's W to the second VDBA's P input
+XCw_vout vout vss cparasitic c=60f $ to the output pin
+XCw_v2 v2 vss cparasitic c=20f $ plate driver to the cell's bottom plate
+XCw_v3 v3 vss cparasitic c=20f
+XCw_vbn vbn vss cparasitic c=80f $ bias lines across both cells and the drivers
 XCw_vbb vbb vss cparasitic c=80f
 XCw_vin vin vss cparasitic c=30f
 XCw_vcm vcm vss cparasitic c=30f

@@ -4,7 +4,7 @@
 * Each gate line comes from a stack of a cascode replica over a device in triode, both at a
 * quarter of the mirror current. The triode device sets the mirror Vds and tracks the mirror's
 * own saturation voltage over corners, which a plain diode would not.
-XBS vcp vbn vss vss sg13_lv_nmos w=9.6u l=2u ng=2 $ a quarter of one tail device
+XBS vcp vbn vss vss sg13_lv_nmos w=19.2u l=4u ng=4 $ a quarter of one tail device
 XBPT vcp vcp ypc vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ a quarter of one PMOS cascode
 XBPB ypc vcp vdd vdd sg13_lv_pmos w=4u l=4u ng=1 $ sets the PMOS mirror Vsd near 0.2 V
 XBQT vcn vcp yqc vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ copies the vcp stack into the vcn stack
@@ -17,43 +17,45 @@ XBNB ync vcn vss vss sg13_lv_nmos w=2u l=8u ng=1 $ sets the NMOS mirror Vds
 * threshold than 2 um on this kit, which keeps the tails saturated at the 0.53 V trough at ss_hot.
 XPA dpa p sa vss sg13_lv_nmos w=10u l=3u ng=1 $ gm about 150 uA/V at tt, Vgs 0.38 V at ss_cold
 XNA dna n sa vss sg13_lv_nmos w=10u l=3u ng=1
-XTA1 sa vbn vss vss sg13_lv_nmos w=38.4u l=2u ng=8 $ wide for a low Vdsat, one pair current each
-XTA2 sa vbn vss vss sg13_lv_nmos w=38.4u l=2u ng=8
+XTA1 sa vbn vss vss sg13_lv_nmos w=76.8u l=4u ng=16 $ wide for a low Vdsat, long against the common mode
+XTA2 sa vbn vss vss sg13_lv_nmos w=76.8u l=4u ng=16
+* The tail current follows the trough of the common mode through the kit's high NMOS output
+* conductance, and that gm change is the main source of HD2 at vout. L = 4 um lowers it by a fifth.
 * The PMOS mirrors are wide-swing cascodes, so every mirror device sees the same Vsd whatever
 * the supply and gm holds within 1% from 1.08 to 1.32 V.
-XLPA mpa dpa vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 $ weak inversion, 16 um2 for matching
+XLPA mpa dpa vdd vdd sg13_lv_pmos w=24u l=0.4u ng=6 $ weak inversion, small for a mirror pole near 150 MHz
 XCLPA dpa vcp mpa vdd sg13_lv_pmos w=16u l=0.5u ng=4
-XOPA mopa dpa vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 $ sources the p-side current into z
+XOPA mopa dpa vdd vdd sg13_lv_pmos w=24u l=0.4u ng=6 $ sources the p-side current into z
 XCOPA z vcp mopa vdd sg13_lv_pmos w=16u l=0.5u ng=4
-XLNA mna dna vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+XLNA mna dna vdd vdd sg13_lv_pmos w=24u l=0.4u ng=6
 XCLNA dna vcp mna vdd sg13_lv_pmos w=16u l=0.5u ng=4
-XONA mona dna vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+XONA mona dna vdd vdd sg13_lv_pmos w=24u l=0.4u ng=6
 XCONA casa vcp mona vdd sg13_lv_pmos w=16u l=0.5u ng=4
 * The kit's NMOS output conductance barely falls with length, so the sink into z is cascoded too.
 XMCA casa vcn dma vss sg13_lv_nmos w=8u l=0.5u ng=2
-XMDA dma casa vss vss sg13_lv_nmos w=16u l=1u ng=4 $ NMOS mirror, ratio 1, 16 um2 for matching
+XMDA dma casa vss vss sg13_lv_nmos w=8u l=0.5u ng=2 $ NMOS mirror, ratio 1, short for its pole
 XMKA z vcn zca vss sg13_lv_nmos w=8u l=0.5u ng=2 $ output cascode
-XMOA zca casa vss vss sg13_lv_nmos w=16u l=1u ng=4 $ sinks the n-side current from z
+XMOA zca casa vss vss sg13_lv_nmos w=8u l=0.5u ng=2 $ sinks the n-side current from z
 
 * OTA B, HIGH RANGE
 * A copy of OTA A with its own loads and mirrors. Shared loads would see twice the pair
 * conductance at twice the current and give only 1.91 times the gm.
 XPB dpb p sb vss sg13_lv_nmos w=10u l=3u ng=1
 XNB dnb n sb vss sg13_lv_nmos w=10u l=3u ng=1
-XTB1 sb tg vss vss sg13_lv_nmos w=38.4u l=2u ng=8
-XTB2 sb tg vss vss sg13_lv_nmos w=38.4u l=2u ng=8
-XLPB mpb dpb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+XTB1 sb tg vss vss sg13_lv_nmos w=76.8u l=4u ng=16
+XTB2 sb tg vss vss sg13_lv_nmos w=76.8u l=4u ng=16
+XLPB mpb dpb vdd vdd sg13_lv_pmos w=24u l=0.4u ng=6
 XCLPB dpb vcp mpb vdd sg13_lv_pmos w=16u l=0.5u ng=4
-XOPB mopb dpb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+XOPB mopb dpb vdd vdd sg13_lv_pmos w=24u l=0.4u ng=6
 XCOPB z vcp mopb vdd sg13_lv_pmos w=16u l=0.5u ng=4
-XLNB mnb dnb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+XLNB mnb dnb vdd vdd sg13_lv_pmos w=24u l=0.4u ng=6
 XCLNB dnb vcp mnb vdd sg13_lv_pmos w=16u l=0.5u ng=4
-XONB monb dnb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+XONB monb dnb vdd vdd sg13_lv_pmos w=24u l=0.4u ng=6
 XCONB casb vcp monb vdd sg13_lv_pmos w=16u l=0.5u ng=4
 XMCB casb vcn dmb vss sg13_lv_nmos w=8u l=0.5u ng=2
-XMDB dmb casb vss vss sg13_lv_nmos w=16u l=1u ng=4
+XMDB dmb casb vss vss sg13_lv_nmos w=8u l=0.5u ng=2
 XMKB z vcn zcb vss sg13_lv_nmos w=8u l=0.5u ng=2
-XMOB zcb casb vss vss sg13_lv_nmos w=16u l=1u ng=4
+XMOB zcb casb vss vss sg13_lv_nmos w=8u l=0.5u ng=2
 
 * RANGE SWITCH ON THE SECOND TAIL GATE
 * Only the gate is switched, so nothing sits in the signal or tail path.

@@ -48,3 +48,36 @@ The first buffer gave 55 ohm at 4.6 MHz in the filter at ss_cold, because the co
 THD at ss_cold, run outside CI
 ------------------------------
 ``signoff sim signoff/nosvdba.toml thd --corner ss_cold`` gives -42.7 dB (HD2 -42.8 dB, HD3 -59.1 dB) at f0 = 1.69 MHz with 49.4 mV peak at vout. HD2 dominates. A transmission gate ten times wider gained only 0.6 dB, so most of it comes from the OTAs' gm following their common mode (2.3% lower at 0.53 V), which the second OTA's input swing of 56 mV peak turns into a second harmonic.
+
+Corner closing
+==============
+
+The failures below were met while the rows were brought to the five locked corners. Figures are from the schematic, from ``signoff sim`` runs of the bench named on copies of the circuits as they stood at each step.
+
+OTA gm followed its own supply
+------------------------------
+With the first cut's plain PMOS output mirrors (w=16u l=0.5u), an OTA fed from a bias cell on a fixed supply gained 4.3 to 6.1% of gm from 1.08 to 1.32 V at the five corners, because each output device's Vsd follows the supply while its diode sits at one Vsg. Longer mirrors were tried first on the ota bench at ss_cold and ff_hot: L = 1 um gave 4.1 and 3.0%, L = 2 um gave 2.9 and 2.2%, neither inside 1%. The mirrors are now wide-swing cascodes, which hold every mirror device at the same Vsd, and the NMOS mirror into z became a wide-swing cascode too so that its input node sits one Vgs above ground and leaves room for the PMOS cascode above it. The change is 0.6 to 0.8% at every corner (row ota_gm_supply).
+
+Plain diodes for the cascode gates
+----------------------------------
+The first cascode gates came from a long PMOS diode and a long NMOS diode in strong inversion. Their Vov tracks neither the mirrors' saturation voltage nor temperature, and at ff_hot the diode-side PMOS cascode sat 250 mV inside triode while the NMOS cascodes lost up to 460 mV. Each gate now comes from a stack of a cascode replica over a long device in triode at the same current density, whose Vds follows the mirror's own. A first version with the cascode-bias sink left at its old width starved the stacks once the tails were widened, and the mirrors fell 40 to 130 mV into triode. The sink is now a quarter of one tail device.
+
+Stronger-inversion PMOS mirrors
+-------------------------------
+PMOS mirrors of w=8u l=1u were tried for matching. Their saturation voltage (about 0.2 V) did not fit under the cascode, every mirror device sat 120 to 150 mV inside triode, and gm rose 6.7 to 12% with supply. The mirrors went back to weak inversion at w=32u l=0.5u (16 um2).
+
+Tails out of saturation at the common-mode trough
+-------------------------------------------------
+At ss_hot the first cut's tails (w=9.6u l=2u, two per OTA) sat 35 mV below their own saturation voltage at the 0.53 V trough. Wider tails lower the saturation voltage and a longer pair lowers its threshold. On the ota bench at ss_hot, with two tails of w=38.4u l=2u, the margin was -35 mV for a w=6u l=2u pair, -20 mV for w=9u l=3u and +11 mV for w=10u l=3u. A w=12u l=3u pair gave +37 mV but an HD3 of -43.8 dB at ss_cold. The pair is w=10u l=3u.
+
+Buffers starved by the sparser tails
+------------------------------------
+The wider tails moved the vbn diode to the same lower current density, and the buffers, whose tail and sink devices mirror vbn, fell to a quarter of their current: power_high read 0.53 mW and the plate drivers' output impedance 190 to 310 ohm. The bias cell now has a second output leg, vbb, at the first cut's density, and the buffers sit on it.
+
+HD2 from the tail's output conductance
+--------------------------------------
+After the cascodes, thd at ss_cold was -40.5 dB, almost all HD2, while the OTA's own HD2 at 50 mV peak was below -66 dB. The gm still fell 3.0% at the 0.53 V common mode. Tying the pairs' bulk to their source in simulation changed neither figure, so body effect is not the cause. The tail current itself fell 4.9% over the 70 mV trough, from the kit's high NMOS output conductance, and the second OTA's common mode swings with the signal. A cascode on the tail does not fit above the trough. Tails of L = 4 um (w=76.8u) lower the fall to 2.5% and give -41.8 dB at ss_cold.
+
+Buffer phase margin with the full Z-node allowance
+--------------------------------------------------
+With 0.35 pF on each Z node, pm_w2 was 48.6 deg at ff_cold. A compensation capacitor of w=16u gave 59 deg but 53 ohm at 4.6 MHz from the plate drivers at ss_hot, and w=12u gave 36 deg. A longer zero resistor (l=24u) lost up to 50 deg. The buffer now has w=14.5u and a zero resistor of l=10u (about 2.6 kohm), which gives 52.7 deg worst (pm_w2, ff_cold) and 49.6 ohm worst (ss_hot).

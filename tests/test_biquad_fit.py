@@ -381,6 +381,15 @@ def test_command_drift_single_file(tmp_path):
     assert dict(parse_figures(result.stdout))["f0_drift_pct"] == pytest.approx(4.0, abs=0.01)
 
 
+def test_command_drift_named(tmp_path):
+    reference, paths = write_drift_files(tmp_path, [0.015, -0.025])
+    result = run_tool("--drift", reference, *paths, "--name", "supply_high")
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert [name for name, _ in figures] == ["f0_drift_supply_high_pct"]
+    assert figures[0][1] == pytest.approx(2.5, abs=0.01)
+
+
 DRIFT_FAULTS = [
     pytest.param(None, "no such file", id="missing"),
     pytest.param(cut_mid_line, "truncated", id="cut_mid_line"),
@@ -409,7 +418,7 @@ def test_drift_faulty_file_fails(tmp_path, write, message, position):
 @pytest.mark.parametrize("args", [
     ["--drift"],
     ["--drift", "a.dat"],
-    ["--drift", "a.dat", "b.dat", "--name", "x"],
+    ["--drift", "a.dat", "b.dat", "--name", "x-y"],
     ["a.dat", "--drift", "b.dat", "c.dat"],
     ["--drift", "a.dat", "b.dat", "--low", "c.dat", "--high", "d.dat"],
 ])

@@ -207,7 +207,7 @@ def drift_pct(reference, fits):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit a second-order band-pass to ngspice wrdata AC output.")
     parser.add_argument("file", nargs="?", help="one AC file, printed under --name")
-    parser.add_argument("--name", help="figure name for a single file")
+    parser.add_argument("--name", help="figure name for a single file, or with --drift the drift figure's")
     parser.add_argument("--low", help="AC file of the low range")
     parser.add_argument("--high", help="AC file of the high range")
     parser.add_argument("--drift", nargs="+", metavar=("REF", "FILE"),
@@ -216,8 +216,8 @@ def main(argv=None):
 
     pair = args.low is not None or args.high is not None
     drift = args.drift is not None
-    if drift and (pair or args.file or args.name):
-        parser.error("give --drift alone, without FILE, --name, --low or --high")
+    if drift and (pair or args.file):
+        parser.error("give --drift without FILE, --low or --high")
     if drift and len(args.drift) < 2:
         parser.error("give --drift a reference file and at least one file to compare")
     if pair and (args.low is None or args.high is None or args.file or args.name):
@@ -239,7 +239,8 @@ def main(argv=None):
         elif drift:
             reference = fit_file(args.drift[0])
             fits = [fit_file(path) for path in args.drift[1:]]
-            lines = [("f0_drift_pct", drift_pct(reference, fits))]
+            label = f"f0_drift_{args.name}_pct" if args.name else "f0_drift_pct"
+            lines = [(label, drift_pct(reference, fits))]
         else:
             lines = figures(args.name, fit_file(args.file))
     except FitError as error:

@@ -1,0 +1,45 @@
+nosvdba band-pass response at both supply ends, both ranges
+.include ../circuits/nosvdba.sp
+
+.param vcm=0.6 high=0 supply=1.08
+
+* SUPPLY AND MID-RAIL
+* The corner's process and temperature stay, and the supply is stepped inside the deck.
+Vdd vdd 0 {supply}
+Vmid mid 0 {vcm}
+Rmid mid vcm 1k
+
+* INPUT
+Vsig sig 0 dc {vcm} ac 1
+Rsig sig vin 1k
+
+* CONTROL PINS THROUGH KIT BUFFERS
+Vrange rsel 0 {high*supply}
+Xbm0 mode0 0 vdd 0 sg13g2_buf_1
+Xbm1 mode1 0 vdd 0 sg13g2_buf_1
+Xbr range rsel vdd 0 sg13g2_buf_1
+Xben en vdd vdd 0 sg13g2_buf_1
+
+* FILTER AND CONVERTER LOAD
+Xdut vin vout vcm mode0 mode1 range en vdd 0 nosvdba
+Cload vout 0 1p
+
+.control
+set num_threads=1
+save v(vout)
+ac dec 200 100k 100meg
+wrdata sup_low_108.dat v(vout)
+alterparam high=1
+reset
+ac dec 200 100k 100meg
+wrdata sup_high_108.dat v(vout)
+alterparam supply=1.32
+reset
+ac dec 200 100k 100meg
+wrdata sup_high_132.dat v(vout)
+alterparam high=0
+reset
+ac dec 200 100k 100meg
+wrdata sup_low_132.dat v(vout)
+.endc
+.end
