@@ -100,7 +100,7 @@ alterparam tian_i=0
 reset
 let period = 1/2.3e6
 let step = period/200
-let start = 2u
+let start = 10u
 let stop = start + 4*period
 tran $&step $&stop $&start
 linearize v(out_p) i(vsup_plate)

@@ -25,6 +25,13 @@ Xrng_n rng_n rsel vdd_ota 0 sg13g2_inv_1
 Xdut p n z w w z rng rng_n vbn vbb vdd_ota 0 vdba
 Vz z 0 0.6
 
+* TAIL REPLICA
+* The drawn cell's devices are renumbered in extraction, so the tail's saturation voltage is read
+* from a copy of one tail device at the same gate and drain voltages.
+Erep rep_d 0 xdut.sa 0 1
+XTrep rep_d vbn rep_m 0 sg13_lv_nmos w=76.8u l=1u ng=16
+XTrep_bottom rep_m vbn 0 0 sg13_lv_nmos w=76.8u l=4u ng=16
+
 .control
 let amplitude = 0.05
 set index = 0
@@ -35,7 +42,7 @@ foreach level 0.53 0.6 0.67
   reset
   op
   let tail = v(xdut.sa)
-  let tail_sat = @n.xdut.xta1.nsg13_lv_nmos[vdss]
+  let tail_sat = @n.xtrep.nsg13_lv_nmos[vdss]
   set tail_sat$index = "$&tail_sat"
   let rbias = @n.xbias.xr1.nr1[r_dc]
   set rbias = "$&rbias"

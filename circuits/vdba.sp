@@ -4,7 +4,8 @@
 * Each gate line comes from a stack of a cascode replica over a device in triode, both at a
 * quarter of the mirror current. The triode device sets the mirror Vds and tracks the mirror's
 * own saturation voltage over corners, which a plain diode would not.
-XBS vcp vbn vss vss sg13_lv_nmos w=19.2u l=4u ng=4 $ a quarter of one tail device
+XBST vcp vbn mbs vss sg13_lv_nmos w=19.2u l=1u ng=4 $ a quarter of one tail device
+XBS mbs vbn vss vss sg13_lv_nmos w=19.2u l=4u ng=4
 XBPT vcp vcp ypc vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ a quarter of one PMOS cascode
 XBPB ypc vcp vdd vdd sg13_lv_pmos w=4u l=4u ng=1 $ sets the PMOS mirror Vsd near 0.2 V
 XBQT vcn vcp yqc vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ copies the vcp stack into the vcn stack
@@ -15,10 +16,12 @@ XBNB ync vcn vss vss sg13_lv_nmos w=2u l=8u ng=1 $ sets the NMOS mirror Vds
 * OTA A, ALWAYS ON
 * The pairs run at the bias unit's current density, so gm tracks 1/R. L = 3 um has a lower
 * threshold than 2 um on this kit, which keeps the tails saturated at the 0.53 V trough at ss_hot.
-XPA dpa p sa vss sg13_lv_nmos w=10u l=3u ng=1 $ gm about 150 uA/V at tt, Vgs 0.38 V at ss_cold
-XNA dna n sa vss sg13_lv_nmos w=10u l=3u ng=1
-XTA1 sa vbn vss vss sg13_lv_nmos w=76.8u l=4u ng=16 $ wide for a low Vdsat, long against the common mode
-XTA2 sa vbn vss vss sg13_lv_nmos w=76.8u l=4u ng=16
+XPA dpa p sa vss sg13_lv_nmos w=10u l=3u ng=2 $ gm about 150 uA/V at tt, Vgs 0.38 V at ss_cold
+XNA dna n sa vss sg13_lv_nmos w=10u l=3u ng=2
+XTA1T sa vbn mta1 vss sg13_lv_nmos w=76.8u l=1u ng=16 $ wide for a low Vdsat, long against the common mode
+XTA1 mta1 vbn vss vss sg13_lv_nmos w=76.8u l=4u ng=16
+XTA2T sa vbn mta2 vss sg13_lv_nmos w=76.8u l=1u ng=16
+XTA2 mta2 vbn vss vss sg13_lv_nmos w=76.8u l=4u ng=16
 * The tail current follows the trough of the common mode through the kit's high NMOS output
 * conductance, and that gm change is the main source of HD2 at vout. L = 4 um lowers it by a fifth.
 * The PMOS mirrors are wide-swing cascodes, so every mirror device sees the same Vsd whatever
@@ -40,10 +43,12 @@ XMOA zca casa vss vss sg13_lv_nmos w=8u l=0.5u ng=2 $ sinks the n-side current f
 * OTA B, HIGH RANGE
 * A copy of OTA A with its own loads and mirrors. Shared loads would see twice the pair
 * conductance at twice the current and give only 1.91 times the gm.
-XPB dpb p sb vss sg13_lv_nmos w=10u l=3u ng=1
-XNB dnb n sb vss sg13_lv_nmos w=10u l=3u ng=1
-XTB1 sb tg vss vss sg13_lv_nmos w=76.8u l=4u ng=16
-XTB2 sb tg vss vss sg13_lv_nmos w=76.8u l=4u ng=16
+XPB dpb p sb vss sg13_lv_nmos w=10u l=3u ng=2
+XNB dnb n sb vss sg13_lv_nmos w=10u l=3u ng=2
+XTB1T sb tg mtb1 vss sg13_lv_nmos w=76.8u l=1u ng=16
+XTB1 mtb1 tg vss vss sg13_lv_nmos w=76.8u l=4u ng=16
+XTB2T sb tg mtb2 vss sg13_lv_nmos w=76.8u l=1u ng=16
+XTB2 mtb2 tg vss vss sg13_lv_nmos w=76.8u l=4u ng=16
 XLPB mpb dpb vdd vdd sg13_lv_pmos w=24u l=0.4u ng=6
 XCLPB dpb vcp mpb vdd sg13_lv_pmos w=16u l=0.5u ng=4
 XOPB mopb dpb vdd vdd sg13_lv_pmos w=24u l=0.4u ng=6

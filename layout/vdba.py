@@ -1,11 +1,14 @@
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
 # DEVICE SIZES
 # w and l in um as in the schematic, ng fingers
 SIZES = {
+    'XBST': (19.2, 1, 4),
     'XBS': (19.2, 4, 4),
     'XBPT': (4, 0.5, 1),
     'XBPB': (4, 4, 1),
@@ -13,9 +16,11 @@ SIZES = {
     'XBQB': (4, 4, 1),
     'XBNT': (2, 0.5, 1),
     'XBNB': (2, 8, 1),
-    'XPA': (10, 3, 1),
-    'XNA': (10, 3, 1),
+    'XPA': (10, 3, 2),
+    'XNA': (10, 3, 2),
+    'XTA1T': (76.8, 1, 16),
     'XTA1': (76.8, 4, 16),
+    'XTA2T': (76.8, 1, 16),
     'XTA2': (76.8, 4, 16),
     'XLPA': (24, 0.4, 6),
     'XCLPA': (16, 0.5, 4),
@@ -29,9 +34,11 @@ SIZES = {
     'XMDA': (8, 0.5, 2),
     'XMKA': (8, 0.5, 2),
     'XMOA': (8, 0.5, 2),
-    'XPB': (10, 3, 1),
-    'XNB': (10, 3, 1),
+    'XPB': (10, 3, 2),
+    'XNB': (10, 3, 2),
+    'XTB1T': (76.8, 1, 16),
     'XTB1': (76.8, 4, 16),
+    'XTB2T': (76.8, 1, 16),
     'XTB2': (76.8, 4, 16),
     'XLPB': (24, 0.4, 6),
     'XCLPB': (16, 0.5, 4),
@@ -68,7 +75,8 @@ SIZES = {
 # CONNECTIONS
 # transistors as type, drain, gate, source (bodies on vss and vdd)
 MOS = {
-    'XBS': ('n', 'vcp', 'vbn', 'vss'),
+    'XBST': ('n', 'vcp', 'vbn', 'mbs'),
+    'XBS': ('n', 'mbs', 'vbn', 'vss'),
     'XBPT': ('p', 'vcp', 'vcp', 'ypc'),
     'XBPB': ('p', 'ypc', 'vcp', 'vdd'),
     'XBQT': ('p', 'vcn', 'vcp', 'yqc'),
@@ -77,8 +85,10 @@ MOS = {
     'XBNB': ('n', 'ync', 'vcn', 'vss'),
     'XPA': ('n', 'dpa', 'p', 'sa'),
     'XNA': ('n', 'dna', 'n', 'sa'),
-    'XTA1': ('n', 'sa', 'vbn', 'vss'),
-    'XTA2': ('n', 'sa', 'vbn', 'vss'),
+    'XTA1T': ('n', 'sa', 'vbn', 'mta1'),
+    'XTA1': ('n', 'mta1', 'vbn', 'vss'),
+    'XTA2T': ('n', 'sa', 'vbn', 'mta2'),
+    'XTA2': ('n', 'mta2', 'vbn', 'vss'),
     'XLPA': ('p', 'mpa', 'dpa', 'vdd'),
     'XCLPA': ('p', 'dpa', 'vcp', 'mpa'),
     'XOPA': ('p', 'mopa', 'dpa', 'vdd'),
@@ -93,8 +103,10 @@ MOS = {
     'XMOA': ('n', 'zca', 'casa', 'vss'),
     'XPB': ('n', 'dpb', 'p', 'sb'),
     'XNB': ('n', 'dnb', 'n', 'sb'),
-    'XTB1': ('n', 'sb', 'tg', 'vss'),
-    'XTB2': ('n', 'sb', 'tg', 'vss'),
+    'XTB1T': ('n', 'sb', 'tg', 'mtb1'),
+    'XTB1': ('n', 'mtb1', 'tg', 'vss'),
+    'XTB2T': ('n', 'sb', 'tg', 'mtb2'),
+    'XTB2': ('n', 'mtb2', 'tg', 'vss'),
     'XLPB': ('p', 'mpb', 'dpb', 'vdd'),
     'XCLPB': ('p', 'dpb', 'vcp', 'mpb'),
     'XOPB': ('p', 'mopb', 'dpb', 'vdd'),
@@ -129,7 +141,7 @@ PORTS = ('p', 'n', 'z', 'w', 'ws', 'cb', 'rng', 'rng_n', 'vbn', 'vbb', 'vdd', 'v
 # Rows from the bottom up, left of the spines and right of them under the plates. NAME:k/n is
 # the k-th of n parts of a device, and D:NAME a dummy finger of NAME tied to the row's tie.
 PAIRS = ('n', ['D:XPA', 'XPA:1/2', 'XNA:1/2', 'XPB:1/2', 'XNB:1/2', 'XNB:2/2', 'XPB:2/2', 'XNA:2/2', 'XPA:2/2', 'D:XPA',
-               'XSN', 'XSG', 'XBS', 'XBNT', 'XBNB'])
+               'XSN', 'XSG', 'XBST', 'XBS', 'XBNT', 'XBNB'])
 BUFFER_P = ('p', ['XBUF/XC1', 'XBUF/XM6:1/2', 'XBUF/XM6:2/2',
                   'D:XBUF/XM3', 'XBUF/XM3:1/2', 'XBUF/XM4:1/2', 'XBUF/XM4:2/2', 'XBUF/XM3:2/2', 'D:XBUF/XM3',
                   'XSP', 'XKP', 'XKN', 'XBPT', 'XBPB', 'XBQT', 'XBQB', 'XBUF/XR1'])
@@ -141,11 +153,16 @@ CASCODES_P = ('p', ['D:XCLNA', 'XCLNA:1/2', 'XCONA:1/2', 'XCONA:2/2', 'XCLNA:2/2
                     'XCLPB:1/2', 'XCOPB:1/2', 'XCOPB:2/2', 'XCLPB:2/2', 'XCLPA:1/2', 'XCOPA:1/2', 'XCOPA:2/2', 'XCLPA:2/2', 'D:XCLNA'])
 MIRRORS_P = ('p', ['D:XLNA', 'XLNA:1/2', 'XONA:1/2', 'XONA:2/2', 'XLNA:2/2', 'XLNB:1/2', 'XONB:1/2', 'XONB:2/2', 'XLNB:2/2',
                    'XLPB:1/2', 'XOPB:1/2', 'XOPB:2/2', 'XLPB:2/2', 'XLPA:1/2', 'XOPA:1/2', 'XOPA:2/2', 'XLPA:2/2', 'D:XLNA'])
-# The four tails in a 4 by 4 common centroid
+# The four tails in a 4 by 4 common centroid, each a long device under a short one of the same
+# width, and the short ones in the same pattern above
 TAILS = [('n', ['D:XTA1', 'XTA1:1/4', 'XTB1:1/4', 'XTB2:1/4', 'XTA2:1/4', 'D:XTA1']),
          ('n', ['D:XTA1', 'XTB2:2/4', 'XTA2:2/4', 'XTA1:2/4', 'XTB1:2/4', 'D:XTA1']),
          ('n', ['D:XTA1', 'XTB1:3/4', 'XTA1:3/4', 'XTA2:3/4', 'XTB2:3/4', 'D:XTA1']),
-         ('n', ['D:XTA1', 'XTA2:4/4', 'XTB2:4/4', 'XTB1:4/4', 'XTA1:4/4', 'D:XTA1'])]
+         ('n', ['D:XTA1', 'XTA2:4/4', 'XTB2:4/4', 'XTB1:4/4', 'XTA1:4/4', 'D:XTA1']),
+         ('n', ['D:XTA1T', 'XTA1T:1/4', 'XTB1T:1/4', 'XTB2T:1/4', 'XTA2T:1/4', 'D:XTA1T']),
+         ('n', ['D:XTA1T', 'XTB2T:2/4', 'XTA2T:2/4', 'XTA1T:2/4', 'XTB1T:2/4', 'D:XTA1T']),
+         ('n', ['D:XTA1T', 'XTB1T:3/4', 'XTA1T:3/4', 'XTA2T:3/4', 'XTB2T:3/4', 'D:XTA1T']),
+         ('n', ['D:XTA1T', 'XTA2T:4/4', 'XTB2T:4/4', 'XTB1T:4/4', 'XTA1T:4/4', 'D:XTA1T'])]
 LEFT = [PAIRS, BUFFER_P, BUFFER_N, MIRRORS_N, CASCODES_P, MIRRORS_P]  # z on three neighbouring rows
 RIGHT = TAILS
 TIES = {'n': 'vss', 'p': 'vdd'}
@@ -167,6 +184,9 @@ KIT = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2', 'libs.t
 os.environ.setdefault('KLAYOUT_PATH', KIT)
 sys.modules['pya'] = db  # the kit's PCells import pya
 sys.path += [os.path.join(KIT, 'python'), os.path.join(KIT, 'python', 'pycell4klayout-api', 'source', 'python')]
+# The kit's PCell library writes preprocessed modules into the temp folder under fixed names, so two
+# scripts at once would remove each other's files. Each run gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix='vdba_layout_')
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 layout = db.Layout()
@@ -478,3 +498,4 @@ os.makedirs(os.path.dirname(gds) or '.', exist_ok=True)
 options = db.SaveLayoutOptions()
 options.write_context_info = False
 top.write(gds, options)
+shutil.rmtree(tempfile.tempdir, ignore_errors=True)
