@@ -24,7 +24,7 @@ test: layout
 # Each block's shortest bench at the crossings outside CI. A run that misses a row is recorded too.
 CROSSING_BENCHES := ota switch buffer decoder startup bandpass
 CROSSING_CORNERS := ss_cold ff_hot ss_bcs ff_wcs
-CROSSING_SIM = signoff sim signoff/crossings/nosvdba.toml $$bench --corner $$corner --at temp=0,85 --at vdd=1.08,1.32 --samples 0
+CROSSING_SIM = signoff sim -j 1 signoff/crossings/nosvdba.toml $$bench --corner $$corner --at temp=0,85 --at vdd=1.08,1.32 --samples 0
 
 crossings:
 	@rm -rf build/crossings && mkdir -p build/crossings

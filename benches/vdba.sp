@@ -21,10 +21,10 @@ Vplate cb 0 {vcm}
 Xdut p w z w w cb rng rng_n vbn vbb vdd 0 vdba
 
 * NEXT-STAGE LOAD ON W
-* w drives the other VDBA's P input, two pair devices at 0.6 V source.
+* w drives the other VDBA's P input, two pair devices with their source near its working point.
 Vsource s_load 0 0.2
-XLA d_load w s_load 0 sg13_lv_nmos w=10u l=3u ng=1
-XLB d_load w s_load 0 sg13_lv_nmos w=10u l=3u ng=1
+XLA d_load w s_load 0 sg13_lv_nmos w=10u l=3u ng=2
+XLB d_load w s_load 0 sg13_lv_nmos w=10u l=3u ng=2
 Vdrain d_load 0 0.8
 
 .control

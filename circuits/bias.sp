@@ -7,8 +7,8 @@
 .param unit_w={pair_w}
 
 * BETA MULTIPLIER, K = 16
-XM1 n1 n1 vss vss sg13_lv_nmos w={unit_w} l={pair_l} ng={pair_ng} $ unit diode, about 11.6 uA at typical
-XM2A d2 n1 nr vss sg13_lv_nmos w={unit_w} l={pair_l} ng={pair_ng} $ sixteen unit copies, 146 mV across xr1 at typical
+XM1 n1 n1 vss vss sg13_lv_nmos w={unit_w} l={pair_l} ng={pair_ng} $ unit diode, about 11.7 uA at typical
+XM2A d2 n1 nr vss sg13_lv_nmos w={unit_w} l={pair_l} ng={pair_ng} $ sixteen unit copies, about 130 mV across xr1 at typical
 XM2B d2 n1 nr vss sg13_lv_nmos w={unit_w} l={pair_l} ng={pair_ng}
 XM2C d2 n1 nr vss sg13_lv_nmos w={unit_w} l={pair_l} ng={pair_ng}
 XM2D d2 n1 nr vss sg13_lv_nmos w={unit_w} l={pair_l} ng={pair_ng}

@@ -4,7 +4,7 @@
 * Each gate line comes from a stack of a cascode replica over a device in triode, both at a
 * quarter of the mirror current. The triode device sets the mirror Vds and tracks the mirror's
 * own saturation voltage over corners, which a plain diode would not.
-XBST vcp vbn mbs vss sg13_lv_nmos w=19.2u l=1u ng=4 $ a quarter of one tail device
+XBST vcp vbn mbs vss sg13_lv_nmos w=19.2u l=1u ng=4 $ a quarter of one tail
 XBS mbs vbn vss vss sg13_lv_nmos w=19.2u l=4u ng=4
 XBPT vcp vcp ypc vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ a quarter of one PMOS cascode
 XBPB ypc vcp vdd vdd sg13_lv_pmos w=4u l=4u ng=1 $ sets the PMOS mirror Vsd near 0.2 V
@@ -14,19 +14,20 @@ XBNT vcn vcn ync vss sg13_lv_nmos w=2u l=0.5u ng=1 $ a quarter of one NMOS casco
 XBNB ync vcn vss vss sg13_lv_nmos w=2u l=8u ng=1 $ sets the NMOS mirror Vds
 
 * OTA A, ALWAYS ON
-* The pairs run at the bias unit's current density, so gm tracks 1/R. L = 3 um has a lower
-* threshold than 2 um on this kit, which keeps the tails saturated at the 0.53 V trough at ss_hot.
-XPA dpa p sa vss sg13_lv_nmos w=10u l=3u ng=2 $ gm about 150 uA/V at tt, Vgs 0.38 V at ss_cold
+* The pairs are copies of the bias unit at its current density, so gm tracks 1/R. L = 3 um has a
+* lower threshold than 2 um on this kit, and the 5 um fingers are the drawn halves of each device.
+XPA dpa p sa vss sg13_lv_nmos w=10u l=3u ng=2 $ gm about 140 uA/V at tt, Vgs 0.39 V at ss_cold
 XNA dna n sa vss sg13_lv_nmos w=10u l=3u ng=2
-XTA1T sa vbn mta1 vss sg13_lv_nmos w=76.8u l=1u ng=16 $ wide for a low Vdsat, long against the common mode
-XTA1 mta1 vbn vss vss sg13_lv_nmos w=76.8u l=4u ng=16
+* The tail current follows the common-mode trough through the kit's high NMOS output conductance,
+* and the second OTA turns that gm change into most of the HD2 at vout. Each tail device is a
+* self-cascode, a short device over a long one on the same gate, which needs no more headroom.
+XTA1T sa vbn mta1 vss sg13_lv_nmos w=76.8u l=1u ng=16 $ wide for a low Vdsat at the 0.53 V trough
+XTA1 mta1 vbn vss vss sg13_lv_nmos w=76.8u l=4u ng=16 $ one pair current
 XTA2T sa vbn mta2 vss sg13_lv_nmos w=76.8u l=1u ng=16
 XTA2 mta2 vbn vss vss sg13_lv_nmos w=76.8u l=4u ng=16
-* The tail current follows the trough of the common mode through the kit's high NMOS output
-* conductance, and that gm change is the main source of HD2 at vout. L = 4 um lowers it by a fifth.
 * The PMOS mirrors are wide-swing cascodes, so every mirror device sees the same Vsd whatever
 * the supply and gm holds within 1% from 1.08 to 1.32 V.
-XLPA mpa dpa vdd vdd sg13_lv_pmos w=24u l=0.4u ng=6 $ weak inversion, small for a mirror pole near 150 MHz
+XLPA mpa dpa vdd vdd sg13_lv_pmos w=24u l=0.4u ng=6 $ weak inversion, small against the lag at 4.6 MHz
 XCLPA dpa vcp mpa vdd sg13_lv_pmos w=16u l=0.5u ng=4
 XOPA mopa dpa vdd vdd sg13_lv_pmos w=24u l=0.4u ng=6 $ sources the p-side current into z
 XCOPA z vcp mopa vdd sg13_lv_pmos w=16u l=0.5u ng=4
@@ -64,7 +65,7 @@ XMOB zcb casb vss vss sg13_lv_nmos w=8u l=0.5u ng=2
 
 * RANGE SWITCH ON THE SECOND TAIL GATE
 * Only the gate is switched, so nothing sits in the signal or tail path.
-XSN vbn rng tg vss sg13_lv_nmos w=1u l=0.5u ng=1 $ passes vbn (0.3 to 0.37 V)
+XSN vbn rng tg vss sg13_lv_nmos w=1u l=0.5u ng=1 $ passes vbn
 XSP vbn rng_n tg vdd sg13_lv_pmos w=1u l=0.5u ng=1
 XSG tg rng_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ holds the off tail at vss
 

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. The table keeps each finding with the fix that the plan took and the test or run that covers it in the project. Figures quoted here are from the schematic, from the whole ``signoff run signoff/nosvdba.toml`` recorded in the README.
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand (findings 1 to 7). The first whole filter was then simulated at the locked corners and at the crossings, and the revised plan was reviewed again against its figures (findings 8 to 15). The table keeps each finding with the fix that was taken and the test or run that covers it. Unless a row says otherwise, figures are from the whole ``signoff run signoff/nosvdba.toml`` recorded in the README, with both VDBAs simulated from the extracted drawn cell and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 12 34 20
+   :widths: 4 28 12 36 20
 
    * - #
      - Failing case
@@ -15,35 +15,75 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 1
      - ss_cold, band-pass, 100 mVpp at f0. The second OTA's inputs carry a 56 mV peak common mode, so a tail budgeted at 0.12 V leaves saturation at the trough and gives HD2 near -34 dB.
      - blocks thd_low
-     - Headroom budgeted at 0.53 V common mode. The pairs are w=6u l=2u, whose threshold is lower than at 1 um, at the bias unit's density, on wide (w=9.6u l=2u) tails. At ss_cold the tail keeps 0.19 V at rest, the pair Vgs is 0.41 V, and gm falls by 2.3% at 0.53 V.
-     - ota bench rows ota_tail_vds, ota_pair_vgs, ota_gm_trough at ss_cold; thd_low at every corner
+     - Headroom budgeted at 0.53 V common mode. The pairs are w=10u l=3u in two fingers on wide self-cascode tails. At ss_cold the tail keeps 0.208 V at rest and the pair Vgs is 0.392 V. Met.
+     - ota rows ota_tail_vds, ota_pair_vgs (ss_cold), ota_tail_margin, ota_gm_trough (every corner); thd_low
    * - 2
      - ss_cold, band-pass. A minimum-length transmission gate ahead of drive2 swings from 1.7 to 23 kohm over 100 mVpp and adds about -40 dB HD2.
      - blocks thd_low
-     - Long-channel gates (w=32u l=1u, 8 um fingers), 0.76 kohm worst from 0.55 to 0.65 V at ss_cold.
-     - switch bench, row switch_ron; thd_low at every corner
+     - Long-channel gates (w=32u l=1u, 8 um fingers), 0.757 kohm worst from 0.55 to 0.65 V at ss_cold. Met.
+     - switch row switch_ron; thd_low
    * - 3
      - ss_cold. The OTA's HD3 from the real gm/Id is -37 to -41 dB, not the square-law -45 dB.
      - degrades the thd_low margin
-     - The first pair (w=5u l=1u) gave -41.7 dB. The longer pair gives -46.9 dB HD3 and -51.9 dB HD2 at ss_cold, and thd_low is -42.7 dB worst (ss_cold), where HD2 from the OTAs' common-mode sensitivity dominates.
-     - ota bench rows ota_hd3, ota_hd2 at ss_cold; thd_low at every corner
+     - Longer pairs at a lower threshold. OTA HD3 is -45.2 dB worst (ss_cold) and HD2 -67.7 dB. Met, with 0.2 dB of margin on HD3.
+     - ota rows ota_hd3, ota_hd2 at every corner; thd_low
    * - 4
      - tt, high range. A buffer driving vout at 150 MHz needs 200 uA for 60 deg, and the OTAs need 90 uA each.
      - risk to pm_w2, power margin
-     - One two-stage Miller buffer serves all four places, with 13 tail units (about 160 uA at tt), 300 MHz closed loop and 64 deg in 1.2 pF at tt. The worst phase margin in the filter is 48.7 deg (drive3, ff_hot). Power is 1.09 mW against 1.2 mW.
-     - stability rows pm_w1, pm_w2, pm_drive2, pm_drive3; buffer bench rows; power_high
+     - One two-stage Miller buffer serves all four places, 200 MHz closed loop and 65.1 deg in 1.2 pF at tt. The worst margin in the filter is 49.8 deg (pm_w2, ff_cold). Power is 1.091 mW. Met.
+     - stability rows pm_w1, pm_w2, pm_drive2, pm_drive3; buffer rows; power_high
    * - 5
      - Any corner. The plate drivers' inductive output impedance lowers the range ratio by 2.2% at 100 ohm.
      - degrades the f0_ratio margin
-     - Drivers under 50 ohm at 4.6 MHz, 45.7 ohm worst (ss_cold, where the constant-gm bias runs lowest).
-     - stability rows drive2_zout, drive3_zout at every corner; f0_ratio, f0_ratio_mismatch
+     - Drivers under 50 ohm at 4.6 MHz, 43.0 ohm worst (ss_hot). Met.
+     - stability rows drive2_zout, drive3_zout; f0_ratio, f0_ratio_mismatch
    * - 6
      - ff_hot. A start-up sensing at a logic level never releases, and rows read from the supply pass a dead core.
      - a start-up row that can pass a broken start-up
-     - The sense device watches the core gate n1 against a weak pull-up, and the rows read the rppd branch current. The injector carries 2.3 nA worst after 20 us, and the core 8.5 to 17.7 uA.
-     - startup rows startup_10n, startup_100u, startup_core_10n, startup_core_100u, startup_inject_10n, startup_inject_100u at both supply ends; planted fault dead_startup
+     - The sense device watches the core gate n1 against a weak pull-up, and the rows read the rppd branch current. The injector carries 2.66 nA worst after 20 us, and the core 9.3 to 16.8 uA. Met.
+     - startup rows at both supply ends; planted fault dead_startup
    * - 7
      - Worst corner, band-pass peak gain. The Z1 divider and finite OTA output resistance bring the worst case near -1.2 dB.
      - degrades the gain margin
-     - Z1 carries an estimated 0.1 pF of wiring. The kit's NMOS output conductance barely falls with length, so the z-node sink is cascoded, and gm times the z-node resistance is 62 worst (ss_cold). The peak gain sits within -0.09 to +0.42 dB at every corner.
-     - bandpass rows gain_low, gain_high at every corner; ota bench row ota_gm_rz
+     - The z-node sink is cascoded, and gm times the z-node resistance is 183 worst (ss_hot). The excess phase of the drawn cell raises the peak instead: gain_high is 1.32 dB worst (ff_cold). Met.
+     - bandpass rows gain_low, gain_high; ota row ota_gm_rz
+   * - 8
+     - ff, 0 C, 1.32 V, bcs passives: f0 is 3.09 MHz (low range), 6.18 MHz (high) and the notch 3.08 MHz, outside their windows, and ss_hot sits 0.9% inside.
+     - blocks bp_f0_low, bp_f0_high
+     - Two more locked corners, ss_hot and ff_cold. The supply-independent bias and OTAs narrowed the spread of f0 from 1.90 to 1.60, and rppd centres it at the window's geometric middle from the measured ends: f0_low 1.726 to 2.765 MHz, f0_high 3.467 to 5.563 MHz, notch 1.717 to 2.748 MHz. Met.
+     - every row at five corners; bp_f0_low, bp_f0_high, notch_f
+   * - 9
+     - ss_cold: f0 rises 13.6% from 1.08 to 1.32 V. The bias core current rises 12.3%, and the OTAs' uncascoded PMOS output mirrors add about half of the shift.
+     - blocks the f0 budget
+     - Cascoded bias core with K = 16 and cascoded legs (tail current within 0.05% over supply), wide-swing cascoded OTA mirrors (gm within 0.80%). f0 moves 0.87% worst (high range, ff_cold). Met.
+     - supply rows f0_supply_low, f0_supply_high; ota row ota_gm_supply; bias row bias_supply
+   * - 10
+     - ss_hot, 100 mVpp at f0: the tails sit 5 mV inside triode at rest and 60 mV at the 0.53 V trough, and gm times Z-node resistance is 51.9.
+     - degrades the thd_low margin, risks the OTA rows
+     - Self-cascode tails four times sparser than the first cut's, and a pair Vgs of 0.394 V at ss_hot. The tail keeps 15 mV above its own saturation voltage at the trough (ss_hot), and gm times Z-node resistance is 183. Met.
+     - ota rows ota_tail_margin, ota_gm_rz, ota_gm_trough at every corner; thd_mismatch at ss_hot
+   * - 11
+     - ss_cold, THD under mismatch: 16 samples give -45.3 to -41.3 dB against -40 dB.
+     - risks thd_low under mismatch
+     - HD2 comes from the tail current following the common-mode trough. Longer tails and self-cascode tails improved the nominal, but over 40 samples at ss_cold and ss_hot 5 of 80 lie above -40 dB (-39.18 dB worst). The nominal thd_low is -41.15 dB worst (ss_cold). Unmet, in the pending list with its attempts.
+     - thd_mismatch (40 samples at ss_cold and ss_hot); thd_low
+   * - 12
+     - f0 under mismatch: sigma 1.7% at tt and 2.2% at ss_cold, so at ss_hot one sigma leaves the window.
+     - blocks f0 at the window's ends under mismatch
+     - K = 16 raises the core's I R drop to about 130 mV, the vbn diode is a copy of one tail, and f0 sits near the window's middle. Over 40 samples f0_low stays within 1.660 to 2.854 MHz at ss_hot and ff_cold. Met. The bias cell's own share of the tail current's sigma is 0.88% against a 0.7% budget, which is pending.
+     - bp_f0_low_mismatch, bp_f0_high_mismatch (40 samples at ss_hot and ff_cold); f0_ratio_mismatch; bias_mismatch
+   * - 13
+     - The budget's room left out rppd's own drift, and the power table counted two OTAs where four run in the high range.
+     - wrong budgets
+     - Both tables redone from measured figures in the plan. power_high is 1.091 mW at tt. Met.
+     - power_high; f0 rows at five corners
+   * - 14
+     - A core sized for 0.7 mV of offset by area carries 47 uA at tt, outside its 5 to 20 uA window.
+     - blocks the core window row and power
+     - The I R drop raised through K = 16, with the unit an exact copy of one pair device. The core carries 9.3 to 16.8 uA and the bias cell draws 52.7 uA at tt. Met.
+     - startup_core rows; bias rows; power_high
+   * - 15
+     - ff_hot, 1.32 V: drive3 drives z2's parasitic through C2 near its unity-gain frequency, 48.7 deg with 0.3 pF and about 36 deg with 0.5 pF.
+     - risks pm_drive3 once extracted
+     - Each Z node at most 0.35 pF besides its capacitor. On the schematic with 0.35 pF on both Z nodes every buffer keeps 54.2 deg or more at the five corners (stability bench, run outside CI). The drawn cell carries 83 fF of wiring on z, and pm_drive3 is 58.7 deg worst on the extracted cell (ff_cold). Met.
+     - stability row pm_drive3 at five corners on the extracted cell
