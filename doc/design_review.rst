@@ -85,5 +85,5 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 15
      - ff_hot, 1.32 V: drive3 drives z2's parasitic through C2 near its unity-gain frequency, 48.7 deg with 0.3 pF and about 36 deg with 0.5 pF.
      - risks pm_drive3 once extracted
-     - Each Z node at most 0.35 pF besides its capacitor. On the schematic with 0.35 pF on both Z nodes every buffer keeps 54.2 deg or more at the five corners (stability bench, run outside CI). The drawn cell carries 83 fF of wiring on z, and pm_drive3 is 58.7 deg worst on the extracted cell (ff_cold). Met.
+     - Each Z node at most 0.35 pF besides its capacitor. On the schematic with 0.35 pF on both Z nodes every buffer keeps 54.2 deg or more at the five corners (stability bench, run outside CI). The drawn cell carries 87 fF of wiring on z, and pm_drive3 is 58.7 deg worst on the extracted cell (ff_cold). Met.
      - stability row pm_drive3 at five corners on the extracted cell

@@ -33,32 +33,43 @@ nosvdba is a resistorless band-select biquad for the receive channel of a wearab
 | en | input | low mutes the filter (all three inputs at vcm, low range) |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-Each block is a hand-written SPICE subcircuit in circuits/ (vdba, buffer, bias, tgate, decoder), and the top is circuits/nosvdba.sp. The benches in benches/ are plain ngspice decks, and tools/biquad_fit.py fits f0, Q and peak gain to their AC data. doc/design_review.rst keeps the design review's findings with the tests that cover them, and doc/design_failures.rst the failures met on the way.
+Each block is a hand-written SPICE subcircuit in circuits/ (vdba, buffer, bias, tgate, decoder), and the top is circuits/nosvdba.sp. Each VDBA holds two identical OTAs (the second switched in by the range pin) with wide-swing cascoded mirrors into z and self-cascode tails, its buffer from z to w, and its 10 pF capacitor. The bias cell is a cascoded beta multiplier with K = 16 on one rppd resistor, whose vbn line feeds the OTA tails and whose vbb line feeds the buffers. The benches in benches/ are plain ngspice decks, and tools/biquad_fit.py fits f0, Q and peak gain to their AC data. doc/design_review.rst keeps the design review's findings with the tests that cover them, doc/design_failures.rst the failures met on the way, and doc/crossings.rst the crossing runs outside CI.
+
+## The drawn VDBA
+
+One VDBA with its capacitor is drawn by layout/vdba.py, a klayout.db script that places the kit's PCells and wires them (`make layout` writes build/gds/vdba.gds, which is not committed). Both VDBAs in every bench of signoff/nosvdba.toml are the netlist that signoff extracts from it, with capacitance only. The cell measures 218.5 by 206.1 um (45,024 um2) and is clean in the kit's KLayout DRC deck and matched in LVS by signoff/vdba.toml. tools/layout_rules.py measures the kit's LU.b and wide-metal spacing rules on the GDS as well, and CI fails on any violation.
+
+- OTA A and OTA B sit in common-centroid rows with dummies at both ends: the pairs as A B B A with each device in two halves, the mirrors and cascodes interleaved, and the eight tail devices in two 4 by 4 arrays.
+- The four 2.5 pF plates form a 2 by 2 square, with z kept on the track farthest from rng and rng_n. The extracted wiring on z is 87 fF besides the capacitor, against an allowance of 0.35 pF.
+
+![The drawn vdba](doc/vdba_layout.png)
+
+doc/vdba_layout.png is made by layout/plot.py from the GDS.
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads and no layout extracted yet, and from one whole run of `signoff run signoff/nosvdba.toml` on the committed sources. The table is that run's build/signoff/nosvdba/spec/table.md, unchanged. Worst is taken over tt, ss_cold and ff_hot, and over 40 mismatch samples at tt for the mismatch row. Rows that are not measured yet are open in signoff/pending.
+The tables below are build/signoff/nosvdba/spec/table.md and build/signoff/vdba/spec/table.md of one whole run of `make test` on the committed sources, unchanged. In nosvdba both VDBAs are the extracted drawn cell, and the buffers of the plate drivers, the bias cell, the switches and the decoder are simulated from their schematics, which signoff reports as "met on the schematic". Worst is taken over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends where a row sweeps them, and over the mismatch samples of the rows that draw them. Rows that are not met or not measured yet are open in signoff/pending, with their figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| band-pass f0, low range (2.3 MHz +-30%) | at least 1.61, at most 2.99 | 1.6898 | MHz | ss_cold | 1.6898 | 2.851 | met on the schematic |
-| band-pass f0, high range (4.6 MHz +-30%) | at least 3.22, at most 5.98 | 3.38 | MHz | ss_cold | 3.38 | 5.7028 | met on the schematic |
-| f0 high range over f0 low range (2.00 +-5%) | at least 1.9, at most 2.1 | 1.9995 |  | tt | 1.9995 | 2.0003 | met on the schematic |
-| f0 ratio over 40 mismatch samples, every sample | at least 1.9, at most 2.1 | 2.0332 |  | tt sample 7 | 1.9687 | 2.0332 | met on the schematic |
-| band-pass Q, low range | at least 0.7, at most 1.4 | 1.0184 |  | ss_cold | 1.0184 | 1.0272 | met on the schematic |
-| band-pass Q, high range | at least 0.7, at most 1.4 | 1.093 |  | ff_hot | 1.0728 | 1.093 | met on the schematic |
-| band-pass peak gain, low range | at least -1.5, at most 1.5 | -0.090522 | dB | ss_cold | -0.090522 | -0.017823 | met on the schematic |
-| band-pass peak gain, high range | at least -1.5, at most 1.5 | 0.42268 | dB | ff_hot | 0.26616 | 0.42268 | met on the schematic |
-| THD at 100 mVpp input at f0, band-pass, low range | at most -40 | -42.745 | dB | ss_cold | -45.171 | -42.745 | met on the schematic |
-| supply power, high range, idle | at most 1.2 | 1.0899 | mW | tt | 1.0899 | 1.0899 | met on the schematic |
-| 2.3 MHz tone gain from a transient that starts at the supply ramp (typical) | at least -3, at most 1.5 | -0.041659 | dB | tt | -0.041659 | -0.041659 | met on the schematic |
-| 2.3 MHz tone gain from a transient that starts at the supply ramp | at least -3, at most 1.5 | -1.5855 | dB | ss_cold | -1.5855 | -0.041659 | met on the schematic |
-| phase margin, buffer of the first VDBA | at least 45 | 63.395 | deg | ff_hot | 63.395 | 97.197 | met on the schematic |
-| phase margin, buffer of the second VDBA (filter output) | at least 45 | 51.701 | deg | ff_hot | 51.701 | 74.228 | met on the schematic |
-| phase margin, driver of the C1 plate (input V2) | at least 45 | 66.252 | deg | ff_hot | 66.252 | 93.026 | met on the schematic |
-| phase margin, driver of the C2 plate (input V3) | at least 45 | 48.747 | deg | ff_hot | 48.747 | 83.022 | met on the schematic |
-| current in the bias core's rppd branch 20 us after a 10 ns supply ramp | at least 2 | 8.4754 | uA | ss_cold vdd=1.08 | 8.4754 | 17.685 | met on the schematic |
-| current in the bias core's rppd branch 20 us after a 100 us supply ramp | at least 2 | 8.4754 | uA | ss_cold vdd=1.08 | 8.4754 | 17.685 | met on the schematic |
+| band-pass f0, low range (2.3 MHz +-30%) | at least 1.61, at most 2.99 | 1.7255 | MHz | ss_hot | 1.7255 | 2.7649 | met on the schematic |
+| band-pass f0, high range (4.6 MHz +-30%) | at least 3.22, at most 5.98 | 3.4668 | MHz | ss_hot | 3.4668 | 5.5626 | met on the schematic |
+| f0 high range over f0 low range (2.00 +-5%) | at least 1.9, at most 2.1 | 2.0127 |  | ff_hot | 2.0092 | 2.0127 | met on the schematic |
+| f0 ratio over 40 mismatch samples, every sample | at least 1.9, at most 2.1 | 2.0546 |  | tt sample 21 | 1.97 | 2.0546 | met on the schematic |
+| band-pass Q, low range | at least 0.7, at most 1.4 | 1.0798 |  | ff_cold | 1.0515 | 1.0798 | met on the schematic |
+| band-pass Q, high range | at least 0.7, at most 1.4 | 1.1885 |  | ff_cold | 1.1333 | 1.1885 | met on the schematic |
+| band-pass peak gain, low range | at least -1.5, at most 1.5 | 0.50996 | dB | ff_cold | 0.24964 | 0.50996 | met on the schematic |
+| band-pass peak gain, high range | at least -1.5, at most 1.5 | 1.3157 | dB | ff_cold | 0.87429 | 1.3157 | met on the schematic |
+| THD at 100 mVpp input at f0, band-pass, low range | at most -40 | -41.154 | dB | ss_cold | -44.978 | -41.154 | met on the schematic |
+| supply power, high range, idle | at most 1.2 | 1.0914 | mW | tt | 1.0914 | 1.0914 | met on the schematic |
+| 2.3 MHz tone gain from a transient that starts at the supply ramp (typical) | at least -3, at most 1.5 | 0.35348 | dB | tt | 0.35348 | 0.35348 | met on the schematic |
+| 2.3 MHz tone gain from a transient that starts at the supply ramp | at least -3, at most 1.5 | 0.35348 | dB | tt | -1.1469 | 0.35348 | met on the schematic |
+| phase margin, buffer of the first VDBA | at least 45 | 70.916 | deg | ff_cold | 70.916 | 81.221 | met on the schematic |
+| phase margin, buffer of the second VDBA (filter output) | at least 45 | 49.806 | deg | ff_cold | 49.806 | 63.557 | met on the schematic |
+| phase margin, driver of the C1 plate (input V2) | at least 45 | 79.502 | deg | ff_cold | 79.502 | 88.013 | met on the schematic |
+| phase margin, driver of the C2 plate (input V3) | at least 45 | 58.706 | deg | ff_cold | 58.706 | 73.82 | met on the schematic |
+| current in the bias core's rppd branch 20 us after a 10 ns supply ramp | at least 2 | 9.3127 | uA | ss_cold vdd=1.08 | 9.3127 | 16.8 | met on the schematic |
+| current in the bias core's rppd branch 20 us after a 100 us supply ramp | at least 2 | 9.3127 | uA | ss_cold vdd=1.08 | 9.3127 | 16.8 | met on the schematic |
 | band-pass f0 of the Verilog-A model against the transistors, low range | at most 5 |  | % |  |  |  | not measured |
 | self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
 | unknown outputs in the reset test | at most 0 |  |  |  |  |  | not measured |
@@ -67,35 +78,52 @@ Every figure below comes from the schematic, with estimated wire loads and no la
 | hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| band-pass f0 drift from 27 C over 0 to 85 C, low range | at most 10 | 4.4167 | % | tt | 4.4167 | 4.4167 | met on the schematic (stretch) |
-| integrated output noise, 1 to 10 MHz, band-pass, low range | at most 200 | 138.56 | uV | ff_hot | 112.23 | 138.56 | met on the schematic (stretch) |
-| start-up injector current 20 us after a 10 ns ramp | at most 10 | 2.3322 | nA | ff_hot vdd=1.32 | 0.0030613 | 2.3322 | met on the schematic |
-| start-up injector current 20 us after a 100 us ramp | at most 10 | 2.3322 | nA | ff_hot vdd=1.32 | 0.0030613 | 2.3322 | met on the schematic |
-| bias core current window after a 10 ns ramp | at least 5, at most 20 | 17.685 | uA | ff_hot vdd=1.32 | 8.4754 | 17.685 | met on the schematic |
-| bias core current window after a 100 us ramp | at least 5, at most 20 | 17.685 | uA | ff_hot vdd=1.32 | 8.4754 | 17.685 | met on the schematic |
-| transmission gate on-resistance, worst over 0.55 to 0.65 V | at most 1 | 0.75687 | kohm | ss_cold | 0.21874 | 0.75687 | met on the schematic |
+| band-pass f0 drift from 27 C over 0 to 85 C, low range | at most 10 | 3.9754 | % | tt | 3.9754 | 3.9754 | met on the schematic (stretch) |
+| integrated output noise, 1 to 10 MHz, band-pass, low range | at most 200 | 146.26 | uV | ff_hot | 116.82 | 146.26 | met on the schematic (stretch) |
+| start-up injector current 20 us after a 10 ns ramp | at most 10 | 2.6601 | nA | ff_hot vdd=1.32 | 0.0034707 | 2.6601 | met on the schematic |
+| start-up injector current 20 us after a 100 us ramp | at most 10 | 2.6601 | nA | ff_hot vdd=1.32 | 0.0034707 | 2.6601 | met on the schematic |
+| bias core current window after a 10 ns ramp | at least 5, at most 20 | 16.8 | uA | ff_hot vdd=1.32 | 9.3127 | 16.8 | met on the schematic |
+| bias core current window after a 100 us ramp | at least 5, at most 20 | 16.8 | uA | ff_hot vdd=1.32 | 9.3127 | 16.8 | met on the schematic |
+| transmission gate on-resistance, worst over 0.55 to 0.65 V | at most 1 | 0.75687 | kohm | ss_cold | 0.15771 | 0.75687 | met on the schematic |
 | decoder outputs that miss the mode table, over all 16 input states | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| low-pass gain at 100 kHz, low range | at least -1.5, at most 1.5 | -0.11898 | dB | ff_hot | -0.11898 | -0.11417 | met on the schematic |
-| high-pass gain at ten times f0, low range | at least -1.5, at most 1.5 | -0.58633 | dB | ff_hot | -0.58633 | -0.49299 | met on the schematic |
-| notch depth against the 100 kHz gain, low range | at most -20 | -35.442 | dB | ff_hot | -44.915 | -35.442 | met on the schematic |
-| notch frequency, low range | at least 1.61, at most 2.99 | 1.6823 | MHz | ss_cold | 1.6823 | 2.837 | met on the schematic |
-| C1 plate driver output impedance at 4.6 MHz, in the filter | at most 50 | 45.655 | ohm | ss_cold | 25.554 | 45.655 | met on the schematic |
-| C2 plate driver output impedance at 4.6 MHz, in the filter | at most 50 | 45.69 | ohm | ss_cold | 25.645 | 45.69 | met on the schematic |
-| buffer DC loop gain, 1.2 pF load | at least 46 | 52.947 | dB | tt | 52.947 | 52.947 | met on the schematic |
-| buffer closed-loop bandwidth, 1.2 pF load | at least 100 | 298.94 | MHz | tt | 298.94 | 298.94 | met on the schematic |
-| buffer phase margin, 1.2 pF load | at least 60 | 64.046 | deg | tt | 64.046 | 64.046 | met on the schematic |
-| OTA gm times its z-node resistance | at least 50 | 62.269 |  | ss_cold | 62.269 | 68.105 | met on the schematic |
-| OTA tail Vds at rest, 0.6 V common mode | at least 0.18 | 0.18937 | V | ss_cold | 0.18937 | 0.18937 | met on the schematic |
-| OTA pair Vgs with body effect, 0.6 V common mode | at most 0.42 | 0.41063 | V | ss_cold | 0.41063 | 0.41063 | met on the schematic |
-| OTA gm change at 0.53 V common mode against 0.6 V | at least -5 | -2.3472 | % | ss_cold | -2.3472 | -2.3472 | met on the schematic |
-| OTA HD3 at 50 mV peak differential, 0.53 to 0.67 V common mode | at most -45 | -46.874 | dB | ss_cold | -46.874 | -46.874 | met on the schematic |
-| OTA HD2 at 50 mV peak differential, 0.53 to 0.67 V common mode | at most -50 | -51.937 | dB | ss_cold | -51.937 | -51.937 | met on the schematic |
+| low-pass gain at 100 kHz, low range | at least -1.5, at most 1.5 | -0.05196 | dB | ss_hot | -0.05196 | -0.031612 | met on the schematic |
+| high-pass gain at ten times f0, low range | at least -1.5, at most 1.5 | -0.34257 | dB | ff_hot | -0.34257 | -0.32047 | met on the schematic |
+| notch depth against the 100 kHz gain, low range | at most -20 | -24.044 | dB | ff_cold | -28.604 | -24.044 | met on the schematic |
+| notch frequency, low range | at least 1.61, at most 2.99 | 1.717 | MHz | ss_hot | 1.717 | 2.7477 | met on the schematic |
+| C1 plate driver output impedance at 4.6 MHz, in the filter | at most 50 | 43.026 | ohm | ss_hot | 24.982 | 43.026 | met on the schematic |
+| C2 plate driver output impedance at 4.6 MHz, in the filter | at most 50 | 42.877 | ohm | ss_hot | 25.018 | 42.877 | met on the schematic |
+| buffer DC loop gain, 1.2 pF load | at least 46 | 52.929 | dB | tt | 52.929 | 52.929 | met on the schematic |
+| buffer closed-loop bandwidth, 1.2 pF load | at least 100 | 200.26 | MHz | tt | 200.26 | 200.26 | met on the schematic |
+| buffer phase margin, 1.2 pF load | at least 60 | 65.055 | deg | tt | 65.055 | 65.055 | met on the schematic |
+| OTA gm times its z-node resistance | at least 50 | 182.88 |  | ss_hot | 182.88 | 280.84 | met on the schematic |
+| OTA tail Vds at rest, 0.6 V common mode | at least 0.18 | 0.20781 | V | ss_cold | 0.20781 | 0.20781 | met on the schematic |
+| OTA pair Vgs with body effect, 0.6 V common mode | at most 0.42 | 0.39219 | V | ss_cold | 0.39219 | 0.39219 | met on the schematic |
+| OTA gm change at 0.53 V common mode against 0.6 V | at least -5 | -2.0072 | % | ss_hot | -2.0072 | -1.1918 | met on the schematic |
+| OTA HD3 at 50 mV peak differential, 0.53 to 0.67 V common mode | at most -45 | -45.216 | dB | ss_cold | -54.309 | -45.216 | met on the schematic |
+| OTA HD2 at 50 mV peak differential, 0.53 to 0.67 V common mode | at most -50 | -67.656 | dB | ss_cold | -78.329 | -67.656 | met on the schematic |
+| OTA tail Vds above its own saturation voltage at the 0.53 V trough | at least 0 | 15.057 | mV | ss_hot | 15.057 | 98.543 | met on the schematic |
+| OTA gm change, own supply 1.08 to 1.32 V, bias cell on the corner's supply | at least -1, at most 1 | 0.79824 | % | ff_cold | 0.59291 | 0.79824 | met on the schematic |
+| OTA tail current change from 1.08 to 1.32 V, bias cell alone | at least -0.4, at most 0.4 | 0.036447 | % | ss_cold | 0.026232 | 0.036447 | met on the schematic |
+| least Vds over its saturation voltage in the bias cell, 1.08 V | at least 20 | 71.716 | mV | ss_hot | 71.716 | 101.42 | met on the schematic |
+| OTA tail current over 40 mismatch samples, sigma over mean, bias cell alone | at most 0.007 | 0.0087832 |  | tt, sigma/mean of 40 samples | 0.0087832 | 0.0087832 | missed on the schematic |
+| band-pass f0 shift from 1.08 to 1.32 V, low range | at most 2 | 0.82707 | % | ff_cold | 0.58042 | 0.82707 | met on the schematic |
+| band-pass f0 shift from 1.08 to 1.32 V, high range | at most 2 | 0.87252 | % | ff_cold | 0.66122 | 0.87252 | met on the schematic |
+| band-pass f0, low range, over 40 mismatch samples, every sample | at least 1.61, at most 2.99 | 1.6603 | MHz | ss_hot sample 21 | 1.6603 | 2.8535 | met on the schematic |
+| band-pass f0, high range, over 40 mismatch samples, every sample | at least 3.22, at most 5.98 | 3.3948 | MHz | ss_hot sample 21 | 3.3948 | 5.7169 | met on the schematic |
+| THD at 100 mVpp at f0, low range, over 40 mismatch samples, every sample | at most -40 | -39.184 | dB | ss_cold sample 25 | -46.045 | -39.184 | missed on the schematic |
+
+The drawn cell alone, extracted:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| VDBA transconductance, high range over low range, extracted cell alone | at least 1.9, at most 2.1 | 1.9923 |  | ff_hot | 1.9923 | 2.0073 | met |
 
 ## Running it
 
-On a fresh machine with the IHP SG13G2 kit under PDK_ROOT, ngspice and signoff:
+On a fresh machine with the IHP SG13G2 kit under PDK_ROOT, ngspice, KLayout's Python module and signoff:
 
     make setup && make main     # installs the Python packages, then the band-pass response at typical
-    make test                   # pytest, signoff run on every configuration, and the open items
+    make test                   # the layout, its rule check, pytest, signoff run on every configuration, and the open items
+    make crossings              # each block's shortest bench at the crossings outside CI, into doc/crossings.rst
 
 The project needs the sign-off command `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While items in signoff/pending are open, the verdict is SIGNOFF OPEN.
