@@ -112,11 +112,11 @@ The tables below are build/signoff/nosvdba/spec/table.md and build/signoff/vdba/
 | band-pass f0, high range, over 40 mismatch samples, every sample | at least 3.22, at most 5.98 | 3.3948 | MHz | ss_hot sample 21 | 3.3948 | 5.7169 | met on the schematic |
 | THD at 100 mVpp at f0, low range, over 40 mismatch samples, every sample | at most -40 | -39.184 | dB | ss_cold sample 25 | -46.045 | -39.184 | missed on the schematic |
 
-The drawn cell alone, extracted:
+The drawn cell alone, extracted, in benches/vdba.sp. Its bench takes vbn and vbb from the bias cell, which is not drawn and is simulated from its schematic, so signoff holds this row open in signoff/pending although its figure is inside the limits:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VDBA transconductance, high range over low range, extracted cell alone | at least 1.9, at most 2.1 | 1.9923 |  | ff_hot | 1.9923 | 2.0073 | met |
+| VDBA transconductance, high range over low range, extracted cell alone | at least 1.9, at most 2.1 | 1.9923 |  | ff_hot | 1.9923 | 2.0073 | met on the schematic |
 
 ## Running it
 
