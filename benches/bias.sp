@@ -8,25 +8,25 @@ Xbias vbn vbb vdd 0 bias
 * MEASURED TAIL DEVICE
 * Its own mismatch is left out, so that a mismatch run sees only what the bias cell gives every tail.
 Vtail tail 0 0.2
-Xtail_top tail vbn tail_mid 0 sg13_lv_nmos w=76.8u l=1u ng=16 mm_ok=0
+Xtail_top tail vbn tail_mid 0 sg13_lv_nmos w=76.8u l=2u ng=16 mm_ok=0
 Xtail tail_mid vbn 0 0 sg13_lv_nmos w=76.8u l=4u ng=16 mm_ok=0
 
 * GATE LOAD OF THE FILTER
 * Seven more OTA tail devices on vbn, and the tail and sink of each of the four buffers on vbb.
 Vload load 0 0.2
-Xota1t load vbn mid1 0 sg13_lv_nmos w=76.8u l=1u ng=16
+Xota1t load vbn mid1 0 sg13_lv_nmos w=76.8u l=2u ng=16
 Xota1 mid1 vbn 0 0 sg13_lv_nmos w=76.8u l=4u ng=16
-Xota2t load vbn mid2 0 sg13_lv_nmos w=76.8u l=1u ng=16
+Xota2t load vbn mid2 0 sg13_lv_nmos w=76.8u l=2u ng=16
 Xota2 mid2 vbn 0 0 sg13_lv_nmos w=76.8u l=4u ng=16
-Xota3t load vbn mid3 0 sg13_lv_nmos w=76.8u l=1u ng=16
+Xota3t load vbn mid3 0 sg13_lv_nmos w=76.8u l=2u ng=16
 Xota3 mid3 vbn 0 0 sg13_lv_nmos w=76.8u l=4u ng=16
-Xota4t load vbn mid4 0 sg13_lv_nmos w=76.8u l=1u ng=16
+Xota4t load vbn mid4 0 sg13_lv_nmos w=76.8u l=2u ng=16
 Xota4 mid4 vbn 0 0 sg13_lv_nmos w=76.8u l=4u ng=16
-Xota5t load vbn mid5 0 sg13_lv_nmos w=76.8u l=1u ng=16
+Xota5t load vbn mid5 0 sg13_lv_nmos w=76.8u l=2u ng=16
 Xota5 mid5 vbn 0 0 sg13_lv_nmos w=76.8u l=4u ng=16
-Xota6t load vbn mid6 0 sg13_lv_nmos w=76.8u l=1u ng=16
+Xota6t load vbn mid6 0 sg13_lv_nmos w=76.8u l=2u ng=16
 Xota6 mid6 vbn 0 0 sg13_lv_nmos w=76.8u l=4u ng=16
-Xota7t load vbn mid7 0 sg13_lv_nmos w=76.8u l=1u ng=16
+Xota7t load vbn mid7 0 sg13_lv_nmos w=76.8u l=2u ng=16
 Xota7 mid7 vbn 0 0 sg13_lv_nmos w=76.8u l=4u ng=16
 Xbuf1 load vbb 0 0 sg13_lv_nmos w=16u l=2u ng=4
 Xbuf2 load vbb 0 0 sg13_lv_nmos w=16u l=2u ng=4

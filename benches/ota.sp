@@ -29,7 +29,7 @@ Vz z 0 0.6
 * The drawn cell's devices are renumbered in extraction, so the tail's saturation voltage is read
 * from a copy of one tail device at the same gate and drain voltages.
 Erep rep_d 0 xdut.sa 0 1
-XTrep rep_d vbn rep_m 0 sg13_lv_nmos w=76.8u l=1u ng=16
+XTrep rep_d vbn rep_m 0 sg13_lv_nmos w=76.8u l=2u ng=16
 XTrep_bottom rep_m vbn 0 0 sg13_lv_nmos w=76.8u l=4u ng=16
 
 .control

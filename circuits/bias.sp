@@ -49,7 +49,7 @@ XM11 vcp n1 vss vss sg13_lv_nmos w={unit_w/8} l=4u ng=1 $ its sink, about 0.7 uA
 * much into the first cut's denser diode, which the buffers' tails and sinks mirror.
 XM5 p5 n2 vdd vdd sg13_lv_pmos w=64u l=4u ng=8 $ one core current, the pair's
 XM5C vbn vcp p5 vdd sg13_lv_pmos w=64u l=0.5u ng=8
-XM6T vbn vbn m6 vss sg13_lv_nmos w=76.8u l=1u ng=16
+XM6T vbn vbn m6 vss sg13_lv_nmos w=76.8u l=2u ng=16
 XM6 m6 vbn vss vss sg13_lv_nmos w=76.8u l=4u ng=16
 XM13 p13 n2 vdd vdd sg13_lv_pmos w=80u l=4u ng=10
 XM13C vbb vcp p13 vdd sg13_lv_pmos w=80u l=0.5u ng=10

@@ -4,7 +4,7 @@
 * Each gate line comes from a stack of a cascode replica over a device in triode, both at a
 * quarter of the mirror current. The triode device sets the mirror Vds and tracks the mirror's
 * own saturation voltage over corners, which a plain diode would not.
-XBST vcp vbn mbs vss sg13_lv_nmos w=19.2u l=1u ng=4 $ a quarter of one tail
+XBST vcp vbn mbs vss sg13_lv_nmos w=19.2u l=2u ng=4 $ a quarter of one tail
 XBS mbs vbn vss vss sg13_lv_nmos w=19.2u l=4u ng=4
 XBPT vcp vcp ypc vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ a quarter of one PMOS cascode
 XBPB ypc vcp vdd vdd sg13_lv_pmos w=4u l=4u ng=1 $ sets the PMOS mirror Vsd near 0.2 V
@@ -21,9 +21,9 @@ XNA dna n sa vss sg13_lv_nmos w=10u l=3u ng=2
 * The tail current follows the common-mode trough through the kit's high NMOS output conductance,
 * and the second OTA turns that gm change into most of the HD2 at vout. Each tail device is a
 * self-cascode, a short device over a long one on the same gate, which needs no more headroom.
-XTA1T sa vbn mta1 vss sg13_lv_nmos w=76.8u l=1u ng=16 $ wide for a low Vdsat at the 0.53 V trough
+XTA1T sa vbn mta1 vss sg13_lv_nmos w=76.8u l=2u ng=16 $ wide for a low Vdsat at the 0.53 V trough
 XTA1 mta1 vbn vss vss sg13_lv_nmos w=76.8u l=4u ng=16 $ one pair current
-XTA2T sa vbn mta2 vss sg13_lv_nmos w=76.8u l=1u ng=16
+XTA2T sa vbn mta2 vss sg13_lv_nmos w=76.8u l=2u ng=16
 XTA2 mta2 vbn vss vss sg13_lv_nmos w=76.8u l=4u ng=16
 * The PMOS mirrors are wide-swing cascodes, so every mirror device sees the same Vsd whatever
 * the supply and gm holds within 1% from 1.08 to 1.32 V.
@@ -46,9 +46,9 @@ XMOA zca casa vss vss sg13_lv_nmos w=8u l=0.5u ng=2 $ sinks the n-side current f
 * conductance at twice the current and give only 1.91 times the gm.
 XPB dpb p sb vss sg13_lv_nmos w=10u l=3u ng=2
 XNB dnb n sb vss sg13_lv_nmos w=10u l=3u ng=2
-XTB1T sb tg mtb1 vss sg13_lv_nmos w=76.8u l=1u ng=16
+XTB1T sb tg mtb1 vss sg13_lv_nmos w=76.8u l=2u ng=16
 XTB1 mtb1 tg vss vss sg13_lv_nmos w=76.8u l=4u ng=16
-XTB2T sb tg mtb2 vss sg13_lv_nmos w=76.8u l=1u ng=16
+XTB2T sb tg mtb2 vss sg13_lv_nmos w=76.8u l=2u ng=16
 XTB2 mtb2 tg vss vss sg13_lv_nmos w=76.8u l=4u ng=16
 XLPB mpb dpb vdd vdd sg13_lv_pmos w=24u l=0.4u ng=6
 XCLPB dpb vcp mpb vdd sg13_lv_pmos w=16u l=0.5u ng=4
