@@ -68,7 +68,7 @@ PMOS mirrors of w=8u l=1u were tried for matching. Their saturation voltage (abo
 
 Tails out of saturation at the common-mode trough
 -------------------------------------------------
-At ss_hot the first cut's tails (w=9.6u l=2u, two per OTA) sat 35 mV below their own saturation voltage at the 0.53 V trough. Wider tails lower the saturation voltage and a longer pair lowers its threshold. On the ota bench at ss_hot, with two tails of w=38.4u l=2u, the margin was -35 mV for a w=6u l=2u pair, -20 mV for w=9u l=3u and +11 mV for w=10u l=3u. A w=12u l=3u pair gave +37 mV but an HD3 of -43.8 dB at ss_cold. The pair was then w=10u l=3u. The final pair has the same size in two fingers, on self-cascode tails (see below), and keeps 15 mV at ss_hot on the drawn cell (whole run).
+At ss_hot the first cut's tails (w=9.6u l=2u, two per OTA) sat 35 mV below their own saturation voltage at the 0.53 V trough. Wider tails lower the saturation voltage and a longer pair lowers its threshold. On the ota bench at ss_hot, with two tails of w=38.4u l=2u, the margin was -35 mV for a w=6u l=2u pair, -20 mV for w=9u l=3u and +11 mV for w=10u l=3u. A w=12u l=3u pair gave +37 mV but an HD3 of -43.8 dB at ss_cold. The pair was then w=10u l=3u. The final pair has the same size in two fingers, on self-cascode tails (see below), and keeps 9.6 mV at ss_hot on the drawn cell (whole run).
 
 Buffers starved by the sparser tails
 ------------------------------------
@@ -76,21 +76,22 @@ The wider tails moved the vbn diode to the same lower current density, and the b
 
 HD2 from the tail
 -----------------
-After the cascodes, thd at ss_cold was -40.5 dB, almost all HD2, while the OTA's own HD2 at 50 mV peak was below -66 dB. The gm still fell 3.0% at the 0.53 V common mode. Tying the pairs' bulk to their source in simulation changed neither figure, so body effect is not the cause. The tail current itself fell 4.9% over the 70 mV trough, from the kit's high NMOS output conductance, and the second OTA's common mode swings with the signal. A cascode on the tail does not fit above the trough. Three attempts were made, each on the thd and ota benches at ss_cold on the schematic:
+After the cascodes, thd at ss_cold was -40.5 dB, almost all HD2, while the OTA's own HD2 at 50 mV peak was below -66 dB. The gm still fell 3.0% at the 0.53 V common mode. Tying the pairs' bulk to their source in simulation changed neither figure, so body effect is not the cause. The tail current itself fell 4.9% over the 70 mV trough, from the kit's high NMOS output conductance, and the second OTA's common mode swings with the signal. A cascode on the tail does not fit above the trough. The attempts, each on the thd and ota benches at ss_cold:
 
-- Tails of L = 4 um (w=76.8u): the gm fall went from 3.0 to 2.5% and thd from -40.5 to -41.8 dB.
-- Self-cascode tails, a w=76.8u l=1u device over each long one: 1.8% and -42.9 dB. A top device of twice the width gave 1.4% and the same -42.9 dB.
-- The same with ideal current sources for the tails of OTA A, as a diagnostic only: thd -54.1 dB and HD2 -62.9 dB.
+- Tails of L = 4 um (w=76.8u), on the schematic: the gm fall went from 3.0 to 2.5% and thd from -40.5 to -41.8 dB.
+- Self-cascode tails, a w=76.8u l=1u device over each long one, on the schematic: 1.8% and -42.9 dB. A top device of twice the width gave 1.4% and the same -42.9 dB. On the drawn cell this gave -41.15 dB, and 5 of 80 mismatch samples at ss_cold and ss_hot above -40 dB (-39.18 dB worst).
+- Ideal current sources for the tails of OTA A, as a diagnostic only: -54.1 dB, HD2 -62.9 dB. The tail still sets the HD2.
+- The top device's length, with the drawn cell's wiring loads added to the schematic: l=0.5u gave -38.8 dB (w=38.4u) and -38.4 dB (w=19.2u), l=1.5u -42.5 dB, l=2u -43.0 dB, and w=153.6u l=2u -42.4 dB.
 
-The ideal tail shows that the tail still sets the HD2, through its output conductance and the capacitance of the wide devices and their wiring on the source node, which a wider top device adds back. The self-cascode is in the design. On the drawn cell thd_low is -41.15 dB worst (ss_cold, whole run), and over 40 mismatch samples at ss_cold and ss_hot 5 of 80 samples lie between -40 and -39.18 dB, so thd_mismatch stays pending with this figure.
+The tails are now w=76.8u l=2u over w=76.8u l=4u. On the drawn cell thd_low is -42.10 dB worst (ss_cold) and thd_mismatch -40.28 dB worst over 80 samples (ss_cold, whole run), so both are met, with 0.28 dB of margin under mismatch. The longer top device costs trough margin, which is 9.6 mV at ss_hot.
 
 Buffer phase margin with the full Z-node allowance
 --------------------------------------------------
-With 0.35 pF on each Z node, pm_w2 was 48.6 deg at ff_cold. A compensation capacitor of w=16u gave 59 deg but 53 ohm at 4.6 MHz from the plate drivers at ss_hot, and w=12u gave 36 deg. A longer zero resistor (l=24u) lost up to 50 deg. The buffer now has w=14.5u and a zero resistor of l=10u. The stability bench on the final schematic with 0.35 pF on both Z nodes, run at the five corners outside CI, gives 54.2 deg worst (pm_w2, ff_cold), and on the drawn cell pm_w2 is 49.8 deg worst (ff_cold, whole run), against the 45 deg row.
+With 0.35 pF on each Z node, pm_w2 was 48.6 deg at ff_cold. A compensation capacitor of w=16u gave 59 deg but 53 ohm at 4.6 MHz from the plate drivers at ss_hot, and w=12u gave 36 deg. A longer zero resistor (l=24u) lost up to 50 deg. The buffer now has w=14.5u and a zero resistor of l=10u. The stability bench on the final schematic with 0.35 pF on both Z nodes, run at the five corners outside CI, gives 54.2 deg worst (pm_w2, ff_cold), and on the drawn cell pm_w2 is 49.7 deg worst (ff_cold, whole run), against the 45 deg row.
 
 Bias core followed the supply
 -----------------------------
-The first cut's beta multiplier (K = 4, plain mirrors) raised its core current by 12.3% from 1.08 to 1.32 V at ss_cold. The core's PMOS mirror now has low-voltage cascodes, the sixteen units of K = 16 sit under a cascode whose gate is driven by a one-device gain boost, and both output legs are cascoded. A plain cascode over the units still let 8 mV of the supply range reach their drains (0.28% of current). On the bias bench the tail current moves 0.03 to 0.05% from 1.08 to 1.32 V at the five corners, and the band-pass f0 moves 0.58 to 0.87% (supply bench, whole run). With the cascodes, the cascode bias is still off when the injector first fires, so a small kick device charges n1 through a switch gated with the injector.
+The first cut's beta multiplier (K = 4, plain mirrors) raised its core current by 12.3% from 1.08 to 1.32 V at ss_cold. The core's PMOS mirror now has low-voltage cascodes, the sixteen units of K = 16 sit under a cascode whose gate is driven by a one-device gain boost, and both output legs are cascoded. A plain cascode over the units still let 8 mV of the supply range reach their drains (0.28% of current). On the bias bench the tail current moves 0.03 to 0.05% from 1.08 to 1.32 V at the five corners, and the band-pass f0 moves 0.57 to 0.86% (supply bench, whole run). With the cascodes, the cascode bias is still off when the injector first fires, so a small kick device charges n1 through a switch gated with the injector.
 
 Bias cell mismatch
 ------------------
@@ -99,9 +100,9 @@ The bias cell's own share of the tail current's sigma was budgeted at 0.7% (row 
 - K = 16 with the unit at 0.8 of a w=6u l=2u pair and rppd of w=1u l=49u: 1.33%.
 - rppd of w=2u l=98u: 1.30%.
 - The unit at 8/9 of the pair with a 9:8 leg: 1.26%, but 44.6 uA at tt and the ff_hot core near 18.6 uA, so it was not kept.
-- The unit a copy of the final w=10u l=3u pair and the vbn diode a copy of one self-cascode tail: 0.88% (whole run).
+- The unit a copy of the final w=10u l=3u pair and the vbn diode a copy of one self-cascode tail: 0.88%, and 0.82% with the final tails (whole run).
 
-Rerun with the kit's per-device mismatch switch, the unit diode XM1 alone gave about 0.9% of the 1.1% core share in the second attempt. Its area is tied to the core current by the density rule, and that current is capped by the 20 uA window and the bias cell's power. The row stays pending at 0.88%. The f0 rows over 40 samples at ss_hot and ff_cold, which carry the whole mismatch budget, are met.
+Rerun with the kit's per-device mismatch switch, the unit diode XM1 alone gave about 0.9% of the 1.1% core share in the second attempt. Its area is tied to the core current by the density rule, and that current is capped by the 20 uA window and the bias cell's power. The row stays pending at 0.82%. The f0 rows over 40 samples at ss_hot and ff_cold, which carry the whole mismatch budget, are met.
 
 The drawn pair's narrow fingers
 -------------------------------
@@ -119,7 +120,7 @@ The third is in the design. Under 40 samples at tt the f0 sigma was the same (1.
 
 Linearity after centring
 ------------------------
-Centring f0 lowers every current, and the pairs' HD3 follows their overdrive. With the self-cascode tails and f0 near its centre, the ota bench gave at ss_cold and ss_hot, for pairs of L = 3 um with two fingers: w=8u -47.3 dB HD3 and a trough margin of -14 mV, w=9u -46.1 dB and +3 mV, w=10u -45.0 dB and +18 mV, w=11u -44.5 dB and +26 mV. The pair is w=10u, which meets both rows (HD3 -45.2 dB, margin 15 mV on the drawn cell, whole run).
+Centring f0 lowers every current, and the pairs' HD3 follows their overdrive. With the self-cascode tails and f0 near its centre, the ota bench gave at ss_cold and ss_hot, for pairs of L = 3 um with two fingers: w=8u -47.3 dB HD3 and a trough margin of -14 mV, w=9u -46.1 dB and +3 mV, w=10u -45.0 dB and +18 mV, w=11u -44.5 dB and +26 mV. The pair is w=10u. With the final tails it meets both rows on the drawn cell (HD3 -45.3 dB, margin 9.6 mV, whole run).
 
 Buffer bench window
 -------------------

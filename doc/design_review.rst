@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 1
      - ss_cold, band-pass, 100 mVpp at f0. The second OTA's inputs carry a 56 mV peak common mode, so a tail budgeted at 0.12 V leaves saturation at the trough and gives HD2 near -34 dB.
      - blocks thd_low
-     - Headroom budgeted at 0.53 V common mode. The pairs are w=10u l=3u in two fingers on wide self-cascode tails. At ss_cold the tail keeps 0.208 V at rest and the pair Vgs is 0.392 V. Met.
+     - Headroom budgeted at 0.53 V common mode. The pairs are w=10u l=3u in two fingers on wide self-cascode tails. At ss_cold the tail keeps 0.207 V at rest and the pair Vgs is 0.393 V. Met.
      - ota rows ota_tail_vds, ota_pair_vgs (ss_cold), ota_tail_margin, ota_gm_trough (every corner); thd_low
    * - 2
      - ss_cold, band-pass. A minimum-length transmission gate ahead of drive2 swings from 1.7 to 23 kohm over 100 mVpp and adds about -40 dB HD2.
@@ -25,12 +25,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 3
      - ss_cold. The OTA's HD3 from the real gm/Id is -37 to -41 dB, not the square-law -45 dB.
      - degrades the thd_low margin
-     - Longer pairs at a lower threshold. OTA HD3 is -45.2 dB worst (ss_cold) and HD2 -67.7 dB. Met, with 0.2 dB of margin on HD3.
+     - Longer pairs at a lower threshold. OTA HD3 is -45.3 dB worst (ss_cold) and HD2 -67.0 dB. Met, with 0.3 dB of margin on HD3.
      - ota rows ota_hd3, ota_hd2 at every corner; thd_low
    * - 4
      - tt, high range. A buffer driving vout at 150 MHz needs 200 uA for 60 deg, and the OTAs need 90 uA each.
      - risk to pm_w2, power margin
-     - One two-stage Miller buffer serves all four places, 200 MHz closed loop and 65.1 deg in 1.2 pF at tt. The worst margin in the filter is 49.8 deg (pm_w2, ff_cold). Power is 1.091 mW. Met.
+     - One two-stage Miller buffer serves all four places, 200 MHz closed loop and 65.1 deg in 1.2 pF at tt. The worst margin in the filter is 49.7 deg (pm_w2, ff_cold). Power is 1.091 mW. Met.
      - stability rows pm_w1, pm_w2, pm_drive2, pm_drive3; buffer rows; power_high
    * - 5
      - Any corner. The plate drivers' inductive output impedance lowers the range ratio by 2.2% at 100 ohm.
@@ -50,27 +50,27 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 8
      - ff, 0 C, 1.32 V, bcs passives: f0 is 3.09 MHz (low range), 6.18 MHz (high) and the notch 3.08 MHz, outside their windows, and ss_hot sits 0.9% inside.
      - blocks bp_f0_low, bp_f0_high
-     - Two more locked corners, ss_hot and ff_cold. The supply-independent bias and OTAs narrowed the spread of f0 from 1.90 to 1.60, and rppd centres it at the window's geometric middle from the measured ends: f0_low 1.726 to 2.765 MHz, f0_high 3.467 to 5.563 MHz, notch 1.717 to 2.748 MHz. Met.
+     - Two more locked corners, ss_hot and ff_cold. The supply-independent bias and OTAs narrowed the spread of f0 from 1.90 to 1.60, and rppd centres it at the window's geometric middle from the measured ends: f0_low 1.729 to 2.762 MHz, f0_high 3.474 to 5.556 MHz, notch 1.721 to 2.744 MHz. Met.
      - every row at five corners; bp_f0_low, bp_f0_high, notch_f
    * - 9
      - ss_cold: f0 rises 13.6% from 1.08 to 1.32 V. The bias core current rises 12.3%, and the OTAs' uncascoded PMOS output mirrors add about half of the shift.
      - blocks the f0 budget
-     - Cascoded bias core with K = 16 and cascoded legs (tail current within 0.05% over supply), wide-swing cascoded OTA mirrors (gm within 0.80%). f0 moves 0.87% worst (high range, ff_cold). Met.
+     - Cascoded bias core with K = 16 and cascoded legs (tail current within 0.05% over supply), wide-swing cascoded OTA mirrors (gm within 0.79%). f0 moves 0.86% worst (high range, ff_cold). Met.
      - supply rows f0_supply_low, f0_supply_high; ota row ota_gm_supply; bias row bias_supply
    * - 10
      - ss_hot, 100 mVpp at f0: the tails sit 5 mV inside triode at rest and 60 mV at the 0.53 V trough, and gm times Z-node resistance is 51.9.
      - degrades the thd_low margin, risks the OTA rows
-     - Self-cascode tails four times sparser than the first cut's, and a pair Vgs of 0.394 V at ss_hot. The tail keeps 15 mV above its own saturation voltage at the trough (ss_hot), and gm times Z-node resistance is 183. Met.
+     - Self-cascode tails four times sparser than the first cut's. The tail keeps 9.6 mV above its own saturation voltage at the trough (ss_hot), and gm times Z-node resistance is 183. Met.
      - ota rows ota_tail_margin, ota_gm_rz, ota_gm_trough at every corner; thd_mismatch at ss_hot
    * - 11
      - ss_cold, THD under mismatch: 16 samples give -45.3 to -41.3 dB against -40 dB.
      - risks thd_low under mismatch
-     - HD2 comes from the tail current following the common-mode trough. Longer tails and self-cascode tails improved the nominal, but over 40 samples at ss_cold and ss_hot 5 of 80 lie above -40 dB (-39.18 dB worst). The nominal thd_low is -41.15 dB worst (ss_cold). Unmet, in the pending list with its attempts.
+     - HD2 comes from the tail current following the common-mode trough. Self-cascode tails (w=76.8u l=2u over l=4u) lower it: thd_low is -42.10 dB worst (ss_cold), and over 40 samples at ss_cold and ss_hot every sample stays at or below -40.28 dB. Met, with 0.28 dB of margin under mismatch.
      - thd_mismatch (40 samples at ss_cold and ss_hot); thd_low
    * - 12
      - f0 under mismatch: sigma 1.7% at tt and 2.2% at ss_cold, so at ss_hot one sigma leaves the window.
      - blocks f0 at the window's ends under mismatch
-     - K = 16 raises the core's I R drop to about 130 mV, the vbn diode is a copy of one tail, and f0 sits near the window's middle. Over 40 samples f0_low stays within 1.660 to 2.854 MHz at ss_hot and ff_cold. Met. The bias cell's own share of the tail current's sigma is 0.88% against a 0.7% budget, which is pending.
+     - K = 16 raises the core's I R drop to about 130 mV, the vbn diode is a copy of one tail, and f0 sits near the window's middle. Over 40 samples f0_low stays within 1.674 to 2.827 MHz at ss_hot and ff_cold. Met. The bias cell's own share of the tail current's sigma is 0.82% against a 0.7% budget, which is pending.
      - bp_f0_low_mismatch, bp_f0_high_mismatch (40 samples at ss_hot and ff_cold); f0_ratio_mismatch; bias_mismatch
    * - 13
      - The budget's room left out rppd's own drift, and the power table counted two OTAs where four run in the high range.

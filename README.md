@@ -52,22 +52,22 @@ The tables below are build/signoff/nosvdba/spec/table.md and build/signoff/vdba/
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| band-pass f0, low range (2.3 MHz +-30%) | at least 1.61, at most 2.99 | 1.7255 | MHz | ss_hot | 1.7255 | 2.7649 | met on the schematic |
-| band-pass f0, high range (4.6 MHz +-30%) | at least 3.22, at most 5.98 | 3.4668 | MHz | ss_hot | 3.4668 | 5.5626 | met on the schematic |
-| f0 high range over f0 low range (2.00 +-5%) | at least 1.9, at most 2.1 | 2.0127 |  | ff_hot | 2.0092 | 2.0127 | met on the schematic |
-| f0 ratio over 40 mismatch samples, every sample | at least 1.9, at most 2.1 | 2.0546 |  | tt sample 21 | 1.97 | 2.0546 | met on the schematic |
-| band-pass Q, low range | at least 0.7, at most 1.4 | 1.0798 |  | ff_cold | 1.0515 | 1.0798 | met on the schematic |
+| band-pass f0, low range (2.3 MHz +-30%) | at least 1.61, at most 2.99 | 1.7291 | MHz | ss_hot | 1.7291 | 2.7616 | met on the schematic |
+| band-pass f0, high range (4.6 MHz +-30%) | at least 3.22, at most 5.98 | 3.4742 | MHz | ss_hot | 3.4742 | 5.5558 | met on the schematic |
+| f0 high range over f0 low range (2.00 +-5%) | at least 1.9, at most 2.1 | 2.0124 |  | ff_hot | 2.0092 | 2.0124 | met on the schematic |
+| f0 ratio over 40 mismatch samples, every sample | at least 1.9, at most 2.1 | 2.0712 |  | tt sample 21 | 1.9566 | 2.0712 | met on the schematic |
+| band-pass Q, low range | at least 0.7, at most 1.4 | 1.0797 |  | ff_cold | 1.0517 | 1.0797 | met on the schematic |
 | band-pass Q, high range | at least 0.7, at most 1.4 | 1.1885 |  | ff_cold | 1.1333 | 1.1885 | met on the schematic |
-| band-pass peak gain, low range | at least -1.5, at most 1.5 | 0.50996 | dB | ff_cold | 0.24964 | 0.50996 | met on the schematic |
-| band-pass peak gain, high range | at least -1.5, at most 1.5 | 1.3157 | dB | ff_cold | 0.87429 | 1.3157 | met on the schematic |
-| THD at 100 mVpp input at f0, band-pass, low range | at most -40 | -41.154 | dB | ss_cold | -44.978 | -41.154 | met on the schematic |
+| band-pass peak gain, low range | at least -1.5, at most 1.5 | 0.50989 | dB | ff_cold | 0.251 | 0.50989 | met on the schematic |
+| band-pass peak gain, high range | at least -1.5, at most 1.5 | 1.3153 | dB | ff_cold | 0.87441 | 1.3153 | met on the schematic |
+| THD at 100 mVpp input at f0, band-pass, low range | at most -40 | -42.102 | dB | ss_cold | -45.139 | -42.102 | met on the schematic |
 | supply power, high range, idle | at most 1.2 | 1.0914 | mW | tt | 1.0914 | 1.0914 | met on the schematic |
-| 2.3 MHz tone gain from a transient that starts at the supply ramp (typical) | at least -3, at most 1.5 | 0.35348 | dB | tt | 0.35348 | 0.35348 | met on the schematic |
-| 2.3 MHz tone gain from a transient that starts at the supply ramp | at least -3, at most 1.5 | 0.35348 | dB | tt | -1.1469 | 0.35348 | met on the schematic |
-| phase margin, buffer of the first VDBA | at least 45 | 70.916 | deg | ff_cold | 70.916 | 81.221 | met on the schematic |
-| phase margin, buffer of the second VDBA (filter output) | at least 45 | 49.806 | deg | ff_cold | 49.806 | 63.557 | met on the schematic |
-| phase margin, driver of the C1 plate (input V2) | at least 45 | 79.502 | deg | ff_cold | 79.502 | 88.013 | met on the schematic |
-| phase margin, driver of the C2 plate (input V3) | at least 45 | 58.706 | deg | ff_cold | 58.706 | 73.82 | met on the schematic |
+| 2.3 MHz tone gain from a transient that starts at the supply ramp (typical) | at least -3, at most 1.5 | 0.35423 | dB | tt | 0.35423 | 0.35423 | met on the schematic |
+| 2.3 MHz tone gain from a transient that starts at the supply ramp | at least -3, at most 1.5 | 0.35423 | dB | tt | -1.1283 | 0.35423 | met on the schematic |
+| phase margin, buffer of the first VDBA | at least 45 | 70.814 | deg | ff_cold | 70.814 | 81.145 | met on the schematic |
+| phase margin, buffer of the second VDBA (filter output) | at least 45 | 49.705 | deg | ff_cold | 49.705 | 63.465 | met on the schematic |
+| phase margin, driver of the C1 plate (input V2) | at least 45 | 79.501 | deg | ff_cold | 79.501 | 88.011 | met on the schematic |
+| phase margin, driver of the C2 plate (input V3) | at least 45 | 58.653 | deg | ff_cold | 58.653 | 73.695 | met on the schematic |
 | current in the bias core's rppd branch 20 us after a 10 ns supply ramp | at least 2 | 9.3127 | uA | ss_cold vdd=1.08 | 9.3127 | 16.8 | met on the schematic |
 | current in the bias core's rppd branch 20 us after a 100 us supply ramp | at least 2 | 9.3127 | uA | ss_cold vdd=1.08 | 9.3127 | 16.8 | met on the schematic |
 | band-pass f0 of the Verilog-A model against the transistors, low range | at most 5 |  | % |  |  |  | not measured |
@@ -78,45 +78,45 @@ The tables below are build/signoff/nosvdba/spec/table.md and build/signoff/vdba/
 | hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| band-pass f0 drift from 27 C over 0 to 85 C, low range | at most 10 | 3.9754 | % | tt | 3.9754 | 3.9754 | met on the schematic (stretch) |
-| integrated output noise, 1 to 10 MHz, band-pass, low range | at most 200 | 146.26 | uV | ff_hot | 116.82 | 146.26 | met on the schematic (stretch) |
+| band-pass f0 drift from 27 C over 0 to 85 C, low range | at most 10 | 4.0727 | % | tt | 4.0727 | 4.0727 | met on the schematic (stretch) |
+| integrated output noise, 1 to 10 MHz, band-pass, low range | at most 200 | 146.18 | uV | ff_hot | 116.96 | 146.18 | met on the schematic (stretch) |
 | start-up injector current 20 us after a 10 ns ramp | at most 10 | 2.6601 | nA | ff_hot vdd=1.32 | 0.0034707 | 2.6601 | met on the schematic |
 | start-up injector current 20 us after a 100 us ramp | at most 10 | 2.6601 | nA | ff_hot vdd=1.32 | 0.0034707 | 2.6601 | met on the schematic |
 | bias core current window after a 10 ns ramp | at least 5, at most 20 | 16.8 | uA | ff_hot vdd=1.32 | 9.3127 | 16.8 | met on the schematic |
 | bias core current window after a 100 us ramp | at least 5, at most 20 | 16.8 | uA | ff_hot vdd=1.32 | 9.3127 | 16.8 | met on the schematic |
 | transmission gate on-resistance, worst over 0.55 to 0.65 V | at most 1 | 0.75687 | kohm | ss_cold | 0.15771 | 0.75687 | met on the schematic |
 | decoder outputs that miss the mode table, over all 16 input states | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| low-pass gain at 100 kHz, low range | at least -1.5, at most 1.5 | -0.05196 | dB | ss_hot | -0.05196 | -0.031612 | met on the schematic |
-| high-pass gain at ten times f0, low range | at least -1.5, at most 1.5 | -0.34257 | dB | ff_hot | -0.34257 | -0.32047 | met on the schematic |
-| notch depth against the 100 kHz gain, low range | at most -20 | -24.044 | dB | ff_cold | -28.604 | -24.044 | met on the schematic |
-| notch frequency, low range | at least 1.61, at most 2.99 | 1.717 | MHz | ss_hot | 1.717 | 2.7477 | met on the schematic |
-| C1 plate driver output impedance at 4.6 MHz, in the filter | at most 50 | 43.026 | ohm | ss_hot | 24.982 | 43.026 | met on the schematic |
-| C2 plate driver output impedance at 4.6 MHz, in the filter | at most 50 | 42.877 | ohm | ss_hot | 25.018 | 42.877 | met on the schematic |
+| low-pass gain at 100 kHz, low range | at least -1.5, at most 1.5 | -0.052365 | dB | ss_hot | -0.052365 | -0.031608 | met on the schematic |
+| high-pass gain at ten times f0, low range | at least -1.5, at most 1.5 | -0.34084 | dB | ff_hot | -0.34084 | -0.32032 | met on the schematic |
+| notch depth against the 100 kHz gain, low range | at most -20 | -24.033 | dB | ff_cold | -28.578 | -24.033 | met on the schematic |
+| notch frequency, low range | at least 1.61, at most 2.99 | 1.7207 | MHz | ss_hot | 1.7207 | 2.7444 | met on the schematic |
+| C1 plate driver output impedance at 4.6 MHz, in the filter | at most 50 | 43.025 | ohm | ss_hot | 24.981 | 43.025 | met on the schematic |
+| C2 plate driver output impedance at 4.6 MHz, in the filter | at most 50 | 42.874 | ohm | ss_hot | 25.017 | 42.874 | met on the schematic |
 | buffer DC loop gain, 1.2 pF load | at least 46 | 52.929 | dB | tt | 52.929 | 52.929 | met on the schematic |
 | buffer closed-loop bandwidth, 1.2 pF load | at least 100 | 200.26 | MHz | tt | 200.26 | 200.26 | met on the schematic |
 | buffer phase margin, 1.2 pF load | at least 60 | 65.055 | deg | tt | 65.055 | 65.055 | met on the schematic |
-| OTA gm times its z-node resistance | at least 50 | 182.88 |  | ss_hot | 182.88 | 280.84 | met on the schematic |
-| OTA tail Vds at rest, 0.6 V common mode | at least 0.18 | 0.20781 | V | ss_cold | 0.20781 | 0.20781 | met on the schematic |
-| OTA pair Vgs with body effect, 0.6 V common mode | at most 0.42 | 0.39219 | V | ss_cold | 0.39219 | 0.39219 | met on the schematic |
-| OTA gm change at 0.53 V common mode against 0.6 V | at least -5 | -2.0072 | % | ss_hot | -2.0072 | -1.1918 | met on the schematic |
-| OTA HD3 at 50 mV peak differential, 0.53 to 0.67 V common mode | at most -45 | -45.216 | dB | ss_cold | -54.309 | -45.216 | met on the schematic |
-| OTA HD2 at 50 mV peak differential, 0.53 to 0.67 V common mode | at most -50 | -67.656 | dB | ss_cold | -78.329 | -67.656 | met on the schematic |
-| OTA tail Vds above its own saturation voltage at the 0.53 V trough | at least 0 | 15.057 | mV | ss_hot | 15.057 | 98.543 | met on the schematic |
-| OTA gm change, own supply 1.08 to 1.32 V, bias cell on the corner's supply | at least -1, at most 1 | 0.79824 | % | ff_cold | 0.59291 | 0.79824 | met on the schematic |
-| OTA tail current change from 1.08 to 1.32 V, bias cell alone | at least -0.4, at most 0.4 | 0.036447 | % | ss_cold | 0.026232 | 0.036447 | met on the schematic |
+| OTA gm times its z-node resistance | at least 50 | 182.6 |  | ss_hot | 182.6 | 280.64 | met on the schematic |
+| OTA tail Vds at rest, 0.6 V common mode | at least 0.18 | 0.20715 | V | ss_cold | 0.20715 | 0.20715 | met on the schematic |
+| OTA pair Vgs with body effect, 0.6 V common mode | at most 0.42 | 0.39285 | V | ss_cold | 0.39285 | 0.39285 | met on the schematic |
+| OTA gm change at 0.53 V common mode against 0.6 V | at least -5 | -1.9252 | % | ss_hot | -1.9252 | -1.097 | met on the schematic |
+| OTA HD3 at 50 mV peak differential, 0.53 to 0.67 V common mode | at most -45 | -45.283 | dB | ss_cold | -54.268 | -45.283 | met on the schematic |
+| OTA HD2 at 50 mV peak differential, 0.53 to 0.67 V common mode | at most -50 | -67.016 | dB | ss_cold | -77.478 | -67.016 | met on the schematic |
+| OTA tail Vds above its own saturation voltage at the 0.53 V trough | at least 0 | 9.643 | mV | ss_hot | 9.643 | 95.917 | met on the schematic |
+| OTA gm change, own supply 1.08 to 1.32 V, bias cell on the corner's supply | at least -1, at most 1 | 0.78958 | % | ff_cold | 0.58252 | 0.78958 | met on the schematic |
+| OTA tail current change from 1.08 to 1.32 V, bias cell alone | at least -0.4, at most 0.4 | 0.036412 | % | ss_cold | 0.026354 | 0.036412 | met on the schematic |
 | least Vds over its saturation voltage in the bias cell, 1.08 V | at least 20 | 71.716 | mV | ss_hot | 71.716 | 101.42 | met on the schematic |
-| OTA tail current over 40 mismatch samples, sigma over mean, bias cell alone | at most 0.007 | 0.0087832 |  | tt, sigma/mean of 40 samples | 0.0087832 | 0.0087832 | missed on the schematic |
-| band-pass f0 shift from 1.08 to 1.32 V, low range | at most 2 | 0.82707 | % | ff_cold | 0.58042 | 0.82707 | met on the schematic |
-| band-pass f0 shift from 1.08 to 1.32 V, high range | at most 2 | 0.87252 | % | ff_cold | 0.66122 | 0.87252 | met on the schematic |
-| band-pass f0, low range, over 40 mismatch samples, every sample | at least 1.61, at most 2.99 | 1.6603 | MHz | ss_hot sample 21 | 1.6603 | 2.8535 | met on the schematic |
-| band-pass f0, high range, over 40 mismatch samples, every sample | at least 3.22, at most 5.98 | 3.3948 | MHz | ss_hot sample 21 | 3.3948 | 5.7169 | met on the schematic |
-| THD at 100 mVpp at f0, low range, over 40 mismatch samples, every sample | at most -40 | -39.184 | dB | ss_cold sample 25 | -46.045 | -39.184 | missed on the schematic |
+| OTA tail current over 40 mismatch samples, sigma over mean, bias cell alone | at most 0.007 | 0.0081951 |  | tt, sigma/mean of 40 samples | 0.0081951 | 0.0081951 | missed on the schematic |
+| band-pass f0 shift from 1.08 to 1.32 V, low range | at most 2 | 0.82026 | % | ff_cold | 0.57179 | 0.82026 | met on the schematic |
+| band-pass f0 shift from 1.08 to 1.32 V, high range | at most 2 | 0.86257 | % | ff_cold | 0.65399 | 0.86257 | met on the schematic |
+| band-pass f0, low range, over 40 mismatch samples, every sample | at least 1.61, at most 2.99 | 1.6742 | MHz | ss_hot sample 21 | 1.6742 | 2.8269 | met on the schematic |
+| band-pass f0, high range, over 40 mismatch samples, every sample | at least 3.22, at most 5.98 | 3.4137 | MHz | ss_hot sample 22 | 3.4137 | 5.6818 | met on the schematic |
+| THD at 100 mVpp at f0, low range, over 40 mismatch samples, every sample | at most -40 | -40.282 | dB | ss_cold sample 38 | -46.097 | -40.282 | met on the schematic |
 
 The drawn cell alone, extracted, in benches/vdba.sp. Its bench takes vbn and vbb from the bias cell, which is not drawn and is simulated from its schematic, so signoff holds this row open in signoff/pending although its figure is inside the limits:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VDBA transconductance, high range over low range, extracted cell alone | at least 1.9, at most 2.1 | 1.9923 |  | ff_hot | 1.9923 | 2.0073 | met on the schematic |
+| VDBA transconductance, high range over low range, extracted cell alone | at least 1.9, at most 2.1 | 1.9921 |  | ff_hot | 1.9921 | 2.0072 | met on the schematic |
 
 ## Running it
 
