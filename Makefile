@@ -24,12 +24,12 @@ test: layout
 # Each block's shortest bench at the crossings outside CI. A run that misses a row is recorded too.
 CROSSING_BENCHES := ota switch buffer decoder startup bandpass
 CROSSING_CORNERS := ss_cold ff_hot ss_bcs ff_wcs
-CROSSING_SIM = signoff sim -j 1 signoff/crossings/nosvdba.toml $$bench --corner $$corner --at temp=0,85 --at vdd=1.08,1.32 --samples 0
+CROSSING_SIM = signoff sim -j 1 signoff/crossings/nosvdba.toml BENCH --corner CORNER --at temp=0,85 --at vdd=1.08,1.32 --samples 0
 
 crossings:
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do ( for corner in $(CROSSING_CORNERS); do \
-		$(CROSSING_SIM) > build/crossings/$$bench.$$corner.log 2>&1; \
+		$(subst CORNER,$$corner,$(subst BENCH,$$bench,$(CROSSING_SIM))) > build/crossings/$$bench.$$corner.log 2>&1; \
 		cp build/signoff/crossings.sim.$$bench/spec/table.md build/crossings/$$bench.$$corner.md; \
 	done ) & done; wait
-	$(PYTHON) tools/crossings_table.py build/crossings --command 'signoff sim signoff/crossings/nosvdba.toml BENCH --corner CORNER --at temp=0,85 --at vdd=1.08,1.32 --samples 0' > doc/crossings.rst
+	$(PYTHON) tools/crossings_table.py build/crossings --command '$(CROSSING_SIM)' > doc/crossings.rst

@@ -56,7 +56,7 @@ def main(argv=None):
     if missed:
         out += ["Rows missed at a crossing:", ""] + [f"- {line}" for line in missed] + [""]
     out += [".. list-table::", "   :header-rows: 1", ""]
-    for index, cells in enumerate([["Bench", "Corner"] + HEADER] + body):
+    for cells in [["Bench", "Corner"] + HEADER] + body:
         for position, cell in enumerate(cells):
             out.append(("   * - " if position == 0 else "     - ") + (cell or " "))
     print("\n".join(out))
