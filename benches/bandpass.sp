@@ -24,6 +24,11 @@ Xdut vin vout vcm mode0 mode1 range en vdd 0 nosvdba
 Cload vout 0 1p
 
 .control
+* OUTPUT OFFSET FROM MID-RAIL, LOW RANGE
+op
+let offset_mv = (v(vout) - v(vcm))*1000
+print offset_mv
+
 ac dec 200 100k 100meg
 wrdata bp_low.dat v(vout)
 alterparam high=1

@@ -1,4 +1,4 @@
-nosvdba supply power, high range, idle
+nosvdba supply power, both ranges, idle
 .include ../circuits/nosvdba.sp
 
 .param vcm=0.6 ramp=10n
@@ -12,18 +12,21 @@ Rmid mid vcm 1k
 Rsig mid vin 1k
 
 * CONTROL PINS THROUGH KIT BUFFERS
-* band-pass, high range, enabled; the buffers' own supply is kept apart
+* band-pass, enabled, high range until 10 us and low range after; the buffers' own supply is kept apart
 Vlogic vlogic 0 pwl(0 0 {ramp} {vdd})
+Vrange rsel 0 pwl(0 0 {ramp} {vdd} 10u {vdd} 10.001u 0)
 Xbm0 mode0 0 vlogic 0 sg13g2_buf_1
 Xbm1 mode1 0 vlogic 0 sg13g2_buf_1
-Xbr range vlogic vlogic 0 sg13g2_buf_1
+Xbr range rsel vlogic 0 sg13g2_buf_1
 Xben en vlogic vlogic 0 sg13g2_buf_1
 
 * FILTER AND CONVERTER LOAD
 Xdut vin vout vcm mode0 mode1 range en vdd 0 nosvdba
 Cload vout 0 1p
 
-.tran 5n 10u 0 20n
-.meas tran idd_avg avg i(Vdd) from=8u to=10u
-.meas tran power_high_mw param='-idd_avg*vdd*1e3'
+.tran 5n 20u 0 20n
+.meas tran idd_high avg i(Vdd) from=8u to=10u
+.meas tran idd_low avg i(Vdd) from=18u to=20u
+.meas tran power_high_mw param='-idd_high*vdd*1e3'
+.meas tran power_low_mw param='-idd_low*vdd*1e3'
 .end
