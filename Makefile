@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main test crossings layout
+.PHONY: setup main logic test crossings layout
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -11,6 +11,9 @@ layout:
 
 main:
 	signoff sim signoff/nosvdba.toml bandpass --corner tt --samples 0
+
+logic:
+	sh tb/run.sh build/logic
 
 # The open items are printed whatever the verdict, and any failure fails the target.
 test: layout

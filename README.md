@@ -33,7 +33,7 @@ nosvdba is a resistorless band-select biquad for the receive channel of a wearab
 | en | input | low mutes the filter (all three inputs at vcm, low range) |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-Each block is a hand-written SPICE subcircuit in circuits/ (vdba, buffer, bias, tgate, decoder), and the top is circuits/nosvdba.sp. Each VDBA holds two identical OTAs (the second switched in by the range pin) with wide-swing cascoded mirrors into z and self-cascode tails, its buffer from z to w, and its 10 pF capacitor. The bias cell is a cascoded beta multiplier with K = 16 on one rppd resistor, whose vbn line feeds the OTA tails and whose vbb line feeds the buffers. The benches in benches/ are plain ngspice decks, and tools/biquad_fit.py fits f0, Q and peak gain to their AC data. doc/design_review.rst keeps the design review's findings with the tests that cover them, doc/design_failures.rst the failures met on the way, and doc/crossings.rst the crossing runs outside CI.
+Each block is a hand-written SPICE subcircuit in circuits/ (vdba, buffer, bias, tgate, decoder), and the top is circuits/nosvdba.sp. Each VDBA holds two identical OTAs (the second switched in by the range pin) with wide-swing cascoded mirrors into z and self-cascode tails, its buffer from z to w, and its 10 pF capacitor. The bias cell is a cascoded beta multiplier with K = 16 on one rppd resistor, whose vbn line feeds the OTA tails and whose vbb line feeds the buffers. The benches in benches/ are plain ngspice decks, and tools/biquad_fit.py fits f0, Q and peak gain to their AC data. The decoder is also written in SystemVerilog (rtl/decoder.sv), and tb/ holds its Icarus testbench against the mode table and a power-up test from unknown inputs. doc/design_review.rst keeps the design review's findings with the tests that cover them, doc/design_failures.rst the failures met on the way, and doc/crossings.rst the crossing runs outside CI.
 
 ## The drawn VDBA
 
@@ -120,9 +120,10 @@ The drawn cell alone, extracted, in benches/vdba.sp. Its bench takes vbn and vbb
 
 ## Running it
 
-On a fresh machine with the IHP SG13G2 kit under PDK_ROOT, ngspice, KLayout's Python module and signoff:
+On a fresh machine with the IHP SG13G2 kit under PDK_ROOT, ngspice, Icarus Verilog, KLayout's Python module and signoff:
 
     make setup && make main     # installs the Python packages, then the band-pass response at typical
+    make logic                  # the decoder's Icarus bench and reset test, into build/logic
     make test                   # the layout, its rule check, pytest, signoff run on every configuration, and the open items
     make crossings              # each block's shortest bench at the crossings outside CI, into doc/crossings.rst
 
