@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main test crossings layout
+.PHONY: setup main test crossings layout decoder flow
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -9,11 +9,25 @@ setup:
 layout:
 	$(or $(PYTHON_EXE),python3) layout/vdba.py build/gds/vdba.gds
 
+# DECODER
+# The flow's own synthesis runs in a folder of its own, because flow/run.sh starts build/flow afresh.
+DECODER_SYNTH := build/decoder/results/ihp-sg13g2/decoder/base/1_2_yosys.v
+
+decoder:
+	@test -d "$(FLOW_HOME)" || { echo "FLOW_HOME is not set to the ORFS flow folder" >&2; exit 1; }
+	rm -rf build/decoder && mkdir -p build/decoder
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/decoder synth \
+		> build/decoder/synth.log 2>&1 || { tail -n 40 build/decoder/synth.log; exit 1; }
+	$(PYTHON) tools/decoder_spice.py $(DECODER_SYNTH) -o build/decoder/decoder.sp
+
+flow:
+	flow/run.sh
+
 main:
 	signoff sim signoff/nosvdba.toml bandpass --corner tt --samples 0
 
 # The open items are printed whatever the verdict, and any failure fails the target.
-test: layout
+test: layout decoder
 	@status=0; \
 	$(PYTHON) tools/layout_rules.py build/gds/vdba.gds || status=1; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests || status=1; \
