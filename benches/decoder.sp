@@ -54,6 +54,22 @@ Crng_n rng_n vss 20f
 set num_threads=1
 save v(vdd) v(sel1) v(sel1_n) v(sel2) v(sel2_n) v(sel3) v(sel3_n) v(rng) v(rng_n)
 tran 0.5n 800n
+
+* SELECT EDGES
+* Each select line carries about 0.37 pF of transmission-gate gates. Its last rise and fall are
+* measured before linearize, on the simulator's own time points, and linearize starts a new plot,
+* so the result is kept in a variable. The first rise of a complement line is the supply ramp,
+* and the range lines switch only once, so neither is measured.
+let edge_low = 0.1 * v(vdd)[length(v(vdd)) - 1]
+let edge_high = 0.9 * v(vdd)[length(v(vdd)) - 1]
+let edge = 0
+foreach output sel1 sel1_n sel2 sel2_n sel3 sel3_n
+  meas tran sel_rise_s trig v($output) val=$&edge_low rise=last targ v($output) val=$&edge_high rise=last
+  meas tran sel_fall_s trig v($output) val=$&edge_high fall=last targ v($output) val=$&edge_low fall=last
+  let edge = max(edge, max(sel_rise_s, sel_fall_s))
+end
+let edge_ns = edge * 1e9
+set edge_ns = "$&edge_ns"
 linearize
 
 let last = length(v(vdd)) - 1
@@ -103,5 +119,6 @@ end
 
 echo failures = $&failures
 echo checks = $&checks
+echo edge_ns = $edge_ns
 .endc
 .end

@@ -33,7 +33,7 @@ nosvdba is a resistorless band-select biquad for the receive channel of a wearab
 | en | input | low mutes the filter (all three inputs at vcm, low range) |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-Each block is a hand-written SPICE subcircuit in circuits/ (vdba, buffer, bias, tgate, decoder), and the top is circuits/nosvdba.sp. Each VDBA holds two identical OTAs (the second switched in by the range pin) with wide-swing cascoded mirrors into z and self-cascode tails, its buffer from z to w, and its 10 pF capacitor. The bias cell is a cascoded beta multiplier with K = 16 on one rppd resistor, whose vbn line feeds the OTA tails and whose vbb line feeds the buffers. The benches in benches/ are plain ngspice decks, and tools/biquad_fit.py fits f0, Q and peak gain to their AC data. doc/design_review.rst keeps the design review's findings with the tests that cover them, doc/design_failures.rst the failures met on the way, and doc/crossings.rst the crossing runs outside CI.
+Each analog block is a hand-written SPICE subcircuit in circuits/ (vdba, buffer, bias, tgate), and the top is circuits/nosvdba.sp. The decoder's subcircuit, circuits/decoder.sp, is generated from its synthesis (see below). Each VDBA holds two identical OTAs (the second switched in by the range pin) with wide-swing cascoded mirrors into z and self-cascode tails, its buffer from z to w, and its 10 pF capacitor. The bias cell is a cascoded beta multiplier with K = 16 on one rppd resistor, whose vbn line feeds the OTA tails and whose vbb line feeds the buffers. The benches in benches/ are plain ngspice decks, and tools/biquad_fit.py fits f0, Q and peak gain to their AC data. doc/design_review.rst keeps the design review's findings with the tests that cover them, doc/design_failures.rst the failures met on the way, and doc/crossings.rst the crossing runs outside CI.
 
 ## The drawn VDBA
 
@@ -45,6 +45,23 @@ One VDBA with its capacitor is drawn by layout/vdba.py, a klayout.db script that
 ![The drawn vdba](doc/vdba_layout.png)
 
 doc/vdba_layout.png is made by layout/plot.py from the GDS.
+
+## The decoder
+
+The decoder is combinational logic in rtl/decoder.sv. It goes through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) by flow/run.sh, with flow/config.mk and flow/constraint.sdc, and the transistor netlist that the filter simulates is written from the same synthesis.
+
+- A virtual clock of 20 ns times it pin to pin. Each input and output has a late budget of 4 ns and an early budget of 0, each input is driven by sg13g2_buf_1, and the derate is 5% (0.95 early, 1.05 late).
+- Each select line carries 0.4 pF (the gates of two transmission gates and a wire) and each range line 0.05 pF.
+- The flow repairs at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a hold margin of 0.1 ns. It runs in build/flow on two cores with a fixed detailed-route seed and takes under a minute.
+- flow/run.sh prints the routing violations after detailed route from the flow's metrics, and the worst setup and hold slack from OpenSTA on the routed netlist and its parasitics, with one corner loaded at a time and the same SDC (tools/flow_figures.py, flow/timing.tcl). The flow's own make lvs is not run, because it fails as installed.
+
+`make decoder` runs the flow's synthesis alone in build/decoder and writes build/decoder/decoder.sp with tools/decoder_spice.py, which instances each kit cell in the pin order of the kit's SPICE and stops on any cell, port or line that it does not know. The committed circuits/decoder.sp is that file, and signoff checks that the two are equal. The synthesised netlist has no output buffers, so each select line is driven by an sg13g2_and2_1, sg13g2_nand2_1 or sg13g2_inv_1 into its 0.37 pF. The decoder testbench prints the slowest 10 to 90% edge of the select lines (edge_ns): 1.9 ns at tt and ff_hot and 2.3 ns at ss_cold, well inside the 50 ns between its input steps.
+
+| figure | slow | fast |
+|---|---|---|
+| setup slack | 10.53 ns | 11.39 ns |
+| hold slack | 0.50 ns | 0.21 ns |
+| routing violations | 0 | |
 
 ## Results
 
@@ -120,10 +137,12 @@ The drawn cell alone, extracted, in benches/vdba.sp. Its bench takes vbn and vbb
 
 ## Running it
 
-On a fresh machine with the IHP SG13G2 kit under PDK_ROOT, ngspice, KLayout's Python module and signoff:
+On a fresh machine with the IHP SG13G2 kit under PDK_ROOT, ngspice, KLayout's Python module, ORFS under FLOW_HOME (with OpenROAD, OpenSTA and Yosys) and signoff:
 
     make setup && make main     # installs the Python packages, then the band-pass response at typical
     make test                   # the layout, its rule check, pytest, signoff run on every configuration, and the open items
     make crossings              # each block's shortest bench at the crossings outside CI, into doc/crossings.rst
+    make decoder                # the decoder's synthesis and its SPICE netlist, into build/decoder
+    make flow                   # the decoder's ORFS flow and its figures, into build/flow
 
 The project needs the sign-off command `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While items in signoff/pending are open, the verdict is SIGNOFF OPEN.
