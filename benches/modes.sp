@@ -29,6 +29,7 @@ save v(vout)
 
 * LOW-PASS, MODE 01
 ac dec 200 100k 100meg
+wrdata mode_lp.dat v(vout)
 meas ac lp_dc_gain_db find vdb(vout) at=100k
 let lp_edge = lp_dc_gain_db - 3
 meas ac lp_f3db_hz when vdb(vout)=lp_edge fall=1
@@ -41,6 +42,7 @@ alterparam bit0=0
 alterparam bit1=1
 reset
 ac dec 200 100k 100meg
+wrdata mode_hp.dat v(vout)
 let hp_phase = cph(v(vout))
 meas ac hp_f0_hz when hp_phase=1.5708
 let hp_pass_hz = 10*hp_f0_hz
@@ -56,6 +58,7 @@ print hp_f3db_mhz
 alterparam bit0=1
 reset
 ac dec 200 100k 100meg
+wrdata mode_notch.dat v(vout)
 meas ac notch_ref_db find vdb(vout) at=100k
 let notch_slope = deriv(vdb(vout))
 meas ac notch_coarse_hz when notch_slope=0 cross=1

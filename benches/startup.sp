@@ -24,6 +24,8 @@ Cload vout 0 1p
 * The core current is read across the rppd resistor itself, so a dead core cannot pass on the
 * start-up's own current.
 tran 5n 20.01u 0 20n
+let icore = v(xdut.xcore.xbias.nr)/@n.xdut.xcore.xbias.xr1.nr1[r_dc]
+wrdata startup_10n.dat icore v(vdd)
 let last = length(time) - 1
 let icore_10n_ua = 1e6*v(xdut.xcore.xbias.nr)[last]/@n.xdut.xcore.xbias.xr1.nr1[r_dc]
 let inject_10n_na = 1e9*abs(@n.xdut.xcore.xbias.xs3.nsg13_lv_nmos[ids])
@@ -32,6 +34,8 @@ print icore_10n_ua inject_10n_na
 alterparam ramp=100u
 reset
 tran 50n 120u 0 200n
+let icore = v(xdut.xcore.xbias.nr)/@n.xdut.xcore.xbias.xr1.nr1[r_dc]
+wrdata startup_100u.dat icore v(vdd)
 let last = length(time) - 1
 let icore_100u_ua = 1e6*v(xdut.xcore.xbias.nr)[last]/@n.xdut.xcore.xbias.xr1.nr1[r_dc]
 let inject_100u_na = 1e9*abs(@n.xdut.xcore.xbias.xs3.nsg13_lv_nmos[ids])

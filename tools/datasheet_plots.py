@@ -1,0 +1,148 @@
+"""Draws the datasheet's curves from the data files that one signoff run leaves behind.
+
+    python3 tools/datasheet_plots.py RUN_SPEC_FOLDER RECORD_FOLDER OUT_FOLDER
+
+RUN_SPEC_FOLDER is a run's spec folder (build/signoff/nosvdba/spec after make test), whose
+bandpass, modes and startup benches wrote their wrdata files; RECORD_FOLDER holds the model's
+records (make records). Any missing file stops the script.
+"""
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from biquad_fit import read_ac  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:purple", "ff_cold": "tab:green", "ff_hot": "tab:red"}
+SIZE = (6.4, 3.6)
+DPI = 100
+
+
+class PlotError(Exception):
+    pass
+
+
+def need(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    return path
+
+
+def read_columns(path, columns):
+    """Read a real wrdata file: pairs of x and y for each vector."""
+    data = np.loadtxt(need(path), ndmin=2)
+    if data.shape[1] != 2 * columns:
+        raise PlotError(f"{path}: expected {2 * columns} columns, found {data.shape[1]}")
+    return data
+
+
+def decibels(h):
+    return 20 * np.log10(np.abs(h))
+
+
+def bandpass_plot(spec, out):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        for name, style in (("bp_low.dat", "-"), ("bp_high.dat", "--")):
+            freq, h = read_ac(need(spec / "bandpass" / corner / name))
+            axis.semilogx(freq / 1e6, decibels(h), style, color=COLOURS[corner],
+                          label=corner if name == "bp_low.dat" else None, linewidth=1)
+    axis.set_xlim(0.3, 30)
+    axis.set_ylim(-30, 5)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("vout / vin (dB)")
+    axis.set_title("Band-pass, low range (solid) and high range (dashed)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8, loc="lower center", ncol=5)
+    save(figure, out / "bandpass.png")
+
+
+def modes_plot(spec, out):
+    files = [("band-pass", spec / "bandpass" / "tt" / "bp_low.dat"),
+             ("low-pass", spec / "modes" / "tt" / "mode_lp.dat"),
+             ("high-pass", spec / "modes" / "tt" / "mode_hp.dat"),
+             ("notch", spec / "modes" / "tt" / "mode_notch.dat")]
+    figure, axis = plt.subplots(figsize=SIZE)
+    for label, path in files:
+        freq, h = read_ac(need(path))
+        axis.semilogx(freq / 1e6, decibels(h), label=label, linewidth=1)
+    axis.set_xlim(0.1, 100)
+    axis.set_ylim(-50, 5)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("vout / vin (dB)")
+    axis.set_title("The four modes, low range, tt")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8, loc="lower left")
+    save(figure, out / "modes.png")
+
+
+def startup_plot(spec, out):
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    for axis, name, scale, unit in ((axes[0], "startup_10n.dat", 1e6, "us"), (axes[1], "startup_100u.dat", 1e6, "us")):
+        for corner in CORNERS:
+            for vdd, style in (("1.08", "-"), ("1.32", "--")):
+                data = read_columns(spec / "startup" / f"{corner}_vdd_{vdd}" / name, 2)
+                axis.plot(data[:, 0] * scale, data[:, 1] * 1e6, style, color=COLOURS[corner],
+                          label=corner if vdd == "1.08" and axis is axes[0] else None, linewidth=1)
+        axis.set_xlabel(f"time ({unit})")
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_title("10 ns supply ramp", fontsize=10)
+    axes[1].set_title("100 us supply ramp", fontsize=10)
+    axes[0].set_ylabel("rppd branch current (uA)")
+    axes[0].legend(fontsize=7, loc="lower right")
+    figure.suptitle("Bias start-up, 1.08 V (solid) and 1.32 V (dashed)", fontsize=10)
+    save(figure, out / "startup.png")
+
+
+def thd_plot(records, out):
+    data = np.loadtxt(need(records / "thd_amplitude.csv"), delimiter=",", skiprows=1, ndmin=2)
+    if data.shape[1] != 3:
+        raise PlotError(f"{records / 'thd_amplitude.csv'}: expected corner index, amplitude and THD")
+    figure, axis = plt.subplots(figsize=SIZE)
+    for index, corner in enumerate(CORNERS):
+        rows = data[data[:, 0] == index]
+        if len(rows) == 0:
+            raise PlotError(f"{records / 'thd_amplitude.csv'}: no rows for {corner}")
+        axis.plot(rows[:, 1], rows[:, 2], "o-", color=COLOURS[corner], label=corner, markersize=3, linewidth=1)
+    axis.axhline(-40, color="grey", linewidth=0.8, linestyle=":")
+    axis.set_xlabel("input amplitude (mVpp)")
+    axis.set_ylabel("THD at f0 (dB)")
+    axis.set_title("THD against amplitude, band-pass, low range (model)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    save(figure, out / "thd_amplitude.png")
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("spec", type=Path)
+    parser.add_argument("records", type=Path)
+    parser.add_argument("out", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        bandpass_plot(args.spec, args.out)
+        modes_plot(args.spec, args.out)
+        startup_plot(args.spec, args.out)
+        thd_plot(args.records, args.out)
+    except (PlotError, OSError, ValueError) as error:
+        print(f"datasheet_plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
