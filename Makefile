@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main test crossings layout
+.PHONY: setup main test crossings layout model
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -9,11 +9,20 @@ setup:
 layout:
 	$(or $(PYTHON_EXE),python3) layout/vdba.py build/gds/vdba.gds
 
+# Verilog-A models of the filter's blocks, compiled for ngspice
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+model: $(MODELS)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 main:
 	signoff sim signoff/nosvdba.toml bandpass --corner tt --samples 0
 
 # The open items are printed whatever the verdict, and any failure fails the target.
-test: layout
+test: layout model
 	@status=0; \
 	$(PYTHON) tools/layout_rules.py build/gds/vdba.gds || status=1; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests || status=1; \
