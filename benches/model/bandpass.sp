@@ -1,0 +1,36 @@
+nosvdba band-pass response in both ranges, transistors against the Verilog-A model
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include ../../circuits/nosvdba.sp
+
+.param high=0
+
+* SUPPLY AND MID-RAIL
+Vdd vdd 0 {vdd}
+Vmid mid 0 {vcm}
+Rmid mid vcm 1k
+
+* INPUT
+Vsig sig 0 dc {vcm} ac 1
+Rsig sig vin 1k
+
+* CONTROL PINS THROUGH KIT BUFFERS
+Vrange rsel 0 {high*vdd}
+Xbm0 mode0 0 vdd 0 sg13g2_buf_1
+Xbm1 mode1 0 vdd 0 sg13g2_buf_1
+Xbr range rsel vdd 0 sg13g2_buf_1
+Xben en vdd vdd 0 sg13g2_buf_1
+
+* FILTER AND CONVERTER LOAD
+Xdut vin vout vcm mode0 mode1 range en vdd 0 nosvdba
+Cload vout 0 1p
+
+.control
+ac dec 200 100k 100meg
+wrdata bp_low.dat v(vout)
+alterparam high=1
+reset
+ac dec 200 100k 100meg
+wrdata bp_high.dat v(vout)
+.endc
+.end

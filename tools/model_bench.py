@@ -1,0 +1,310 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import biquad_fit
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+MODELS = [ROOT / "build" / "model" / f"{name}.osdi" for name in ("vdba", "driver", "tgate")]
+
+RANGES = ("low", "high")
+MAX_DC_HZ = 100e3           # the first AC point stands for DC
+LAG_BAND_HZ = (1e6, 10e6)   # around both f0, where the mirror lag and the capacitances are read
+BUFFER_BAND_HZ = (1e6, 50e6)
+ZOUT_HZ = 4.6e6
+MIN_BAND_POINTS = 3
+
+
+class ModelError(Exception):
+    pass
+
+
+# READING NGSPICE OUTPUT
+
+def read_vectors(path, count):
+    """Read COUNT complex vectors written by wrdata under wr_singlescale.
+
+    Every line holds the frequency, then the real and imaginary part of each vector.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise ModelError(f"{path}: file is empty")
+    if not text.endswith("\n"):
+        raise ModelError(f"{path}: truncated last line (no line end)")
+
+    columns = 1 + 2 * count
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise ModelError(f"{path}: line {number}: expected {columns} columns, found {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ModelError(f"{path}: line {number}: not a number: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ModelError(f"{path}: line {number}: NaN or infinite value")
+        rows.append(values)
+
+    data = np.array(rows)
+    freq = data[:, 0]
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise ModelError(f"{path}: frequencies must be positive and increasing")
+    return freq, [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(count)]
+
+
+def read_printed(path, names):
+    """Values that an ngspice log printed as 'name = value', one for each name."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match and match.group(1) in names:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ModelError(f"{path}: {match.group(1)} is not a number: {match.group(2)!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelError(f"{path}: no value printed for {', '.join(missing)}")
+    for name in names:
+        if not math.isfinite(values[name]):
+            raise ModelError(f"{path}: {name} is not finite")
+    return values
+
+
+# EXTRACTION
+
+def band(freq, limits):
+    mask = (freq >= limits[0]) & (freq <= limits[1])
+    if np.count_nonzero(mask) < MIN_BAND_POINTS:
+        raise ModelError(f"fewer than {MIN_BAND_POINTS} points from {limits[0]:.3g} to {limits[1]:.3g} Hz")
+    return mask
+
+
+def dc_point(freq, vector):
+    if freq[0] > MAX_DC_HZ:
+        raise ModelError(f"sweep starts at {freq[0]:.3g} Hz, above {MAX_DC_HZ:.3g} Hz")
+    return vector[0].real
+
+
+def transconductance(freq, iz, ip):
+    """gm, mirror pole and input capacitance from a run driven at P with z held.
+
+    iz is the current out of z into the holding source, ip the current of the source at P.
+    """
+    gm = dc_point(freq, iz)
+    if gm <= 0:
+        raise ModelError(f"gm of {gm:.3g} A/V is not positive")
+
+    # A single pole lags by atan(f / fg), so fg follows from a line through the origin.
+    mask = band(freq, LAG_BAND_HZ)
+    lag = -np.tan(np.angle(iz[mask]))
+    slope = np.sum(freq[mask] * lag) / np.sum(freq[mask] ** 2)
+    if slope <= 0:
+        raise ModelError("the transconductance shows no lag")
+
+    omega = 2 * np.pi * freq[mask]
+    cin = float(np.mean((-ip[mask]).imag / omega))
+    if cin <= 0:
+        raise ModelError(f"input capacitance of {cin:.3g} F is not positive")
+    return gm, 1 / slope, cin
+
+
+def z_node(freq, iz, iplate):
+    """Conductance, capacitor and parasitic capacitance of z from a run driven at z.
+
+    iz is the current of the source that drives z, iplate that of the source on the far plate.
+    """
+    admittance = -iz
+    gz = dc_point(freq, admittance)
+    if gz <= 0:
+        raise ModelError(f"z node conductance of {gz:.3g} S is not positive")
+
+    mask = band(freq, LAG_BAND_HZ)
+    omega = 2 * np.pi * freq[mask]
+    total = float(np.mean(admittance[mask].imag / omega))
+    capacitor = float(np.mean(iplate[mask].imag / omega))
+    if capacitor <= 0:
+        raise ModelError(f"capacitor of {capacitor:.3g} F is not positive")
+    if total <= capacitor:
+        raise ModelError(f"z node capacitance {total:.4g} F is not above its capacitor's {capacitor:.4g} F")
+    return gz, capacitor, total - capacitor
+
+
+def buffer_poles(freq, h):
+    """Gain a and the pole pair (fb, qb) of a / (1 + s / (wb qb) + s^2 / wb^2)."""
+    a = dc_point(freq, h)
+    if a <= 0:
+        raise ModelError(f"buffer gain of {a:.4g} is not positive")
+
+    # a / h - 1 = j w / (wb qb) - w^2 / wb^2 splits into two lines through the origin.
+    mask = band(freq, BUFFER_BAND_HZ)
+    omega = 2 * np.pi * freq[mask]
+    excess = a / h[mask] - 1
+    first = np.sum(omega * excess.imag) / np.sum(omega ** 2)
+    second = -np.sum(omega ** 2 * excess.real) / np.sum(omega ** 4)
+    if first <= 0 or second <= 0:
+        raise ModelError("the buffer response is not low-pass of second order")
+    return a, 1 / (2 * np.pi * math.sqrt(second)), math.sqrt(second) / first
+
+
+def interpolate(freq, vector, at):
+    if not freq[0] <= at <= freq[-1]:
+        raise ModelError(f"{at:.3g} Hz lies outside the sweep")
+    position = np.log(freq)
+    return complex(np.interp(math.log(at), position, vector.real), np.interp(math.log(at), position, vector.imag))
+
+
+def driver(freq_gain, gain, freq_zout, zout):
+    """Gain and the output impedance as R + s L at ZOUT_HZ."""
+    value = dc_point(freq_gain, gain)
+    if value <= 0:
+        raise ModelError(f"driver gain of {value:.4g} is not positive")
+    impedance = interpolate(freq_zout, zout, ZOUT_HZ)
+    if impedance.real <= 0 or impedance.imag <= 0:
+        raise ModelError(f"driver output impedance {impedance:.4g} ohm is not resistive and inductive")
+    return value, impedance.real, impedance.imag / (2 * np.pi * ZOUT_HZ), abs(impedance)
+
+
+# RUNS
+
+def ngspice(deck, folder, environment=None):
+    log = folder / f"{Path(deck).stem}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT, env=environment)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors or "simulation(s) aborted" in text:
+        detail = errors[0].strip() if errors else f"exit status {result.returncode}"
+        raise ModelError(f"{deck.name} failed: {detail} (see {log})")
+    return log
+
+
+def extract(folder):
+    """Every model parameter from the block decks' output in FOLDER."""
+    params = {}
+    tails = read_printed(folder / "vdba.log", ["imax_0", "imax_1"])
+    for index, name in enumerate(RANGES):
+        freq, (iz, ip) = read_vectors(folder / f"vdba_p_{index}.dat", 2)
+        gm, fg, cin = transconductance(freq, iz, ip)
+        freq, (iz, iplate, w1, vout) = read_vectors(folder / f"vdba_z_{index}.dat", 4)
+        gz, capacitor, cz = z_node(freq, iz, iplate)
+        a, fb_w1, qb_w1 = buffer_poles(freq, w1)
+        _, fb_vout, qb_vout = buffer_poles(freq, vout)
+        imax = tails[f"imax_{index}"]
+        if imax <= 0:
+            raise ModelError(f"tail current of {imax:.3g} A in the {name} range is not positive")
+        params.update({f"gm_{name}": gm, f"imax_{name}": imax, f"fg_{name}": fg, f"gz_{name}": gz,
+                       f"cz_{name}": cz, f"cin_{name}": cin, f"fb_w1_{name}": fb_w1, f"qb_w1_{name}": qb_w1,
+                       f"fb_vout_{name}": fb_vout, f"qb_vout_{name}": qb_vout})
+        if name == "low":
+            params.update({"c": capacitor, "a": a})
+
+    freq_gain, (gain,) = read_vectors(folder / "driver_gain.dat", 1)
+    freq_zout, (zout,) = read_vectors(folder / "driver_zout.dat", 1)
+    params["drive_gain"], params["drive_rout"], params["drive_lout"], params["drive_zout"] = \
+        driver(freq_gain, gain, freq_zout, zout)
+
+    params["ron"] = read_printed(folder / "switch.log", ["ron"])["ron"]
+    if params["ron"] <= 0:
+        raise ModelError(f"switch on-resistance of {params['ron']:.3g} ohm is not positive")
+    return params
+
+
+def write_params(path, params, corner, vdd, vcm):
+    lines = [f"* Generated by tools/model_bench.py from the block decks in benches/model, corner {corner}",
+             f".param vdd={vdd} vcm={vcm}"]
+    lines += [f".param {name}={value:.8g}" for name, value in params.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def figures(params, model, transistors):
+    error = {name: 100 * abs(model[name].f0_hz / transistors[name].f0_hz - 1) for name in RANGES}
+    return [
+        ("f0_error_pct", error["low"]),
+        ("f0_high_error_pct", error["high"]),
+        ("f0_low_mhz", model["low"].f0_hz / 1e6),
+        ("q_low", model["low"].q),
+        ("f0_high_mhz", model["high"].f0_hz / 1e6),
+        ("q_high", model["high"].q),
+        ("transistor_f0_low_mhz", transistors["low"].f0_hz / 1e6),
+        ("transistor_f0_high_mhz", transistors["high"].f0_hz / 1e6),
+        ("gm_low_uas", 1e6 * params["gm_low"]),
+        ("gm_high_uas", 1e6 * params["gm_high"]),
+        ("imax_low_ua", 1e6 * params["imax_low"]),
+        ("imax_high_ua", 1e6 * params["imax_high"]),
+        ("mirror_pole_mhz", params["fg_low"] / 1e6),
+        ("a", params["a"]),
+        ("rz_kohm", 1e-3 / params["gz_low"]),
+        ("rz_high_kohm", 1e-3 / params["gz_high"]),
+        ("cz_ff", 1e15 * params["cz_low"]),
+        ("c_pf", 1e12 * params["c"]),
+        ("cin_ff", 1e15 * params["cin_low"]),
+        ("buffer_w1_pole_mhz", params["fb_w1_low"] / 1e6),
+        ("buffer_w1_q", params["qb_w1_low"]),
+        ("buffer_vout_pole_mhz", params["fb_vout_low"] / 1e6),
+        ("buffer_vout_q", params["qb_vout_low"]),
+        ("drive_gain", params["drive_gain"]),
+        ("zout_ohm", params["drive_zout"]),
+        ("ron_ohm", params["ron"]),
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Fit the Verilog-A model to block decks and compare its band-pass "
+                                                 "with the transistors' at one corner.")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    try:
+        if not args.dir:
+            raise ModelError("no run folder: give --dir or set SIGNOFF_DIR")
+        folder = Path(args.dir).resolve()
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCM"):
+            if not os.environ.get(name):
+                raise ModelError(f"{name} is not set")
+        missing = [str(path) for path in MODELS if not path.is_file()]
+        if missing:
+            raise ModelError(f"compiled model missing, run make model: {', '.join(missing)}")
+
+        for deck in ("vdba", "driver", "switch"):
+            ngspice(DECKS / f"{deck}.sp", folder)
+        params = extract(folder)
+        params_path = folder / "model_params.sp"
+        write_params(params_path, params, os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_VDD"],
+                     os.environ["SIGNOFF_VCM"])
+
+        ngspice(DECKS / "filter.sp", folder, dict(os.environ, MODEL_PARAMS=str(params_path)))
+        ngspice(DECKS / "bandpass.sp", folder)
+        model = {name: biquad_fit.fit_file(folder / f"model_{name}.dat") for name in RANGES}
+        transistors = {name: biquad_fit.fit_file(folder / f"bp_{name}.dat") for name in RANGES}
+        lines = figures(params, model, transistors)
+    except (ModelError, biquad_fit.FitError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
