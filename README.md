@@ -46,6 +46,44 @@ One VDBA with its capacitor is drawn by layout/vdba.py, a klayout.db script that
 
 doc/vdba_layout.png is made by layout/plot.py from the GDS.
 
+## Verilog-A model
+
+The filter has a behavioural model in model/, compiled by OpenVAF (`make model` writes build/model/*.osdi, which is not committed). It keeps the transistor netlist's topology, with one module for each kind of block.
+
+| module | ports | equations |
+|---|---|---|
+| vdba | p n z w cb | Iz = imax tanh(gm Vd / imax), where Vd is V(p, n) behind a single mirror pole fg. z has a conductance gz to vcm and a capacitance cz besides the capacitor c to cb, and p and n carry cin each. W follows a (Vz - vcm) + vcm through a pole pair (fb, qb) |
+| driver | in out | Vout = gain Vin - (rout + s lout) Iout, the plate driver's output impedance below its unity-gain frequency |
+| tgate | a b on | ron while on is above vth, roff below |
+
+The `model` bench of signoff/nosvdba.toml fits the model at each corner. tools/model_bench.py runs three block decks in benches/model on the extracted vdba and the schematic buffer, bias and switch, writes what they give to model_params.sp in the run folder, and then fits the band-pass of the model (benches/model/filter.sp) and of the transistors (benches/model/bandpass.sp) with tools/biquad_fit.py.
+
+- vdba.sp holds both cells as they are wired in the filter, with z1 and z2 held by sources, so each buffer is measured in its real load. A DC sweep at x1 gives the tail current (imax). An AC run driven at x1 gives gm, the mirror pole and cin, and one driven at both z nodes gives gz, c, cz, a and the two buffers' pole pairs.
+- driver.sp reads the plate driver's gain and its output impedance at 4.6 MHz, as rout plus the inductance lout.
+- switch.sp reads the transmission gate's on-resistance at vcm.
+
+The lags matter. Without the mirror pole and the buffer poles the model reads f0 2.3% low in the low range and 4.0% low in the high range at tt, because lag in the damping path raises f0.
+
+The model against the transistors, from `signoff sim -j 2 signoff/nosvdba.toml model` at the five corners (both VDBAs extracted, the rest from schematics):
+
+| corner | transistors f0 low (MHz) | model f0 low (MHz) | error (%) | transistors f0 high (MHz) | model f0 high (MHz) | error (%) |
+|---|---|---|---|---|---|---|
+| tt | 2.1867 | 2.1857 | 0.044 | 4.3977 | 4.3978 | 0.001 |
+| ss_cold | 1.8087 | 1.8084 | 0.014 | 3.6368 | 3.6381 | 0.035 |
+| ss_hot | 1.7291 | 1.7277 | 0.081 | 3.4742 | 3.4756 | 0.042 |
+| ff_cold | 2.7616 | 2.7593 | 0.081 | 5.5558 | 5.5529 | 0.051 |
+| ff_hot | 2.5800 | 2.5793 | 0.027 | 5.1918 | 5.1925 | 0.013 |
+
+| corner | gm low (uA/V) | gm high (uA/V) | imax low (uA) | Rz low (Mohm) | cz (fF) | cin (fF) | mirror pole (MHz) | a | output buffer fb (MHz) | driver Zout at 4.6 MHz (ohm) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 139.1 | 278.1 | 23.8 | 1.67 | 169 | 212 | 77 | 0.9988 | 150 | 33.0 |
+| ss_cold | 126.3 | 252.6 | 18.6 | 1.94 | 169 | 206 | 70 | 0.9984 | 133 | 41.9 |
+| ss_hot | 120.8 | 241.7 | 24.7 | 1.41 | 176 | 213 | 71 | 0.9980 | 143 | 43.3 |
+| ff_cold | 158.3 | 316.5 | 24.9 | 1.77 | 167 | 215 | 83 | 0.9993 | 165 | 25.0 |
+| ff_hot | 148.1 | 296.2 | 32.8 | 1.28 | 173 | 226 | 79 | 0.9991 | 174 | 26.8 |
+
+The bench takes about a minute a corner on one core. The planted fault that halves OTA A's PMOS output mirror moves the model's low-range f0 to 1.358 MHz at ss_cold and 1.291 MHz at ss_hot, below the specification's 1.61 MHz, and its [[fault]] entry holds the model's f0 to that window.
+
 ## Results
 
 The tables below are build/signoff/nosvdba/spec/table.md and build/signoff/vdba/spec/table.md of one whole run of `make test` on the committed sources, unchanged. In nosvdba both VDBAs are the extracted drawn cell, and the buffers of the plate drivers, the bias cell, the switches and the decoder are simulated from their schematics, which signoff reports as "met on the schematic". Worst is taken over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends where a row sweeps them, and over the mismatch samples of the rows that draw them. Rows that are not met or not measured yet are open in signoff/pending, with their figures.
@@ -123,7 +161,7 @@ The drawn cell alone, extracted, in benches/vdba.sp. Its bench takes vbn and vbb
 On a fresh machine with the IHP SG13G2 kit under PDK_ROOT, ngspice, KLayout's Python module and signoff:
 
     make setup && make main     # installs the Python packages, then the band-pass response at typical
-    make test                   # the layout, its rule check, pytest, signoff run on every configuration, and the open items
+    make test                   # the layout and its rule check, the model, pytest, signoff run on every configuration, and the open items
     make crossings              # each block's shortest bench at the crossings outside CI, into doc/crossings.rst
 
 The project needs the sign-off command `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While items in signoff/pending are open, the verdict is SIGNOFF OPEN.
