@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main logic test crossings layout decoder flow
+.PHONY: setup main logic test crossings layout decoder flow model
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -23,6 +23,15 @@ decoder:
 flow:
 	flow/run.sh
 
+# Verilog-A models of the filter's blocks, compiled for ngspice
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+model: $(MODELS)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 main:
 	signoff sim signoff/nosvdba.toml bandpass --corner tt --samples 0
 
@@ -30,7 +39,7 @@ logic:
 	sh tb/run.sh build/logic
 
 # The open items are printed whatever the verdict, and any failure fails the target.
-test: layout decoder
+test: layout decoder model
 	@status=0; \
 	$(PYTHON) tools/layout_rules.py build/gds/vdba.gds || status=1; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests || status=1; \
