@@ -10,6 +10,7 @@ module vdba(p, n, z, w, cb);
     parameter real gm = 145e-6 from (0:inf);        // small-signal gm, A/V
     parameter real imax = 20e-6 from (0:inf);       // z current with the tail fully steered
     parameter real fg = 1e9 from (0:inf);           // mirror pole, Hz
+    parameter real kcm = 0;                         // relative gm change per volt of input common mode
     parameter real gz = 1e-6 from [0:inf);          // z node conductance, 1/Rz
     parameter real cz = 0.1e-12 from [0:inf);       // z node capacitance besides c
     parameter real cin_p = 0 from [0:inf);
@@ -33,7 +34,7 @@ module vdba(p, n, z, w, cb);
 
         // OTA
         I(drive) <+ V(drive) - V(p, n) + ddt(V(drive)) / wg;
-        I(z) <+ -imax * tanh(gm * V(drive) / imax);
+        I(z) <+ -imax * tanh(gm * V(drive) / imax) * (1 + kcm * ((V(p) + V(n)) / 2 - vref));
         I(z) <+ gz * (V(z) - vref) + cz * ddt(V(z));
         I(p) <+ cin_p * ddt(V(p));
         I(n) <+ cin_n * ddt(V(n));

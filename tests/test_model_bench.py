@@ -80,6 +80,18 @@ def test_transconductance_with_lead_fails():
         model_bench.transconductance(SWEEP, iz, -1j * OMEGA * CIN)
 
 
+@pytest.mark.parametrize("trough, kcm", [(0.98, 0.2857), (1.035, -0.5)])
+def test_common_mode_either_sign(trough, kcm):
+    iz = np.full(SWEEP.shape, GM * trough, dtype=complex)
+    assert model_bench.common_mode(SWEEP, iz, GM, 0.6) == pytest.approx(kcm, rel=1e-3)
+
+
+def test_common_mode_of_wrong_sign_fails():
+    iz = np.full(SWEEP.shape, -GM, dtype=complex)
+    with pytest.raises(model_bench.ModelError, match="not positive"):
+        model_bench.common_mode(SWEEP, iz, GM, 0.6)
+
+
 def test_z_node():
     iz = -(GZ + 1j * OMEGA * (CAPACITOR + CZ))
     iplate = 1j * OMEGA * CAPACITOR
@@ -148,7 +160,7 @@ def test_error_either_side(ratio):
     params = {"gm_low": GM, "gm_high": 2 * GM, "imax_low": 24e-6, "imax_high": 48e-6, "fg_low": MIRROR_POLE,
               "a": 0.9988, "gz_low": GZ, "gz_high": 2 * GZ, "cz_low": CZ, "c": CAPACITOR, "cin_low": CIN,
               "fb_w1_low": 300e6, "qb_w1_low": 0.3, "fb_vout_low": 150e6, "qb_vout_low": 0.7,
-              "drive_gain": 0.998, "drive_zout": 33.0, "ron": 250.0}
+              "drive_gain": 0.998, "drive_zout": 33.0, "ron": 250.0, "kcm": 0.18}
     model = {"low": fit(2.2e6 * ratio), "high": fit(4.4e6 / ratio)}
     transistors = {"low": fit(2.2e6), "high": fit(4.4e6)}
     values = dict(model_bench.figures(params, model, transistors))
@@ -232,7 +244,7 @@ def test_faulty_printed_values_fail(tmp_path, text, message):
 def test_missing_block_output_fails(tmp_path):
     (tmp_path / "vdba.log").write_text("imax_0 = 2.38e-05\nimax_1 = 4.77e-05\n")
     with pytest.raises(model_bench.ModelError, match="vdba_p_0.dat: no such file"):
-        model_bench.extract(tmp_path)
+        model_bench.extract(tmp_path, 0.6)
 
 
 # COMMAND LINE
@@ -308,3 +320,29 @@ wrdata vdba_dc.dat i(vz)
     slope = (iz[middle + 1] - iz[middle - 1]) / (vd[middle + 1] - vd[middle - 1])
     assert relative_error(slope, 145e-6) < 0.01
     assert iz[-1] < 0.6 * 145e-6 * vd[-1]
+
+
+def test_model_transconductor_follows_common_mode(tmp_path):
+    assert VDBA_OSDI.is_file(), "run make model first"
+    deck = tmp_path / "vdba_cm.sp"
+    deck.write_text(f"""vdba model, z current against input common mode
+.model ota vdba gm=145u imax=24u kcm=0.3 gz=0 cz=0 c=10p
+Vcm cm 0 0.6
+Vp p cm 0.01
+Vn n cm -0.01
+Vz z 0 0.6
+Vcb cb 0 0.6
+N1 p n z w cb ota
+.control
+pre_osdi {VDBA_OSDI}
+dc vcm 0.5 0.7 0.01
+wrdata vdba_cm.dat i(vz)
+.endc
+.end
+""")
+    run = subprocess.run([ngspice(), "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    data = np.loadtxt(tmp_path / "vdba_cm.dat")
+    expected = 24e-6 * np.tanh(145e-6 * 0.02 / 24e-6) * (1 + 0.3 * (data[:, 0] - 0.6))
+    assert np.allclose(data[:, 1], expected, rtol=1e-3)

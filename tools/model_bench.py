@@ -21,6 +21,7 @@ MAX_DC_HZ = 100e3           # the first AC point stands for DC
 LAG_BAND_HZ = (1e6, 10e6)   # around both f0, where the mirror lag and the capacitances are read
 BUFFER_BAND_HZ = (1e6, 50e6)
 ZOUT_HZ = 4.6e6
+TROUGH_V = 0.53             # input common mode of the gm run at the trough
 MIN_BAND_POINTS = 3
 
 
@@ -127,6 +128,14 @@ def transconductance(freq, iz, ip):
     return gm, 1 / slope, cin
 
 
+def common_mode(freq, iz, gm, vcm):
+    """Relative gm change per volt of input common mode, from gm at TROUGH_V against gm at vcm."""
+    trough = dc_point(freq, iz)
+    if trough <= 0:
+        raise ModelError(f"gm of {trough:.3g} A/V at the trough is not positive")
+    return (trough / gm - 1) / (TROUGH_V - vcm)
+
+
 def z_node(freq, iz, iplate):
     """Conductance, capacitor and parasitic capacitance of z from a run driven at z.
 
@@ -198,7 +207,7 @@ def ngspice(deck, folder, environment=None):
     return log
 
 
-def extract(folder):
+def extract(folder, vcm):
     """Every model parameter from the block decks' output in FOLDER."""
     params = {}
     tails = read_printed(folder / "vdba.log", ["imax_0", "imax_1"])
@@ -217,6 +226,8 @@ def extract(folder):
                        f"fb_vout_{name}": fb_vout, f"qb_vout_{name}": qb_vout})
         if name == "low":
             params.update({"c": capacitor, "a": a})
+            freq, (iz, _) = read_vectors(folder / "vdba_cm.dat", 2)
+            params["kcm"] = common_mode(freq, iz, gm, vcm)
 
     freq_gain, (gain,) = read_vectors(folder / "driver_gain.dat", 1)
     freq_zout, (zout,) = read_vectors(folder / "driver_zout.dat", 1)
@@ -251,6 +262,7 @@ def figures(params, model, transistors):
         ("gm_high_uas", 1e6 * params["gm_high"]),
         ("imax_low_ua", 1e6 * params["imax_low"]),
         ("imax_high_ua", 1e6 * params["imax_high"]),
+        ("gm_cm_pct_per_v", 100 * params["kcm"]),
         ("mirror_pole_mhz", params["fg_low"] / 1e6),
         ("a", params["a"]),
         ("rz_kohm", 1e-3 / params["gz_low"]),
@@ -287,7 +299,7 @@ def main(argv=None):
 
         for deck in ("vdba", "driver", "switch"):
             ngspice(DECKS / f"{deck}.sp", folder)
-        params = extract(folder)
+        params = extract(folder, float(os.environ["SIGNOFF_VCM"]))
         params_path = folder / "model_params.sp"
         write_params(params_path, params, os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_VDD"],
                      os.environ["SIGNOFF_VCM"])

@@ -7,10 +7,10 @@ nosvdba Verilog-A model, band-pass response in both ranges
 * The range pin is not modelled. Each range takes the parameters that the block decks found in it.
 .model ota1 vdba gm={high ? gm_high : gm_low} imax={high ? imax_high : imax_low} fg={high ? fg_high : fg_low}
 + gz={high ? gz_high : gz_low} cz={high ? cz_high : cz_low} cin_p={high ? cin_high : cin_low} cin_n={high ? cin_high : cin_low}
-+ c={c} a={a} fb={high ? fb_w1_high : fb_w1_low} qb={high ? qb_w1_high : qb_w1_low} vref={vcm}
++ kcm={kcm} c={c} a={a} fb={high ? fb_w1_high : fb_w1_low} qb={high ? qb_w1_high : qb_w1_low} vref={vcm}
 .model ota2 vdba gm={high ? gm_high : gm_low} imax={high ? imax_high : imax_low} fg={high ? fg_high : fg_low}
 + gz={high ? gz_high : gz_low} cz={high ? cz_high : cz_low} cin_p={high ? cin_high : cin_low} cin_n={high ? cin_high : cin_low}
-+ c={c} a={a} fb={high ? fb_vout_high : fb_vout_low} qb={high ? qb_vout_high : qb_vout_low} vref={vcm}
++ kcm={kcm} c={c} a={a} fb={high ? fb_vout_high : fb_vout_low} qb={high ? qb_vout_high : qb_vout_low} vref={vcm}
 .model plate driver gain={drive_gain} rout={drive_rout} lout={drive_lout}
 .model gate tgate ron={ron} vth={vdd/2}
 

@@ -55,5 +55,14 @@ foreach range 0 1
   alter @vz1[acmag] = 0
   alter @vz2[acmag] = 0
 end
+
+* GM AT THE 0.53 V COMMON-MODE TROUGH, LOW RANGE
+* The second OTA's inputs swing in common mode with the signal, and its gm follows them.
+alter @vrange[dc] = 0
+alter @vx1[dc] = 0.53
+alter @vn1[dc] = 0.53
+alter @vx1[acmag] = 1
+ac lin 2 1k 2k
+wrdata vdba_cm.dat i(vz1) i(vx1)
 .endc
 .end
