@@ -1,7 +1,8 @@
+comma := ,
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main logic test crossings layout decoder flow model
+.PHONY: setup main logic test crossings layout decoder flow model records plots
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -59,3 +60,24 @@ crossings:
 		cp build/signoff/crossings.sim.$$bench/spec/table.md build/crossings/$$bench.$$corner.md; \
 	done ) & done; wait
 	$(PYTHON) tools/crossings_table.py build/crossings --command '$(CROSSING_SIM)' > doc/crossings.rst
+
+# Records from the Verilog-A model, too long for CI. The model bench fits the model at each corner and at
+# four temperatures of the typical corner, and tools/model_records.py runs its records from those fits.
+RECORD_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+RECORD_TEMPS := 0 27 50 85
+MODEL_RUN := build/signoff/nosvdba.sim.model/spec/model
+
+records: model
+	@rm -rf build/records && mkdir -p build/records/params
+	signoff sim -j 5 signoff/nosvdba.toml model --samples 0 > build/records/corners.log 2>&1 || { tail -n 20 build/records/corners.log; exit 1; }
+	@for corner in $(RECORD_CORNERS); do cp $(MODEL_RUN)/$$corner/model_params.sp build/records/params/$$corner.sp || exit 1; done
+	signoff sim -j 4 signoff/nosvdba.toml model --corner tt --at temp=$(subst $(eval) ,$(comma),$(RECORD_TEMPS)) --samples 0 \
+		> build/records/temperatures.log 2>&1 || { tail -n 20 build/records/temperatures.log; exit 1; }
+	@for temp in $(RECORD_TEMPS); do cp $(MODEL_RUN)/tt_temp_$$temp.0/model_params.sp build/records/params/temp_$$temp.sp || exit 1; done
+	$(PYTHON) tools/model_records.py build/records/params build/records > build/records/records.rst
+	cp build/records/records.rst doc/records.rst
+
+# The datasheet's plots, from the whole run that make test leaves and from the model's records.
+plots:
+	$(PYTHON) tools/datasheet_plots.py build/signoff/nosvdba/spec build/records doc
+	$(or $(PYTHON_EXE),python3) layout/plot.py build/gds/vdba.gds doc/vdba_layout.png

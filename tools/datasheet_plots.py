@@ -1,11 +1,3 @@
-"""Draws the datasheet's curves from the data files that one signoff run leaves behind.
-
-    python3 tools/datasheet_plots.py RUN_SPEC_FOLDER RECORD_FOLDER OUT_FOLDER
-
-RUN_SPEC_FOLDER is a run's spec folder (build/signoff/nosvdba/spec after make test), whose
-bandpass, modes and startup benches wrote their wrdata files; RECORD_FOLDER holds the model's
-records (make records). Any missing file stops the script.
-"""
 import argparse
 import sys
 from pathlib import Path
@@ -128,10 +120,10 @@ def save(figure, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("spec", type=Path)
-    parser.add_argument("records", type=Path)
-    parser.add_argument("out", type=Path)
+    parser = argparse.ArgumentParser(description="The datasheet's plots from one run's data files and the model's records.")
+    parser.add_argument("spec", type=Path, help="the run's spec folder, such as build/signoff/nosvdba/spec")
+    parser.add_argument("records", type=Path, help="the records folder of make records")
+    parser.add_argument("out", type=Path, help="folder for the PNG files")
     args = parser.parse_args(argv)
     try:
         bandpass_plot(args.spec, args.out)

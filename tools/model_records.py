@@ -1,0 +1,293 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import biquad_fit  # noqa: E402
+from model_bench import DECKS, ModelError, ngspice, read_printed  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+TEMPERATURES = [0, 27, 50, 85]
+AMPLITUDES_MVPP = [25, 50, 100, 150, 200, 250, 300, 400, 500, 600]
+ONE_PERCENT_DB = -40.0
+STEP_START_S = 1e-6
+STEP_V = 0.05
+SETTLE_BAND = 0.01           # of the step
+
+# Limits of the project's rows that the records are read against
+WINDOW_LOW_MHZ = (1.61, 2.99)
+WINDOW_HIGH_MHZ = (3.22, 5.98)
+Q_RANGE = (0.7, 1.4)
+GAIN_DB = (-1.5, 1.5)
+NOTCH_DEPTH_DB = -20.0
+DRIFT_PCT = 10.0
+
+
+class RecordError(Exception):
+    pass
+
+
+# READING
+
+def read_wave(path):
+    """Time and value of one real vector written by wrdata."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise RecordError(f"{path}: {error}") from None
+    if data.shape[1] != 2 or len(data) < 10:
+        raise RecordError(f"{path}: expected two columns and at least 10 points")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise RecordError(f"{path}: time must increase and values be finite")
+    return data[:, 0], data[:, 1]
+
+
+# FIGURES
+
+def decibels(h):
+    return 20 * np.log10(np.abs(h))
+
+
+def level_at(freq, h, at):
+    if not freq[0] <= at <= freq[-1]:
+        raise RecordError(f"{at:.3g} Hz lies outside the sweep")
+    return float(np.interp(math.log(at), np.log(freq), decibels(h)))
+
+
+def lowpass_edge(freq, h):
+    """First frequency where the response falls 3 dB under its level at the start of the sweep."""
+    level = decibels(h)
+    below = np.nonzero(level < level[0] - 3)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise RecordError("the low-pass response never falls 3 dB")
+    k = below[0]
+    return float(np.exp(np.interp(level[0] - 3, [level[k], level[k - 1]], np.log([freq[k], freq[k - 1]]))))
+
+
+def notch(freq, h, reference_hz):
+    level = decibels(h)
+    k = int(np.argmin(level))
+    if k in (0, len(level) - 1):
+        raise RecordError("the notch lies at the end of the sweep")
+    return float(freq[k]), float(level[k] - level_at(freq, h, reference_hz))
+
+
+def settling(time, value, start, step, band):
+    """Time from START until VALUE stays within BAND of the step of its final value, and the peak excursion.
+
+    The excursion is taken from the level before the step, in the step's direction, so that a band-pass
+    (which returns to its start) and a low-pass (which overshoots its final value) read alike.
+    """
+    before = value[time < start]
+    if len(before) == 0 or time[-1] <= start:
+        raise RecordError("the wave does not cover the step")
+    initial = before[-1]
+    final = value[-1]
+    tail = value[time >= time[-1] - 0.1 * (time[-1] - start)]
+    if np.ptp(tail) > band * abs(step) / 2:
+        raise RecordError("the response has not settled by the end of the run")
+    outside = np.nonzero(np.abs(value - final) > band * abs(step))[0]
+    last = outside[-1] if len(outside) else 0
+    if last >= len(time) - 2:
+        raise RecordError("the response has not settled by the end of the run")
+    after = value[time >= start]
+    excursion = np.max(np.sign(step) * (after - initial))
+    return float(time[last + 1] - start), float(excursion)
+
+
+def one_percent_point(amplitudes, thd_db):
+    """Input amplitude at which THD reaches ONE_PERCENT_DB, interpolated on a log scale, or None."""
+    for k in range(1, len(amplitudes)):
+        if thd_db[k - 1] < ONE_PERCENT_DB <= thd_db[k]:
+            fraction = (ONE_PERCENT_DB - thd_db[k - 1]) / (thd_db[k] - thd_db[k - 1])
+            return math.exp(math.log(amplitudes[k - 1]) + fraction * math.log(amplitudes[k] / amplitudes[k - 1]))
+    if thd_db and thd_db[0] >= ONE_PERCENT_DB:
+        raise RecordError("THD is above 1% at the smallest amplitude")
+    return None
+
+
+def status(value, low=None, high=None):
+    if (low is not None and value < low) or (high is not None and value > high):
+        return "missed"
+    return "met"
+
+
+# RUNS
+
+def model_run(deck, folder, params, record=None):
+    environment = dict(os.environ, MODEL_PARAMS=str(params))
+    if record is not None:
+        environment["RECORD_PARAMS"] = str(record)
+    return ngspice(DECKS / deck, folder, environment)
+
+
+def modes(params, folder):
+    model_run("modes.sp", folder, params)
+    bp = biquad_fit.fit_file(folder / "mode_bp.dat")
+    bp_high = biquad_fit.fit_file(folder / "mode_bp_high.dat")
+    freq, lp = biquad_fit.read_ac(folder / "mode_lp.dat")
+    _, hp = biquad_fit.read_ac(folder / "mode_hp.dat")
+    _, nt = biquad_fit.read_ac(folder / "mode_notch.dat")
+    notch_hz, depth = notch(freq, nt, 100e3)
+    return {
+        "f0_low_mhz": bp.f0_hz / 1e6, "q_low": bp.q, "gain_low_db": bp.gain_db,
+        "f0_high_mhz": bp_high.f0_hz / 1e6, "q_high": bp_high.q, "gain_high_db": bp_high.gain_db,
+        "lp_gain_db": level_at(freq, lp, 100e3), "lp_edge_mhz": lowpass_edge(freq, lp) / 1e6,
+        "hp_gain_db": level_at(freq, hp, 10 * bp.f0_hz),
+        "notch_mhz": notch_hz / 1e6, "notch_depth_db": depth,
+    }
+
+
+def thd_sweep(params, folder, f0_hz):
+    amplitudes, values = [], []
+    for amplitude in AMPLITUDES_MVPP:
+        record = folder / "record_params.sp"
+        record.write_text(f".param amplitude={amplitude / 2000:.6g} fsig={f0_hz:.8g}\n")
+        log = model_run("thd.sp", folder, params, record)
+        values.append(read_printed(log, ["thd_db"])["thd_db"])
+        amplitudes.append(amplitude)
+        if values[-1] > ONE_PERCENT_DB:
+            break
+    return amplitudes, values
+
+
+def step(params, folder):
+    model_run("step.sp", folder, params)
+    result = {}
+    for name in ("bp", "lp"):
+        time, value = read_wave(folder / f"step_{name}.dat")
+        result[name] = settling(time, value, STEP_START_S, STEP_V, SETTLE_BAND)
+    return result
+
+
+# WRITING
+
+def table(title, header, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" for cell in row[1:])
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Records of the Verilog-A model from the parameters that its "
+                                                 "bench found at each corner and temperature.")
+    parser.add_argument("params", type=Path, help="folder of CORNER.sp and temp_T.sp parameter files")
+    parser.add_argument("work", type=Path, help="folder for the runs and thd_amplitude.csv")
+    args = parser.parse_args(argv)
+    work = args.work.resolve()
+
+    try:
+        corner_modes, corner_thd, corner_steps, misses = {}, {}, {}, []
+        for corner in CORNERS:
+            params = (args.params / f"{corner}.sp").resolve()
+            if not params.is_file():
+                raise RecordError(f"{params}: no such file")
+            folder = work / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            corner_modes[corner] = modes(params, folder)
+            corner_thd[corner] = thd_sweep(params, folder, corner_modes[corner]["f0_low_mhz"] * 1e6)
+            corner_steps[corner] = step(params, folder)
+
+        temperature_fits = {}
+        for temperature in TEMPERATURES:
+            params = (args.params / f"temp_{temperature}.sp").resolve()
+            if not params.is_file():
+                raise RecordError(f"{params}: no such file")
+            folder = work / f"temp_{temperature}"
+            folder.mkdir(parents=True, exist_ok=True)
+            temperature_fits[temperature] = modes(params, folder)
+    except (RecordError, ModelError, biquad_fit.FitError) as error:
+        print(f"model_records: {error}", file=sys.stderr)
+        return 1
+
+    with open(work / "thd_amplitude.csv", "w") as handle:
+        handle.write("corner,amplitude_mvpp,thd_db\n")
+        for index, corner in enumerate(CORNERS):
+            for amplitude, value in zip(*corner_thd[corner]):
+                handle.write(f"{index},{amplitude},{value:.3f}\n")
+
+    # FOUR MODES AT FIVE CORNERS
+    rows = []
+    for corner in CORNERS:
+        m = corner_modes[corner]
+        checks = [
+            ("f0 low", status(m["f0_low_mhz"], *WINDOW_LOW_MHZ)), ("f0 high", status(m["f0_high_mhz"], *WINDOW_HIGH_MHZ)),
+            ("Q low", status(m["q_low"], *Q_RANGE)), ("Q high", status(m["q_high"], *Q_RANGE)),
+            ("band-pass gain", status(m["gain_low_db"], *GAIN_DB)), ("high-range gain", status(m["gain_high_db"], *GAIN_DB)),
+            ("low-pass gain", status(m["lp_gain_db"], *GAIN_DB)), ("high-pass gain", status(m["hp_gain_db"], *GAIN_DB)),
+            ("notch depth", status(m["notch_depth_db"], high=NOTCH_DEPTH_DB)),
+            ("notch frequency", status(m["notch_mhz"], *WINDOW_LOW_MHZ)),
+        ]
+        missed = [name for name, verdict in checks if verdict == "missed"]
+        misses += [f"{corner}: {name}" for name in missed]
+        rows.append([corner, f"{m['f0_low_mhz']:.3f}", f"{m['q_low']:.3f}", f"{m['gain_low_db']:.2f}",
+                     f"{m['f0_high_mhz']:.3f}", f"{m['q_high']:.3f}", f"{m['gain_high_db']:.2f}",
+                     f"{m['lp_gain_db']:.2f}", f"{m['lp_edge_mhz']:.3f}", f"{m['hp_gain_db']:.2f}",
+                     f"{m['notch_mhz']:.3f}", f"{m['notch_depth_db']:.1f}", ", ".join(missed) or "all met"])
+    print(".. Generated by tools/model_records.py (make records) from the model parameters of one run of the model")
+    print("   bench at each corner and temperature. Do not edit.")
+    print()
+    print(table("The four modes at the five corners (model)",
+                ["corner", "BP f0 low (MHz)", "Q low", "BP gain low (dB)", "BP f0 high (MHz)", "Q high",
+                 "BP gain high (dB)", "LP gain 100 kHz (dB)", "LP -3 dB (MHz)", "HP gain 10 f0 (dB)",
+                 "notch (MHz)", "notch depth (dB)", "rows"], rows))
+
+    # THD AGAINST AMPLITUDE
+    header = ["input (mVpp)"] + CORNERS
+    rows = []
+    for amplitude in AMPLITUDES_MVPP:
+        cells = []
+        for corner in CORNERS:
+            amplitudes, values = corner_thd[corner]
+            cells.append(f"{values[amplitudes.index(amplitude)]:.1f}" if amplitude in amplitudes else "")
+        if any(cells):
+            rows.append([str(amplitude)] + cells)
+    points = []
+    for corner in CORNERS:
+        point = one_percent_point(*corner_thd[corner])
+        points.append(f"{point:.0f}" if point is not None else f"above {corner_thd[corner][0][-1]}")
+        if point is not None and point < 100:
+            misses.append(f"{corner}: THD reaches 1% below 100 mVpp")
+    rows.append(["1% point (mVpp)"] + points)
+    print(table("THD (dB) at f0 against input amplitude, band-pass, low range (model)", header, rows))
+
+    # STEP RESPONSE
+    rows = []
+    for corner in CORNERS:
+        (bp_settle, bp_peak), (lp_settle, lp_peak) = corner_steps[corner]["bp"], corner_steps[corner]["lp"]
+        rows.append([corner, f"{1e3 * bp_peak:.1f}", f"{1e9 * bp_settle:.0f}",
+                     f"{100 * (lp_peak / STEP_V - 1):.1f}", f"{1e9 * lp_settle:.0f}"])
+    print(table(f"Response to a {1e3 * STEP_V:.0f} mV input step, low range (model)",
+                ["corner", "BP peak (mV)", "BP settling to 1% (ns)", "LP overshoot (%)", "LP settling to 1% (ns)"],
+                rows))
+
+    # F0 AND Q AGAINST TEMPERATURE
+    reference = temperature_fits[27]
+    rows = []
+    for temperature in TEMPERATURES:
+        m = temperature_fits[temperature]
+        drift = 100 * (m["f0_low_mhz"] / reference["f0_low_mhz"] - 1)
+        if abs(drift) > DRIFT_PCT:
+            misses.append(f"tt {temperature} C: f0 drift")
+        rows.append([f"{temperature}", f"{m['f0_low_mhz']:.3f}", f"{m['q_low']:.3f}", f"{drift:+.2f}",
+                     f"{m['f0_high_mhz']:.3f}", f"{m['q_high']:.3f}"])
+    print(table("f0 and Q against temperature, typical process, 1.2 V (model)",
+                ["temperature (C)", "f0 low (MHz)", "Q low", "f0 low drift from 27 C (%)", "f0 high (MHz)", "Q high"],
+                rows))
+
+    print("Records that miss a row of the specification or of the project: "
+          + ("none." if not misses else "; ".join(misses) + "."))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
