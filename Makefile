@@ -2,7 +2,7 @@ comma := ,
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main logic test crossings layout decoder flow model records plots
+.PHONY: setup main logic test crossings layout decoder flow model records plots datasheet
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -81,3 +81,12 @@ records: model
 plots:
 	$(PYTHON) tools/datasheet_plots.py build/signoff/nosvdba/spec build/records doc
 	$(or $(PYTHON_EXE),python3) layout/plot.py build/gds/vdba.gds doc/vdba_layout.png
+
+# The datasheet's tables and plots from the whole run that make test leaves, after make records.
+DATASHEET_CORNER_ROWS := power_high_corners power_low psrr_low psrr_high offset kick_vin kick_vout muted_offset model_f0 model_f0_high
+
+datasheet: plots
+	$(PYTHON) tools/datasheet_table.py build/signoff/nosvdba/spec/values.csv \
+		--locked signoff/nosvdba.limits.toml --project signoff/nosvdba.toml \
+		--run "the whole run of make test on commit $$(git rev-parse --short HEAD)" \
+		--by-corner $(DATASHEET_CORNER_ROWS) > doc/datasheet_tables.rst

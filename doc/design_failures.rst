@@ -125,3 +125,20 @@ Centring f0 lowers every current, and the pairs' HD3 follows their overdrive. Wi
 Buffer bench window
 -------------------
 The buffer bench first read its distortion from 2 us after the supply ramp. With the cascoded bias, which settles to 1% in 1.9 us at ss_cold, that window gave HD2 of -45 dB and a wrong supply current. The window now starts at 10 us.
+
+Model and decoder
+=================
+
+The failures below were met while the Verilog-A model and the synthesised decoder were brought in. Figures are from ``signoff sim`` runs of the bench named, at tt, with both VDBAs extracted.
+
+Model without the lags
+----------------------
+The first model held only gm, the z-node conductance and capacitances, a and the driver. It read f0 2.3% low in the low range and 4.0% low in the high range against the transistors, because the lag of the OTA's mirrors and of the second buffer sits in the damping path and raises f0. The vdba block deck now reads the mirror pole from the phase of the z current and a pole pair for each buffer in its own load, and the model is within 0.06% in both ranges at every corner (model bench).
+
+Model THD without common-mode gm
+--------------------------------
+With the tanh limit alone the model gave THD of -52.8 dB at 100 mVpp at f0, against about -45 dB from the thd bench on the transistors, because the transistors' distortion is mostly HD2 from the second OTA, whose gm follows its input common mode. The vdba block deck now also reads gm with both inputs at 0.53 V, and the model scales its z current by 1 + kcm times the input common mode's distance from vcm (kcm is 0.18 per volt at tt). The model then reads -47.4 dB, still about 2 dB below the transistors, so the THD records against amplitude are upper estimates of the 1% point.
+
+Mode-change kick with the synthesised decoder
+---------------------------------------------
+The hand-instanced decoder made each select and its complement from gates in parallel (and2 beside nand2), so the two gates of every transmission gate switched together and their channel charge largely cancelled. Synthesis makes each complement with an inverter on the true select, about 1 ns later into 0.37 pF, and the peak kick on vin through its 1 kohm source rose from 58.6 mV to 102.7 mV at tt (kick bench). No fix was taken, because the filter simulates the synthesised netlist and the mode pins are static. The kick rows of the datasheet hold the figure at every corner.

@@ -21,6 +21,8 @@ nosvdba is a resistorless band-select biquad for the receive channel of a wearab
  bias: vbn to every tail       decoder: mode0 mode1 range en -> sel1..3, rng
 ```
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
 ## Pins
 
 | pin | direction | function |
@@ -69,13 +71,13 @@ The filter has a behavioural model in model/, compiled by OpenVAF (`make model` 
 
 | module | ports | equations |
 |---|---|---|
-| vdba | p n z w cb | Iz = imax tanh(gm Vd / imax), where Vd is V(p, n) behind a single mirror pole fg. z has a conductance gz to vcm and a capacitance cz besides the capacitor c to cb, and p and n carry cin each. W follows a (Vz - vcm) + vcm through a pole pair (fb, qb) |
+| vdba | p n z w cb | Iz = imax tanh(gm Vd / imax) (1 + kcm (Vcm,in - vcm)), where Vd is V(p, n) behind a single mirror pole fg and Vcm,in the mean of V(p) and V(n). z has a conductance gz to vcm and a capacitance cz besides the capacitor c to cb, and p and n carry cin each. W follows a (Vz - vcm) + vcm through a pole pair (fb, qb) |
 | driver | in out | Vout = gain Vin - (rout + s lout) Iout, the plate driver's output impedance below its unity-gain frequency |
 | tgate | a b on | ron while on is above vth, roff below |
 
 The `model` bench of signoff/nosvdba.toml fits the model at each corner. tools/model_bench.py runs three block decks in benches/model on the extracted vdba and the schematic buffer, bias and switch, writes what they give to model_params.sp in the run folder, and then fits the band-pass of the model (benches/model/filter.sp) and of the transistors (benches/model/bandpass.sp) with tools/biquad_fit.py.
 
-- vdba.sp holds both cells as they are wired in the filter, with z1 and z2 held by sources, so each buffer is measured in its real load. A DC sweep at x1 gives the tail current (imax). An AC run driven at x1 gives gm, the mirror pole and cin, and one driven at both z nodes gives gz, c, cz, a and the two buffers' pole pairs.
+- vdba.sp holds both cells as they are wired in the filter, with z1 and z2 held by sources, so each buffer is measured in its real load. A DC sweep at x1 gives the tail current (imax). An AC run driven at x1 gives gm, the mirror pole and cin, and one driven at both z nodes gives gz, c, cz, a and the two buffers' pole pairs. A last AC run with both inputs of the first cell at 0.53 V gives gm at the common-mode trough, and kcm from it.
 - driver.sp reads the plate driver's gain and its output impedance at 4.6 MHz, as rout plus the inductance lout.
 - switch.sp reads the transmission gate's on-resistance at vcm.
 
@@ -183,5 +185,7 @@ On a fresh machine with the IHP SG13G2 kit under PDK_ROOT, ngspice, Icarus Veril
     make crossings              # each block's shortest bench at the crossings outside CI, into doc/crossings.rst
     make decoder                # the decoder's synthesis and its SPICE netlist, into build/decoder
     make flow                   # the decoder's ORFS flow and its figures, into build/flow
+    make records                # the model's records at the corners and temperatures, into doc/records.rst
+    make datasheet              # after make test and make records: the datasheet's tables and plots in doc/
 
 The project needs the sign-off command `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While items in signoff/pending are open, the verdict is SIGNOFF OPEN.
