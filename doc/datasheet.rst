@@ -8,12 +8,12 @@ Description
 
 nosvdba is a resistorless second-order filter for the receive channel of a wearable ultrasound patch. Two voltage differencing buffered amplifiers (VDBA) and two 10 pF MIM capacitors form a two-integrator loop. Band-pass at 2.3 MHz is the main function, and the range pin doubles both transconductances for 4.6 MHz. Low-pass, high-pass and notch come from the same loop by steering the input to a different node.
 
-Both transconductances are set by one constant-gm bias on an rppd resistor, so f0 follows 1/(R C) of two kit passives and not the transistors. The high range switches in a second input pair and tail in each VDBA at the same current density, which keeps the ratio of the two centre frequencies at 2.00 over process, supply, temperature and mismatch. Q is set by the buffer gain of the second VDBA and sits near 1.1.
+Both transconductances are set by one constant-gm bias on an rppd resistor, so f0 follows 1/(R C) of two kit passives and not the transistors. The high range switches in a second input pair and tail in each VDBA at the same current density, which keeps the ratio of the two centre frequencies at 2.00 over process, supply, temperature and mismatch. With equal capacitors and equal transconductances Q is 1/a2, close to 1, and the lag of the mirrors and buffers raises it a little, more in the high range.
 
 - One supply of 1.08 V to 1.32 V, 0 C to 85 C
-- Band-pass f0 of 2.19 MHz and 4.40 MHz at typical, untrimmed
+- Band-pass f0 at 2.3 MHz and 4.6 MHz within the specification's 30% window at every corner, untrimmed
 - No resistor in the signal path, and only gates on vin and vcm
-- 1.09 mW in the high range at typical
+- Under 1.2 mW in the high range at typical
 - Static mode pins from a synthesised decoder of kit standard cells
 - One drawn VDBA cell of 45,024 um2, used for both VDBAs
 

@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import biquad_fit  # noqa: E402
+from datasheet_table import list_table as table  # noqa: E402
 from model_bench import DECKS, ModelError, ngspice, read_printed  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -165,16 +166,6 @@ def step(params, folder):
         time, value = read_wave(folder / f"step_{name}.dat")
         result[name] = settling(time, value, STEP_START_S, STEP_V, SETTLE_BAND)
     return result
-
-
-# WRITING
-
-def table(title, header, rows):
-    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {cell}" for cell in row[1:])
-    return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
