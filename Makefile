@@ -78,15 +78,17 @@ records: model
 	cp build/records/records.rst doc/records.rst
 
 # The datasheet's plots, from the whole run that make test leaves and from the model's records.
+RUN_SPEC ?= build/signoff/nosvdba/spec
+RUN_LABEL ?= the whole run of make test on commit $(shell git rev-parse --short HEAD)
+
 plots:
-	$(PYTHON) tools/datasheet_plots.py build/signoff/nosvdba/spec build/records doc
+	$(PYTHON) tools/datasheet_plots.py $(RUN_SPEC) build/records doc
 	$(or $(PYTHON_EXE),python3) layout/plot.py build/gds/vdba.gds doc/vdba_layout.png
 
 # The datasheet's tables and plots from the whole run that make test leaves, after make records.
 DATASHEET_CORNER_ROWS := power_high_corners power_low psrr_low psrr_high offset kick_vin kick_vout muted_offset model_f0 model_f0_high
 
 datasheet: plots
-	$(PYTHON) tools/datasheet_table.py build/signoff/nosvdba/spec/values.csv \
-		--locked signoff/nosvdba.limits.toml --project signoff/nosvdba.toml \
-		--run "the whole run of make test on commit $$(git rev-parse --short HEAD)" \
+	$(PYTHON) tools/datasheet_table.py $(RUN_SPEC)/values.csv \
+		--locked signoff/nosvdba.limits.toml --project signoff/nosvdba.toml --run "$(RUN_LABEL)" \
 		--by-corner $(DATASHEET_CORNER_ROWS) > doc/datasheet_tables.rst

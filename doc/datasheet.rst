@@ -254,7 +254,7 @@ The four modes at tt, low range (bandpass and modes benches, transistors):
 Linearity
 ---------
 
-THD at 100 mVpp at f0 is a row of the specification, held at every corner and over 40 mismatch samples at ss_cold and ss_hot. It is dominated by HD2 of the second OTA, whose input common mode swings with the signal, and by HD3 of the pairs at ss_cold, where the constant-gm loop gives them the least overdrive. THD against amplitude comes from the model (below), which carries the OTA's tanh limit and its gm against input common mode. At 100 mVpp the model reads 2 dB to 3 dB lower THD than the transistors at the same corner, so its 1% points are upper estimates.
+THD at 100 mVpp at f0 is a row of the specification, held at every corner and over 40 mismatch samples at ss_cold and ss_hot. It is dominated by HD2 of the second OTA, whose input common mode swings with the signal, and by HD3 of the pairs at ss_cold, where the constant-gm loop gives them the least overdrive. THD against amplitude comes from the model (below), which carries the OTA's tanh limit and its gm against input common mode. At 100 mVpp the model reads 1 dB to 5 dB lower THD than the transistors at the same corner (the crosses in the plot), so its 1% points are upper estimates. Under mismatch one sample of 80 misses the row (see Open items).
 
 .. image:: thd_amplitude.png
 
@@ -296,6 +296,7 @@ Open items
 
 The items below stand open in signoff/pending, with their figures:
 
+- THD under mismatch misses the -40 dB row in one sample of 80, with -39.80 dB at ss_cold (sample 17). The miss is HD2 from the second OTA, whose inputs carry a common-mode swing, and it does not change with supply.
 - The bias cell's tail current under mismatch is 0.82% sigma over mean at tt against a budget of 0.7%, after four recorded attempts. The f0 rows under mismatch are met.
-- The vdba configuration's gm ratio row is met on the extracted cell, but its bench takes vbn and vbb from the bias cell, which has no layout.
+- The vdba configuration's gm ratio row (the drawn cell alone, high range over low range) is met on the extracted cell, from 1.992 to 2.007 over the five corners in the run of the tables, but its bench takes vbn and vbb from the bias cell, which has no layout.
 - Three rows of the crossing runs outside CI: OTA headroom at ss with bcs passives at 85 C and 1.08 V, OTA HD3 0.1 dB short at ff with wcs passives at 0 C and 1.08 V, and the buffer's 60 deg budget at tt, which reads 58.2 deg at two crossings.

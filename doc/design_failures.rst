@@ -83,7 +83,7 @@ After the cascodes, thd at ss_cold was -40.5 dB, almost all HD2, while the OTA's
 - Ideal current sources for the tails of OTA A, as a diagnostic only: -54.1 dB, HD2 -62.9 dB. The tail still sets the HD2.
 - The top device's length, with the drawn cell's wiring loads added to the schematic: l=0.5u gave -38.8 dB (w=38.4u) and -38.4 dB (w=19.2u), l=1.5u -42.5 dB, l=2u -43.0 dB, and w=153.6u l=2u -42.4 dB.
 
-The tails are now w=76.8u l=2u over w=76.8u l=4u. On the drawn cell thd_low is -42.10 dB worst (ss_cold) and thd_mismatch -40.28 dB worst over 80 samples (ss_cold, whole run), so both are met, with 0.28 dB of margin under mismatch. The longer top device costs trough margin, which is 9.6 mV at ss_hot.
+The tails are now w=76.8u l=2u over w=76.8u l=4u. On the drawn cell thd_low is -42.10 dB worst (ss_cold) and thd_mismatch -40.28 dB worst over 80 samples (ss_cold, whole run with the hand-instanced decoder), so both were met, with 0.28 dB of margin under mismatch. The draw changed with the synthesised decoder (see THD under mismatch with the new draw). The longer top device costs trough margin, which is 9.6 mV at ss_hot.
 
 Buffer phase margin with the full Z-node allowance
 --------------------------------------------------
@@ -137,8 +137,17 @@ The first model held only gm, the z-node conductance and capacitances, a and the
 
 Model THD without common-mode gm
 --------------------------------
-With the tanh limit alone the model gave THD of -52.8 dB at 100 mVpp at f0, against about -45 dB from the thd bench on the transistors, because the transistors' distortion is mostly HD2 from the second OTA, whose gm follows its input common mode. The vdba block deck now also reads gm with both inputs at 0.53 V, and the model scales its z current by 1 + kcm times the input common mode's distance from vcm (kcm is 0.18 per volt at tt). The model then reads -47.4 dB, still about 2 dB below the transistors, so the THD records against amplitude are upper estimates of the 1% point.
+With the tanh limit alone the model gave THD of -52.8 dB at 100 mVpp at f0 at tt, against -43.1 dB from the thd bench on the transistors (whole run of commit 8ab1130), because the transistors' distortion is mostly HD2 from the second OTA, whose gm follows its input common mode. The vdba block deck now also reads gm with both inputs at 0.53 V, and the model scales its z current by 1 + kcm times the input common mode's distance from vcm (kcm is 0.18 per volt at tt). The model then reads -47.4 dB at tt and -45.4 dB at ss_cold, still 3 to 4 dB below the transistors (-43.1 and -42.1 dB), so part of the HD2 is not in the static gm dependence, and the THD records against amplitude are upper estimates of the 1% point.
 
 Mode-change kick with the synthesised decoder
 ---------------------------------------------
 The hand-instanced decoder made each select and its complement from gates in parallel (and2 beside nand2), so the two gates of every transmission gate switched together and their channel charge largely cancelled. Synthesis makes each complement with an inverter on the true select, about 1 ns later into 0.37 pF, and the peak kick on vin through its 1 kohm source rose from 58.6 mV to 102.7 mV at tt (kick bench). No fix was taken, because the filter simulates the synthesised netlist and the mode pins are static. The kick rows of the datasheet hold the figure at every corner.
+
+THD under mismatch with the new draw
+------------------------------------
+The synthesised decoder has other cells than the hand-instanced one, and it is instanced ahead of the analog blocks, so every mismatch sample draws different values for the VDBAs. With the new draw, thd_mismatch gave -39.80 dB in sample 17 of 40 at ss_cold, against -40 dB, where the draw before had given -40.28 dB worst (whole run of commit 8ab1130). The other 79 samples at ss_cold and ss_hot lie from -45.68 to -40.08 dB. The miss is HD2 (-39.9 dB in that sample, HD3 -54.9 dB). Two runs were made on it at ss_cold, nominal:
+
+- The thd bench at 1.08, 1.2 and 1.32 V gave HD2 of -42.3, -42.1 and -42.0 dB, so it does not come from headroom.
+- The second harmonic read at the inner nodes was -46.4 dB at z1 and -42.4 dB at z2 against their fundamentals, so it comes mostly from the second OTA, whose inputs carry the larger common-mode swing.
+
+The pair width, which sets the tail headroom at the common-mode trough, is bounded by the OTA's HD3 row (Linearity after centring), so no change was made, and the row stands in signoff/pending with its figure.

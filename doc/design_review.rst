@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 11
      - ss_cold, THD under mismatch: 16 samples give -45.3 to -41.3 dB against -40 dB.
      - risks thd_low under mismatch
-     - HD2 comes from the tail current following the common-mode trough. Self-cascode tails (w=76.8u l=2u over l=4u) lower it: thd_low is -42.10 dB worst (ss_cold), and over 40 samples at ss_cold and ss_hot every sample stays at or below -40.28 dB. Met, with 0.28 dB of margin under mismatch.
+     - HD2 comes from the tail current following the common-mode trough. Self-cascode tails (w=76.8u l=2u over l=4u) lower it: thd_low is -42.07 dB worst (ss_cold). Over 40 samples at ss_cold and ss_hot every sample stayed at or below -40.28 dB with the hand-instanced decoder, but the draw with the synthesised decoder gives -39.80 dB in one sample of 80 (ss_cold, sample 17). Open in signoff/pending (Design failures, THD under mismatch with the new draw).
      - thd_mismatch (40 samples at ss_cold and ss_hot); thd_low
    * - 12
      - f0 under mismatch: sigma 1.7% at tt and 2.2% at ss_cold, so at ss_hot one sigma leaves the window.

@@ -94,7 +94,20 @@ def startup_plot(spec, out):
     save(figure, out / "startup.png")
 
 
-def thd_plot(records, out):
+def transistor_thd(spec):
+    """THD at 100 mVpp from the run's thd_low row, one value a corner."""
+    values = {}
+    for line in need(spec / "values.csv").read_text().splitlines()[1:]:
+        fields = line.split(",")
+        if len(fields) == 5 and fields[0] == "thd_low":
+            values[fields[1]] = float(fields[2])
+    missing = [corner for corner in CORNERS if corner not in values]
+    if missing:
+        raise PlotError(f"{spec / 'values.csv'}: no thd_low at {', '.join(missing)}")
+    return values
+
+
+def thd_plot(spec, records, out):
     data = np.loadtxt(need(records / "thd_amplitude.csv"), delimiter=",", skiprows=1, ndmin=2)
     if data.shape[1] != 3:
         raise PlotError(f"{records / 'thd_amplitude.csv'}: expected corner index, amplitude and THD")
@@ -104,10 +117,12 @@ def thd_plot(records, out):
         if len(rows) == 0:
             raise PlotError(f"{records / 'thd_amplitude.csv'}: no rows for {corner}")
         axis.plot(rows[:, 1], rows[:, 2], "o-", color=COLOURS[corner], label=corner, markersize=3, linewidth=1)
+    for corner, value in transistor_thd(spec).items():
+        axis.plot([100], [value], "x", color=COLOURS[corner], markersize=7)
     axis.axhline(-40, color="grey", linewidth=0.8, linestyle=":")
     axis.set_xlabel("input amplitude (mVpp)")
     axis.set_ylabel("THD at f0 (dB)")
-    axis.set_title("THD against amplitude, band-pass, low range (model)")
+    axis.set_title("THD against amplitude, band-pass, low range (model; x: transistors)", fontsize=10)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     save(figure, out / "thd_amplitude.png")
@@ -129,7 +144,7 @@ def main(argv=None):
         bandpass_plot(args.spec, args.out)
         modes_plot(args.spec, args.out)
         startup_plot(args.spec, args.out)
-        thd_plot(args.records, args.out)
+        thd_plot(args.spec, args.records, args.out)
     except (PlotError, OSError, ValueError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

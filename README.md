@@ -109,33 +109,33 @@ The tables below are build/signoff/nosvdba/spec/table.md and build/signoff/vdba/
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| band-pass f0, low range (2.3 MHz +-30%) | at least 1.61, at most 2.99 | 1.7291 | MHz | ss_hot | 1.7291 | 2.7616 | met on the schematic |
-| band-pass f0, high range (4.6 MHz +-30%) | at least 3.22, at most 5.98 | 3.4742 | MHz | ss_hot | 3.4742 | 5.5558 | met on the schematic |
-| f0 high range over f0 low range (2.00 +-5%) | at least 1.9, at most 2.1 | 2.0124 |  | ff_hot | 2.0092 | 2.0124 | met on the schematic |
-| f0 ratio over 40 mismatch samples, every sample | at least 1.9, at most 2.1 | 2.0712 |  | tt sample 21 | 1.9566 | 2.0712 | met on the schematic |
-| band-pass Q, low range | at least 0.7, at most 1.4 | 1.0797 |  | ff_cold | 1.0517 | 1.0797 | met on the schematic |
-| band-pass Q, high range | at least 0.7, at most 1.4 | 1.1885 |  | ff_cold | 1.1333 | 1.1885 | met on the schematic |
-| band-pass peak gain, low range | at least -1.5, at most 1.5 | 0.50989 | dB | ff_cold | 0.251 | 0.50989 | met on the schematic |
-| band-pass peak gain, high range | at least -1.5, at most 1.5 | 1.3153 | dB | ff_cold | 0.87441 | 1.3153 | met on the schematic |
-| THD at 100 mVpp input at f0, band-pass, low range | at most -40 | -42.102 | dB | ss_cold | -45.139 | -42.102 | met on the schematic |
+| band-pass f0, low range (2.3 MHz +-30%) | at least 1.61, at most 2.99 | 1.7293 | MHz | ss_hot | 1.7293 | 2.7618 | met on the schematic |
+| band-pass f0, high range (4.6 MHz +-30%) | at least 3.22, at most 5.98 | 3.475 | MHz | ss_hot | 3.475 | 5.5579 | met on the schematic |
+| f0 high range over f0 low range (2.00 +-5%) | at least 1.9, at most 2.1 | 2.0129 |  | ff_hot | 2.0095 | 2.0129 | met on the schematic |
+| f0 ratio over 40 mismatch samples, every sample | at least 1.9, at most 2.1 | 2.0783 |  | tt sample 32 | 1.975 | 2.0783 | met on the schematic |
+| band-pass Q, low range | at least 0.7, at most 1.4 | 1.0796 |  | ff_cold | 1.0515 | 1.0796 | met on the schematic |
+| band-pass Q, high range | at least 0.7, at most 1.4 | 1.1879 |  | ff_cold | 1.1329 | 1.1879 | met on the schematic |
+| band-pass peak gain, low range | at least -1.5, at most 1.5 | 0.51072 | dB | ff_cold | 0.25148 | 0.51072 | met on the schematic |
+| band-pass peak gain, high range | at least -1.5, at most 1.5 | 1.3187 | dB | ff_cold | 0.87639 | 1.3187 | met on the schematic |
+| THD at 100 mVpp input at f0, band-pass, low range | at most -40 | -42.065 | dB | ss_cold | -45.164 | -42.065 | met on the schematic |
 | supply power, high range, idle | at most 1.2 | 1.0914 | mW | tt | 1.0914 | 1.0914 | met on the schematic |
-| 2.3 MHz tone gain from a transient that starts at the supply ramp (typical) | at least -3, at most 1.5 | 0.35423 | dB | tt | 0.35423 | 0.35423 | met on the schematic |
-| 2.3 MHz tone gain from a transient that starts at the supply ramp | at least -3, at most 1.5 | 0.35423 | dB | tt | -1.1283 | 0.35423 | met on the schematic |
-| phase margin, buffer of the first VDBA | at least 45 | 70.814 | deg | ff_cold | 70.814 | 81.145 | met on the schematic |
+| 2.3 MHz tone gain from a transient that starts at the supply ramp (typical) | at least -3, at most 1.5 | 0.35428 | dB | tt | 0.35428 | 0.35428 | met on the schematic |
+| 2.3 MHz tone gain from a transient that starts at the supply ramp | at least -3, at most 1.5 | 0.35428 | dB | tt | -1.1285 | 0.35428 | met on the schematic |
+| phase margin, buffer of the first VDBA | at least 45 | 70.816 | deg | ff_cold | 70.816 | 81.145 | met on the schematic |
 | phase margin, buffer of the second VDBA (filter output) | at least 45 | 49.705 | deg | ff_cold | 49.705 | 63.465 | met on the schematic |
-| phase margin, driver of the C1 plate (input V2) | at least 45 | 79.501 | deg | ff_cold | 79.501 | 88.011 | met on the schematic |
-| phase margin, driver of the C2 plate (input V3) | at least 45 | 58.653 | deg | ff_cold | 58.653 | 73.695 | met on the schematic |
+| phase margin, driver of the C1 plate (input V2) | at least 45 | 79.62 | deg | ff_cold | 79.62 | 88.096 | met on the schematic |
+| phase margin, driver of the C2 plate (input V3) | at least 45 | 58.654 | deg | ff_cold | 58.654 | 73.696 | met on the schematic |
 | current in the bias core's rppd branch 20 us after a 10 ns supply ramp | at least 2 | 9.3127 | uA | ss_cold vdd=1.08 | 9.3127 | 16.8 | met on the schematic |
 | current in the bias core's rppd branch 20 us after a 100 us supply ramp | at least 2 | 9.3127 | uA | ss_cold vdd=1.08 | 9.3127 | 16.8 | met on the schematic |
-| band-pass f0 of the Verilog-A model against the transistors, low range | at most 5 |  | % |  |  |  | not measured |
-| self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
-| unknown outputs in the reset test | at most 0 |  |  |  |  |  | not measured |
-| routing violations after detailed route | at most 0 |  |  |  |  |  | not measured |
-| setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| band-pass f0 drift from 27 C over 0 to 85 C, low range | at most 10 | 4.0727 | % | tt | 4.0727 | 4.0727 | met on the schematic (stretch) |
+| band-pass f0 of the Verilog-A model against the transistors, low range | at most 5 | 0.090191 | % | ff_cold | 0.020426 | 0.090191 | met on the schematic |
+| self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| unknown outputs in the reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met |
+| setup slack, slow corner, 5% derate | at least 0 | 10.533 | ns | tt | 10.533 | 10.533 | met |
+| hold slack, slow corner, 5% derate | at least 0 | 0.4999 | ns | tt | 0.4999 | 0.4999 | met |
+| setup slack, fast corner, 5% derate | at least 0 | 11.39 | ns | tt | 11.39 | 11.39 | met |
+| hold slack, fast corner, 5% derate | at least 0 | 0.2078 | ns | tt | 0.2078 | 0.2078 | met |
+| band-pass f0 drift from 27 C over 0 to 85 C, low range | at most 10 | 4.073 | % | tt | 4.073 | 4.073 | met on the schematic (stretch) |
 | integrated output noise, 1 to 10 MHz, band-pass, low range | at most 200 | 146.18 | uV | ff_hot | 116.96 | 146.18 | met on the schematic (stretch) |
 | start-up injector current 20 us after a 10 ns ramp | at most 10 | 2.6601 | nA | ff_hot vdd=1.32 | 0.0034707 | 2.6601 | met on the schematic |
 | start-up injector current 20 us after a 100 us ramp | at most 10 | 2.6601 | nA | ff_hot vdd=1.32 | 0.0034707 | 2.6601 | met on the schematic |
@@ -143,8 +143,9 @@ The tables below are build/signoff/nosvdba/spec/table.md and build/signoff/vdba/
 | bias core current window after a 100 us ramp | at least 5, at most 20 | 16.8 | uA | ff_hot vdd=1.32 | 9.3127 | 16.8 | met on the schematic |
 | transmission gate on-resistance, worst over 0.55 to 0.65 V | at most 1 | 0.75687 | kohm | ss_cold | 0.15771 | 0.75687 | met on the schematic |
 | decoder outputs that miss the mode table, over all 16 input states | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| low-pass gain at 100 kHz, low range | at least -1.5, at most 1.5 | -0.052365 | dB | ss_hot | -0.052365 | -0.031608 | met on the schematic |
-| high-pass gain at ten times f0, low range | at least -1.5, at most 1.5 | -0.34084 | dB | ff_hot | -0.34084 | -0.32032 | met on the schematic |
+| decoder outputs off their muted value with en low, after power-up with unknown inputs | at most 0 | 0 |  | tt | 0 | 0 | met |
+| low-pass gain at 100 kHz, low range | at least -1.5, at most 1.5 | -0.052365 | dB | ss_hot | -0.052365 | -0.031607 | met on the schematic |
+| high-pass gain at ten times f0, low range | at least -1.5, at most 1.5 | -0.32296 | dB | ss_hot | -0.32296 | -0.30091 | met on the schematic |
 | notch depth against the 100 kHz gain, low range | at most -20 | -24.033 | dB | ff_cold | -28.578 | -24.033 | met on the schematic |
 | notch frequency, low range | at least 1.61, at most 2.99 | 1.7207 | MHz | ss_hot | 1.7207 | 2.7444 | met on the schematic |
 | C1 plate driver output impedance at 4.6 MHz, in the filter | at most 50 | 43.025 | ohm | ss_hot | 24.981 | 43.025 | met on the schematic |
@@ -163,11 +164,22 @@ The tables below are build/signoff/nosvdba/spec/table.md and build/signoff/vdba/
 | OTA tail current change from 1.08 to 1.32 V, bias cell alone | at least -0.4, at most 0.4 | 0.036412 | % | ss_cold | 0.026354 | 0.036412 | met on the schematic |
 | least Vds over its saturation voltage in the bias cell, 1.08 V | at least 20 | 71.716 | mV | ss_hot | 71.716 | 101.42 | met on the schematic |
 | OTA tail current over 40 mismatch samples, sigma over mean, bias cell alone | at most 0.007 | 0.0081951 |  | tt, sigma/mean of 40 samples | 0.0081951 | 0.0081951 | missed on the schematic |
-| band-pass f0 shift from 1.08 to 1.32 V, low range | at most 2 | 0.82026 | % | ff_cold | 0.57179 | 0.82026 | met on the schematic |
-| band-pass f0 shift from 1.08 to 1.32 V, high range | at most 2 | 0.86257 | % | ff_cold | 0.65399 | 0.86257 | met on the schematic |
-| band-pass f0, low range, over 40 mismatch samples, every sample | at least 1.61, at most 2.99 | 1.6742 | MHz | ss_hot sample 21 | 1.6742 | 2.8269 | met on the schematic |
-| band-pass f0, high range, over 40 mismatch samples, every sample | at least 3.22, at most 5.98 | 3.4137 | MHz | ss_hot sample 22 | 3.4137 | 5.6818 | met on the schematic |
-| THD at 100 mVpp at f0, low range, over 40 mismatch samples, every sample | at most -40 | -40.282 | dB | ss_cold sample 38 | -46.097 | -40.282 | met on the schematic |
+| supply power, high range, idle, every corner | at most 2 | 1.7391 | mW | ff_hot | 0.76278 | 1.7391 | met on the schematic |
+| supply power, low range, idle | at most 2 | 1.5603 | mW | ff_hot | 0.68526 | 1.5603 | met on the schematic |
+| supply rejection at f0, band-pass, low range | at least 20 | 25.307 | dB | ff_hot | 25.307 | 26.398 | met on the schematic |
+| supply rejection at f0, band-pass, high range | at least 16 | 20.318 | dB | ff_cold | 20.318 | 21.092 | met on the schematic |
+| output DC level against vcm, band-pass, low range | at least -10, at most 10 | -5.7124 | mV | ff_hot | -5.7124 | -1.2057 | met on the schematic |
+| output DC level against vcm over 40 mismatch samples, every sample | at least -30, at most 30 | -12.864 | mV | ss_hot sample 4 | -12.864 | 8.2335 | met on the schematic |
+| peak disturbance on vin (1 kohm source) after a mode, range or enable change | at most 250 | 170.41 | mV | ff_cold | 43.899 | 170.41 | met on the schematic |
+| peak disturbance on vout after a mode, range or enable change | at most 100 | 65.025 | mV | ff_hot | 30.05 | 65.025 | met on the schematic |
+| vout against vcm 4 us after en falls | at least -10, at most 10 | -5.6972 | mV | ff_hot | -5.6972 | -1.2027 | met on the schematic |
+| band-pass f0 of the Verilog-A model against the transistors, high range | at most 5 | 0.090745 | % | ff_cold | 0.011164 | 0.090745 | met on the schematic |
+| band-pass f0 of the Verilog-A model, low range | at least 1.61, at most 2.99 | 1.7277 | MHz | ss_hot | 1.7277 | 2.7593 | met on the schematic |
+| band-pass f0 shift from 1.08 to 1.32 V, low range | at most 2 | 0.81836 | % | ff_cold | 0.57201 | 0.81836 | met on the schematic |
+| band-pass f0 shift from 1.08 to 1.32 V, high range | at most 2 | 0.86409 | % | ff_cold | 0.65523 | 0.86409 | met on the schematic |
+| band-pass f0, low range, over 40 mismatch samples, every sample | at least 1.61, at most 2.99 | 1.6953 | MHz | ss_hot sample 17 | 1.6953 | 2.8651 | met on the schematic |
+| band-pass f0, high range, over 40 mismatch samples, every sample | at least 3.22, at most 5.98 | 3.4182 | MHz | ss_hot sample 17 | 3.4182 | 5.7249 | met on the schematic |
+| THD at 100 mVpp at f0, low range, over 40 mismatch samples, every sample | at most -40 | -39.801 | dB | ss_cold sample 17 | -45.681 | -39.801 | missed on the schematic |
 
 The drawn cell alone, extracted, in benches/vdba.sp. Its bench takes vbn and vbb from the bias cell, which is not drawn and is simulated from its schematic, so signoff holds this row open in signoff/pending although its figure is inside the limits:
 
