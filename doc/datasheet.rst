@@ -206,11 +206,11 @@ Every figure below is given at the five corners of this table. The passives foll
 Electrical characteristics
 --------------------------
 
-The tables are made by tools/datasheet_table.py from spec/values.csv of the whole run named in their first line, and are not edited by hand. Min and max are over the five corners, and over the supply ends where a row sweeps them. Typ is the tt value, or the mean of the samples for a row that draws mismatch. Mismatch rows take 40 fixed-seed samples at the corners that the row names. Margin is the distance from the worst value to the nearest limit, in the row's unit.
+The tables are made by tools/datasheet_table.py from spec/values.csv of the whole run named in their first line, and are not edited by hand. Min and max are over the five corners, and over the supply ends where a row sweeps them. Typ is the tt value, or the mean of the samples for a row that draws mismatch, and -- for a row that does not run at tt alone. Mismatch rows take 40 fixed-seed samples at the corners that the row names. Margin is the distance from the worst value to the nearest limit, in the row's unit.
 
 The column From says what was simulated:
 
-- transistors: the whole filter in ngspice, with both VDBAs as the netlist extracted from the drawn cell (capacitance only) and the plate drivers, bias, switches and decoder from their schematics with estimated wire loads;
+- transistors: the whole filter or one block in ngspice, with both VDBAs as the netlist extracted from the drawn cell (capacitance only), the plate drivers, bias and switches from their schematics with estimated wire loads, and the decoder as its synthesised netlist of kit cells;
 - model: the Verilog-A model, fitted at that corner to block benches of the same netlists;
 - RTL and flow: the decoder's SystemVerilog in Icarus, and the decoder through the stock OpenROAD flow.
 

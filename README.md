@@ -101,11 +101,11 @@ The model against the transistors, from `signoff sim -j 2 signoff/nosvdba.toml m
 | ff_cold | 158.3 | 316.5 | 24.9 | 1.77 | 167 | 215 | 83 | 0.9993 | 165 | 25.0 |
 | ff_hot | 148.1 | 296.2 | 32.8 | 1.28 | 173 | 226 | 79 | 0.9991 | 174 | 26.8 |
 
-The bench takes about a minute a corner on one core. The planted fault that halves OTA A's PMOS output mirror moves the model's low-range f0 to 1.358 MHz at ss_cold and 1.291 MHz at ss_hot, below the specification's 1.61 MHz, and its [[fault]] entry holds the model's f0 to that window.
+The bench takes about a minute a corner on one core. The planted fault that halves OTA A's PMOS output mirror moves the model's low-range f0 to 1.358 MHz at ss_cold and 1.291 MHz at ss_hot (signoff sim on a patched copy), below the specification's 1.61 MHz, and its [[fault]] entry holds the model's f0 to that window.
 
 ## Results
 
-The tables below are build/signoff/nosvdba/spec/table.md and build/signoff/vdba/spec/table.md of one whole run of `make test` on the committed sources, unchanged. In nosvdba both VDBAs are the extracted drawn cell, and the buffers of the plate drivers, the bias cell, the switches and the decoder are simulated from their schematics, which signoff reports as "met on the schematic". Worst is taken over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends where a row sweeps them, and over the mismatch samples of the rows that draw them. Rows that are not met or not measured yet are open in signoff/pending, with their figures.
+The tables below are build/signoff/nosvdba/spec/table.md and build/signoff/vdba/spec/table.md of one whole run of `make test` (through .ci/run, on a fresh clone with an empty HOME) on commit 5f0e903, unchanged. Later commits change documents only. In nosvdba both VDBAs are the extracted drawn cell, the buffers of the plate drivers, the bias cell and the switches are simulated from their schematics, and the decoder from its synthesised netlist of kit cells, which signoff reports as "met on the schematic". The model rows compare the Verilog-A model with those transistors, and the logic and flow rows come from Icarus and the ORFS flow. Worst is taken over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends where a row sweeps them, and over the mismatch samples of the rows that draw them. Rows that are not met or not measured yet are open in signoff/pending, with their figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
