@@ -254,7 +254,7 @@ The four modes at tt, low range (bandpass and modes benches, transistors):
 Linearity
 ---------
 
-THD at 100 mVpp at f0 is a row of the specification, held at every corner and over 40 mismatch samples at ss_cold and ss_hot. It is dominated by HD2 of the second OTA, whose input common mode swings with the signal, and by HD3 of the pairs at ss_cold, where the constant-gm loop gives them the least overdrive. THD against amplitude comes from the model (below), which carries the OTA's tanh limit and its gm against input common mode. At 100 mVpp the model reads 1 dB to 5 dB lower THD than the transistors at the same corner (the crosses in the plot), so its 1% points are upper estimates. Under mismatch one sample of 80 misses the row (see Open items).
+THD at 100 mVpp at f0 is a row of the specification at every corner, and a project row holds it over 40 mismatch samples at ss_cold and ss_hot. It is dominated by HD2 from the second OTA, whose input common mode swings with the signal. At ss_cold, the worst corner, the thd bench of the run of the tables reads HD2 of -42.3 dB and HD3 of -55.3 dB. THD against amplitude comes from the model (below), which carries the OTA's tanh limit and its gm against input common mode. At 100 mVpp the model reads 1 dB to 5 dB lower THD than the transistors at the same corner (the crosses in the plot), so its 1% points are upper estimates. Under mismatch one sample of 80 misses the row (see Open items).
 
 .. image:: thd_amplitude.png
 
