@@ -145,11 +145,12 @@ The hand-instanced decoder made each select and its complement from gates in par
 
 THD under mismatch with the new draw
 ------------------------------------
-The synthesised decoder has other cells than the hand-instanced one, and it is instanced ahead of the analog blocks, so every mismatch sample draws different values for the VDBAs. With the new draw, thd_mismatch gave -39.80 dB in sample 17 of 40 at ss_cold, against -40 dB, where the draw before had given -40.28 dB worst (whole run of commit 8ab1130). The other 79 samples at ss_cold and ss_hot lie from -45.68 to -40.08 dB. The miss is HD2 (-39.9 dB in that sample, HD3 -54.9 dB). Three runs were made on it at ss_cold, nominal, and the samples of the whole run were compared:
+The synthesised decoder has other cells than the hand-instanced one, and it is instanced ahead of the analog blocks, so every mismatch sample draws different values for the VDBAs. With the new draw, thd_mismatch gave -39.80 dB in sample 17 of 40 at ss_cold, against -40 dB, where the draw before had given -40.28 dB worst (whole run of commit 8ab1130). The other 79 samples at ss_cold and ss_hot lie from -45.68 to -40.08 dB. The miss is HD2 (-39.9 dB in that sample, HD3 -54.9 dB). Four runs were made on it at ss_cold, nominal, and the samples of the whole run were compared:
 
 - The thd bench at 1.08, 1.2 and 1.32 V gave HD2 of -42.3, -42.1 and -42.0 dB, so it does not come from headroom.
 - The second harmonic read at the inner nodes was -46.4 dB at z1 and -42.4 dB at z2 against their fundamentals, so it comes mostly from the second OTA, whose inputs carry the larger common-mode swing.
 - With the schematic vdba in place of the extracted cell the bench gave HD2 of -44.1 dB, so the drawn cell's wiring adds about 1.8 dB.
+- On the schematic, 150 fF and 400 fF added from each OTA A tail node (sa) to ground raised HD2 from -44.1 to -43.6 and -42.4 dB. The common-mode swing drives current into the tail node's capacitance, which the pair takes from its own current at f0, so the pair's gm moves with the signal. The drawn cell adds about 110 fF of wiring to sa, mostly where the tail arrays join the pair rows.
 - Over the 40 samples of that run, HD2 at ss_cold and at ss_hot correlate at 0.98, and with the output offset of the same samples at tt at only -0.40, so the spread follows the draw but not mainly through the output's DC level. The pairs (60 um2 a device) and tails are too large for their own offsets to explain a 2 dB spread, and which devices set it was not found.
 
-The pair width, which sets the tail headroom at the common-mode trough, is bounded by the OTA's HD3 row (Linearity after centring), so no change was made, and the row stands in signoff/pending with its figure.
+A fix has to take capacitance off the tail node (shorter sa wiring in the drawn cell, or fewer and longer tail fingers) while the tail keeps its saturation margin at the trough, and the pair width, which sets that margin, is bounded by the OTA's HD3 row (Linearity after centring). No change was made in this step, and the row stands in signoff/pending with its figure.
