@@ -150,7 +150,7 @@ The synthesised decoder has other cells than the hand-instanced one, and it is i
 - The thd bench at 1.08, 1.2 and 1.32 V gave HD2 of -42.3, -42.1 and -42.0 dB, so it does not come from headroom.
 - The second harmonic read at the inner nodes was -46.4 dB at z1 and -42.4 dB at z2 against their fundamentals, so it comes mostly from the second OTA, whose inputs carry the larger common-mode swing.
 - With the schematic vdba in place of the extracted cell the bench gave HD2 of -44.1 dB, so the drawn cell's wiring adds about 1.8 dB.
-- On the schematic, 150 fF and 400 fF added from each OTA A tail node (sa) to ground raised HD2 from -44.1 to -43.6 and -42.4 dB. The common-mode swing drives current into the tail node's capacitance, which the pair takes from its own current at f0, so the pair's gm moves with the signal. The drawn cell adds about 110 fF of wiring to sa, mostly where the tail arrays join the pair rows.
+- On the schematic, 150 fF and 400 fF added from each OTA A tail node (sa) to ground raised HD2 from -44.1 to -43.6 and -42.4 dB. The common-mode swing drives current into the tail node's capacitance, which the pair takes from its own current at f0, so the pair's gm moves with the signal. The extracted cell of that run carries about 110 fF of wiring capacitance on each tail node, couplings included.
 - Over the 40 samples of that run, HD2 at ss_cold and at ss_hot correlate at 0.98, and with the output offset of the same samples at tt at only -0.40, so the spread follows the draw but not mainly through the output's DC level. The pairs (60 um2 a device) and tails are too large for their own offsets to explain a 2 dB spread, and which devices set it was not found.
 
 A fix has to take capacitance off the tail node (shorter sa wiring in the drawn cell, or fewer and longer tail fingers) while the tail keeps its saturation margin at the trough, and the pair width, which sets that margin, is bounded by the OTA's HD3 row (Linearity after centring). No change was made in this step, and the row stands in signoff/pending with its figure.
