@@ -1,4 +1,4 @@
-* nosvdba Verilog-A model filter with selectable inputs and range, for the records
+* nosvdba Verilog-A model filter with selectable inputs and range, band-pass and low range unless altered
 .param high=0 s1=0 s2=1 s3=0
 
 * MODELS

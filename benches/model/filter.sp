@@ -1,53 +1,8 @@
 nosvdba Verilog-A model, band-pass response in both ranges
 .include $MODEL_PARAMS
+.include core.sp
 
-.param high=0
-
-* MODELS
-* The range pin is not modelled. Each range takes the parameters that the block decks found in it.
-.model ota1 vdba gm={high ? gm_high : gm_low} imax={high ? imax_high : imax_low} fg={high ? fg_high : fg_low}
-+ gz={high ? gz_high : gz_low} cz={high ? cz_high : cz_low} cin_p={high ? cin_high : cin_low} cin_n={high ? cin_high : cin_low}
-+ kcm={kcm} c={c} a={a} fb={high ? fb_w1_high : fb_w1_low} qb={high ? qb_w1_high : qb_w1_low} vref={vcm}
-.model ota2 vdba gm={high ? gm_high : gm_low} imax={high ? imax_high : imax_low} fg={high ? fg_high : fg_low}
-+ gz={high ? gz_high : gz_low} cz={high ? cz_high : cz_low} cin_p={high ? cin_high : cin_low} cin_n={high ? cin_high : cin_low}
-+ kcm={kcm} c={c} a={a} fb={high ? fb_vout_high : fb_vout_low} qb={high ? qb_vout_high : qb_vout_low} vref={vcm}
-.model plate driver gain={drive_gain} rout={drive_rout} lout={drive_lout}
-.model gate tgate ron={ron} vth={vdd/2}
-
-* SUPPLY, MID-RAIL AND INPUT
-Vdd vdd 0 {vdd}
-Vmid mid 0 {vcm}
-Rmid mid vcm 1k
 Vsig sig 0 dc {vcm} ac 1
-Rsig sig vin 1k
-
-* INPUT STEERING FOR BAND-PASS
-* sel2 is high and the other selects low, as the decoder sets them for mode 00.
-Nsw1i vin x1 0 gate
-Nsw1c vcm x1 vdd gate
-Nsw2i vin x2 vdd gate
-Nsw2c vcm x2 0 gate
-Nsw3i vin x3 0 gate
-Nsw3c vcm x3 vdd gate
-
-* PLATE DRIVERS AND INTEGRATORS
-Ndrive2 x2 v2 plate
-Ndrive3 x3 v3 plate
-Nvdba1 x1 z2 z1 w1 v2 ota1
-Nvdba2 w1 vout z2 vout v3 ota2
-
-* WIRE LOADS OF THE TOP AND THE CONVERTER LOAD
-Cw_x1 x1 0 20f
-Cw_x2 x2 0 20f
-Cw_x3 x3 0 20f
-Cw_z2 z2 0 50f
-Cw_w1 w1 0 50f
-Cw_vout vout 0 60f
-Cw_v2 v2 0 20f
-Cw_v3 v3 0 20f
-Cw_vin vin 0 30f
-Cw_vcm vcm 0 30f
-Cload vout 0 1p
 
 .control
 pre_osdi ../../build/model/vdba.osdi

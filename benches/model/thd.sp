@@ -29,7 +29,7 @@ let h3 = sqrt(mean(vo*sin(3*w*t))^2 + mean(vo*cos(3*w*t))^2)
 let h4 = sqrt(mean(vo*sin(4*w*t))^2 + mean(vo*cos(4*w*t))^2)
 let h5 = sqrt(mean(vo*sin(5*w*t))^2 + mean(vo*cos(5*w*t))^2)
 let thd_db = 10*log10((h2^2 + h3^2 + h4^2 + h5^2)/h1^2)
-let vout_peak_mv = 1000*h1
+let vout_peak_mv = 2000*h1
 print thd_db vout_peak_mv
 .endc
 .end
