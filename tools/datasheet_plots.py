@@ -10,8 +10,8 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from biquad_fit import read_ac  # noqa: E402
+from datasheet_table import CORNERS, TableError, read_values  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:purple", "ff_cold": "tab:green", "ff_hot": "tab:red"}
 SIZE = (6.4, 3.6)
 DPI = 100
@@ -96,11 +96,7 @@ def startup_plot(spec, out):
 
 def transistor_thd(spec):
     """THD at 100 mVpp from the run's thd_low row, one value a corner."""
-    values = {}
-    for line in need(spec / "values.csv").read_text().splitlines()[1:]:
-        fields = line.split(",")
-        if len(fields) == 5 and fields[0] == "thd_low":
-            values[fields[1]] = float(fields[2])
+    values = {where: value for where, value, _, _ in read_values(need(spec / "values.csv")).get("thd_low", [])}
     missing = [corner for corner in CORNERS if corner not in values]
     if missing:
         raise PlotError(f"{spec / 'values.csv'}: no thd_low at {', '.join(missing)}")
@@ -145,7 +141,7 @@ def main(argv=None):
         modes_plot(args.spec, args.out)
         startup_plot(args.spec, args.out)
         thd_plot(args.spec, args.records, args.out)
-    except (PlotError, OSError, ValueError) as error:
+    except (PlotError, TableError, OSError, ValueError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0

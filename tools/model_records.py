@@ -8,24 +8,20 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import biquad_fit  # noqa: E402
+from datasheet_table import CORNERS, TableError, margin, read_rows  # noqa: E402
 from datasheet_table import list_table as table  # noqa: E402
 from model_bench import DECKS, ModelError, ngspice, read_printed  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 TEMPERATURES = [0, 27, 50, 85]
 AMPLITUDES_MVPP = [25, 50, 100, 150, 200, 250, 300, 400, 500, 600]
 ONE_PERCENT_DB = -40.0
 STEP_START_S = 1e-6
 STEP_V = 0.05
 SETTLE_BAND = 0.01           # of the step
-
-# Limits of the project's rows that the records are read against
-WINDOW_LOW_MHZ = (1.61, 2.99)
-WINDOW_HIGH_MHZ = (3.22, 5.98)
-Q_RANGE = (0.7, 1.4)
-GAIN_DB = (-1.5, 1.5)
-NOTCH_DEPTH_DB = -20.0
-DRIFT_PCT = 10.0
+ROOT = Path(__file__).resolve().parents[1]
+ROW_FILES = [ROOT / "signoff" / "nosvdba.limits.toml", ROOT / "signoff" / "nosvdba.toml"]
+RECORD_ROWS = ["bp_f0_low", "bp_f0_high", "q_low", "q_high", "gain_low", "gain_high", "lp_gain", "hp_gain",
+               "notch_depth", "notch_f", "f0_tempco"]
 
 
 class RecordError(Exception):
@@ -114,10 +110,8 @@ def one_percent_point(amplitudes, thd_db):
     return None
 
 
-def status(value, low=None, high=None):
-    if (low is not None and value < low) or (high is not None and value > high):
-        return "missed"
-    return "met"
+def status(value, spec):
+    return "missed" if margin(spec, value) < 0 else "met"
 
 
 # RUNS
@@ -177,6 +171,10 @@ def main(argv=None):
     work = args.work.resolve()
 
     try:
+        rows_by_name = read_rows(ROW_FILES)
+        missing = [name for name in RECORD_ROWS if name not in rows_by_name]
+        if missing:
+            raise RecordError(f"no row {', '.join(missing)} in {', '.join(map(str, ROW_FILES))}")
         corner_modes, corner_thd, corner_steps, misses = {}, {}, {}, []
         for corner in CORNERS:
             params = (args.params / f"{corner}.sp").resolve()
@@ -196,7 +194,7 @@ def main(argv=None):
             folder = work / f"temp_{temperature}"
             folder.mkdir(parents=True, exist_ok=True)
             temperature_fits[temperature] = modes(params, folder)
-    except (RecordError, ModelError, biquad_fit.FitError) as error:
+    except (RecordError, ModelError, TableError, biquad_fit.FitError) as error:
         print(f"model_records: {error}", file=sys.stderr)
         return 1
 
@@ -211,12 +209,16 @@ def main(argv=None):
     for corner in CORNERS:
         m = corner_modes[corner]
         checks = [
-            ("f0 low", status(m["f0_low_mhz"], *WINDOW_LOW_MHZ)), ("f0 high", status(m["f0_high_mhz"], *WINDOW_HIGH_MHZ)),
-            ("Q low", status(m["q_low"], *Q_RANGE)), ("Q high", status(m["q_high"], *Q_RANGE)),
-            ("band-pass gain", status(m["gain_low_db"], *GAIN_DB)), ("high-range gain", status(m["gain_high_db"], *GAIN_DB)),
-            ("low-pass gain", status(m["lp_gain_db"], *GAIN_DB)), ("high-pass gain", status(m["hp_gain_db"], *GAIN_DB)),
-            ("notch depth", status(m["notch_depth_db"], high=NOTCH_DEPTH_DB)),
-            ("notch frequency", status(m["notch_mhz"], *WINDOW_LOW_MHZ)),
+            ("f0 low", status(m["f0_low_mhz"], rows_by_name["bp_f0_low"])),
+            ("f0 high", status(m["f0_high_mhz"], rows_by_name["bp_f0_high"])),
+            ("Q low", status(m["q_low"], rows_by_name["q_low"])),
+            ("Q high", status(m["q_high"], rows_by_name["q_high"])),
+            ("band-pass gain", status(m["gain_low_db"], rows_by_name["gain_low"])),
+            ("high-range gain", status(m["gain_high_db"], rows_by_name["gain_high"])),
+            ("low-pass gain", status(m["lp_gain_db"], rows_by_name["lp_gain"])),
+            ("high-pass gain", status(m["hp_gain_db"], rows_by_name["hp_gain"])),
+            ("notch depth", status(m["notch_depth_db"], rows_by_name["notch_depth"])),
+            ("notch frequency", status(m["notch_mhz"], rows_by_name["notch_f"])),
         ]
         missed = [name for name, verdict in checks if verdict == "missed"]
         misses += [f"{corner}: {name}" for name in missed]
@@ -267,7 +269,7 @@ def main(argv=None):
     for temperature in TEMPERATURES:
         m = temperature_fits[temperature]
         drift = 100 * (m["f0_low_mhz"] / reference["f0_low_mhz"] - 1)
-        if abs(drift) > DRIFT_PCT:
+        if status(abs(drift), rows_by_name["f0_tempco"]) == "missed":
             misses.append(f"tt {temperature} C: f0 drift")
         rows.append([f"{temperature}", f"{m['f0_low_mhz']:.3f}", f"{m['q_low']:.3f}", f"{drift:+.2f}",
                      f"{m['f0_high_mhz']:.3f}", f"{m['q_high']:.3f}"])
