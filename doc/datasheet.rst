@@ -231,7 +231,7 @@ In band-pass mode the filter has no DC gain from vin, so the output rests at vcm
 Start-up
 ~~~~~~~~
 
-The bias is a cascoded beta multiplier with a static start-up that senses the core's own state. It starts from supply ramps of 10 ns and 100 us to both 1.08 V and 1.32 V at every corner, and the start-up injector then carries under 10 nA. Start-up is judged on the current in the rppd branch itself, 20 us after the ramp ends.
+The bias is a cascoded beta multiplier with a static start-up that senses the core's own state. It starts from supply ramps of 10 ns and 100 us to both 1.08 V and 1.32 V at every corner, and the start-up injector then carries under 10 nA. Start-up is judged on the current in the rppd branch itself, 20 us after the ramp ends. The plot is the startup bench of the run of the tables, drawn by tools/datasheet_plots.py.
 
 .. image:: startup.png
 
@@ -254,7 +254,7 @@ The four modes at tt, low range (bandpass and modes benches, transistors):
 Linearity
 ---------
 
-THD at 100 mVpp at f0 is a row of the specification at every corner, and a project row holds it over 40 mismatch samples at ss_cold and ss_hot. It is dominated by HD2 from the second OTA, whose input common mode swings with the signal. At ss_cold, the worst corner, the thd bench of the run of the tables reads HD2 of -42.3 dB and HD3 of -55.3 dB. THD against amplitude comes from the model (below), which carries the OTA's tanh limit and its gm against input common mode. At 100 mVpp the model reads 1 dB to 5 dB lower THD than the transistors at the same corner (the crosses in the plot), so its 1% points are upper estimates. Under mismatch one sample of 80 misses the row (see Open items).
+THD at 100 mVpp at f0 is a row of the specification at every corner, and a project row holds it over 40 mismatch samples at ss_cold and ss_hot. It is dominated by HD2 from the second OTA, whose input common mode swings with the signal. At ss_cold, the worst corner, the thd bench of the run of the tables reads HD2 of -42.3 dB and HD3 of -55.3 dB. THD against amplitude comes from the model (below), which carries the OTA's tanh limit and its gm against input common mode. At 100 mVpp the model reads 1 dB to 5 dB lower THD than the transistors at the same corner (the crosses in the plot), so its 1% points are upper estimates. Under mismatch one sample of 80 misses the row (see Open items). The curves are the records of make records (below), and the crosses the thd bench of the run of the tables.
 
 .. image:: thd_amplitude.png
 
@@ -288,6 +288,8 @@ Layout
 One VDBA with its 10 pF capacitor is drawn by layout/vdba.py and used for both VDBAs. The cell measures 218.5 um by 206.1 um (45,024 um2). It is clean in the kit's KLayout DRC deck and matched in LVS, and the project's own rule check measures the latch-up tie distance (LU.b) and wide-metal spacing on the GDS. The two OTAs sit in common-centroid rows with dummies at both ends, and the four 2.5 pF plates form a 2 by 2 square with z on the track farthest from the range lines. The extracted wiring on z is 87 fF besides the capacitor.
 
 .. image:: vdba_layout.png
+
+The picture is drawn by layout/plot.py from the GDS that make layout writes.
 
 The bias cell, plate drivers, switches and decoder are not drawn.
 

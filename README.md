@@ -57,7 +57,9 @@ The decoder is combinational logic in rtl/decoder.sv. It goes through the kit's 
 - The flow repairs at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a hold margin of 0.1 ns. It runs in build/flow on two cores with a fixed detailed-route seed and takes under a minute.
 - flow/run.sh prints the routing violations after detailed route from the flow's metrics, and the worst setup and hold slack from OpenSTA on the routed netlist and its parasitics, with one corner loaded at a time and the same SDC (tools/flow_figures.py, flow/timing.tcl). The flow's own make lvs is not run, because it fails as installed.
 
-`make decoder` runs the flow's synthesis alone in build/decoder and writes build/decoder/decoder.sp with tools/decoder_spice.py, which instances each kit cell in the pin order of the kit's SPICE and stops on any cell, port or line that it does not know. The committed circuits/decoder.sp is that file, and signoff checks that the two are equal. The synthesised netlist has no output buffers, so each select line is driven by an sg13g2_and2_1, sg13g2_nand2_1 or sg13g2_inv_1 into its 0.37 pF. The decoder testbench prints the slowest 10 to 90% edge of the select lines (edge_ns): 1.9 ns at tt and ff_hot and 2.3 ns at ss_cold, well inside the 50 ns between its input steps.
+`make decoder` runs the flow's synthesis alone in build/decoder and writes build/decoder/decoder.sp with tools/decoder_spice.py, which instances each kit cell in the pin order of the kit's SPICE and stops on any cell, port or line that it does not know. The committed circuits/decoder.sp is that file, and signoff checks that the two are equal. The synthesised netlist has no output buffers, so each select line is driven by an sg13g2_and2_1, sg13g2_nand2_1 or sg13g2_inv_1 into its 0.37 pF. The decoder testbench prints the slowest 10 to 90% edge of the select lines (edge_ns): 1.9 ns at tt and ff_hot and 2.3 ns at ss_cold (signoff sim of the decoder bench at those corners), well inside the 50 ns between its input steps.
+
+The flow bench of the whole run in Results gave:
 
 | figure | slow | fast |
 |---|---|---|
