@@ -107,7 +107,7 @@ The bench takes about a minute a corner on one core. The planted fault that halv
 
 ## Results
 
-The tables below are build/signoff/nosvdba/spec/table.md and build/signoff/vdba/spec/table.md of one whole run of `make test` (through .ci/run, on a fresh clone with an empty HOME) on commit 5f0e903, unchanged. Later commits change documents only. In nosvdba both VDBAs are the extracted drawn cell, the buffers of the plate drivers, the bias cell and the switches are simulated from their schematics, and the decoder from its synthesised netlist of kit cells, which signoff reports as "met on the schematic". The model rows compare the Verilog-A model with those transistors, and the logic and flow rows come from Icarus and the ORFS flow. Worst is taken over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends where a row sweeps them, and over the mismatch samples of the rows that draw them. Rows that are not met or not measured yet are open in signoff/pending, with their figures.
+The tables below are build/signoff/nosvdba/spec/table.md and build/signoff/vdba/spec/table.md of one whole run of `make test` (through .ci/run, on a fresh clone with an empty HOME) on commit 71ba86e, unchanged. Later commits change documents only. In nosvdba both VDBAs are the extracted drawn cell, the buffers of the plate drivers, the bias cell and the switches are simulated from their schematics, and the decoder from its synthesised netlist of kit cells, which signoff reports as "met on the schematic". The model rows compare the Verilog-A model with those transistors, and the logic and flow rows come from Icarus and the ORFS flow. Worst is taken over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends where a row sweeps them, and over the mismatch samples of the rows that draw them. Rows that are not met or not measured yet are open in signoff/pending, with their figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
