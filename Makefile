@@ -49,7 +49,7 @@ test: layout decoder model
 	exit $$status
 
 # Each block's shortest bench at the crossings outside CI. A run that misses a row is recorded too.
-CROSSING_BENCHES := ota switch buffer decoder startup bandpass
+CROSSING_BENCHES := ota switch buffer decoder startup bandpass thd stability
 CROSSING_CORNERS := ss_cold ff_hot ss_bcs ff_wcs
 CROSSING_SIM = signoff sim -j 1 signoff/crossings/nosvdba.toml BENCH --corner CORNER --at temp=0,85 --at vdd=1.08,1.32 --samples 0
 

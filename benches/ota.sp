@@ -25,12 +25,13 @@ Xrng_n rng_n rsel vdd_ota 0 sg13g2_inv_1
 Xdut p n z w w z rng rng_n vbn vbb vdd_ota 0 vdba
 Vz z 0 0.6
 
-* TAIL REPLICA
-* The drawn cell's devices are renumbered in extraction, so the tail's saturation voltage is read
-* from a copy of one tail device at the same gate and drain voltages.
-Erep rep_d 0 xdut.sa 0 1
-XTrep rep_d vbn rep_m 0 sg13_lv_nmos w=76.8u l=2u ng=16
-XTrep_bottom rep_m vbn 0 0 sg13_lv_nmos w=76.8u l=4u ng=16
+* TAIL SATURATION VOLTAGE
+* The self-cascode's margin is its top device's own Vds against its own vdss. The drawn cell's
+* devices are renumbered in extraction, so vdss is read from a copy of one top device whose
+* terminals are held at the voltages of the cell's sa and mta1.
+Edrain rep_d 0 xdut.sa 0 1
+Esource rep_s 0 xdut.mta1 0 1
+XTrep rep_d vbn rep_s 0 sg13_lv_nmos w=76.8u l=2u ng=16
 
 .control
 let amplitude = 0.05
@@ -42,7 +43,9 @@ foreach level 0.53 0.6 0.67
   reset
   op
   let tail = v(xdut.sa)
+  let tail_top_vds = v(xdut.sa) - v(xdut.mta1)
   let tail_sat = @n.xtrep.nsg13_lv_nmos[vdss]
+  set tail_top_vds$index = "$&tail_top_vds"
   set tail_sat$index = "$&tail_sat"
   let rbias = @n.xbias.xr1.nr1[r_dc]
   set rbias = "$&rbias"
@@ -93,7 +96,7 @@ let hd3_worst_db = max(max($hd31, $hd32), $hd33)
 let tail_vds_v = $tail2
 let tail_vds_053_v = $tail1
 let pair_vgs_v = 0.6 - $tail2
-let tail_margin_053_mv = 1000*($tail1 - $tail_sat1)
+let tail_margin_053_mv = 1000*($tail_top_vds1 - $tail_sat1)
 let gm_supply_pct = 100*($gm_supply2/$gm_supply1 - 1)
 print gm_r gm_rz gm_us gm_dev_053_pct gm_dev_067_pct hd2_worst_db hd3_worst_db tail_vds_v tail_vds_053_v pair_vgs_v
 print tail_margin_053_mv gm_supply_pct

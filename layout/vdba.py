@@ -136,6 +136,7 @@ RESISTOR = ('XBUF/XR1', 'x', 'rc')
 COMPENSATION = ('XBUF/XC1', 'rc', 'w')  # top plate, bottom plate
 INTEGRATOR = ('XC1', 'XC2', 'XC3', 'XC4')  # top plates on z, bottom plates on cb
 PORTS = ('p', 'n', 'z', 'w', 'ws', 'cb', 'rng', 'rng_n', 'vbn', 'vbb', 'vdd', 'vss')
+PROBES = ('sa', 'mta1', 'mta2')  # inner nets that the ota bench reads, labelled to keep their names in extraction
 
 # PLACEMENT
 # Rows from the bottom up, left of the spines and right of them under the plates. NAME:k/n is
@@ -490,7 +491,7 @@ for net, x in spines.items():
     level = 2 if net in shared else 4
     heights = [row.tracks[net] for row in rows if net in row.tracks] + ([z_tap] if net == 'z' else [])
     rect(METAL[level], x - WIRE / 2, min(heights) - 0.2, x + WIRE / 2, max(min(heights) + 1.0, max(heights)) + 0.2)
-    if net in PORTS:
+    if net in PORTS or net in PROBES:
         label(level, net, x, max(heights))
 
 gds = sys.argv[1] if len(sys.argv) > 1 else 'build/gds/vdba.gds'
