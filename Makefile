@@ -7,8 +7,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
+# Drawn cells, each a klayout.db script under layout/
+LAYOUTS := vdba bias
+
 layout:
-	$(or $(PYTHON_EXE),python3) layout/vdba.py build/gds/vdba.gds
+	@for cell in $(LAYOUTS); do \
+		echo "layout/$$cell.py build/gds/$$cell.gds"; \
+		$(or $(PYTHON_EXE),python3) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
+	done
 
 # DECODER
 # The flow's own synthesis runs in a folder of its own, because flow/run.sh starts build/flow afresh.
@@ -42,7 +48,7 @@ logic:
 # The open items are printed whatever the verdict, and any failure fails the target.
 test: layout decoder model
 	@status=0; \
-	$(PYTHON) tools/layout_rules.py build/gds/vdba.gds || status=1; \
+	for cell in $(LAYOUTS); do $(PYTHON) tools/layout_rules.py build/gds/$$cell.gds || status=1; done; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
@@ -83,7 +89,7 @@ RUN_LABEL ?= the whole run of make test on commit $(shell git rev-parse --short 
 
 plots:
 	$(PYTHON) tools/datasheet_plots.py $(RUN_SPEC) build/records doc
-	$(or $(PYTHON_EXE),python3) layout/plot.py build/gds/vdba.gds doc/vdba_layout.png
+	for cell in $(LAYOUTS); do $(or $(PYTHON_EXE),python3) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png $$cell || exit 1; done
 
 # The datasheet's tables and plots from the whole run that make test leaves, after make records.
 DATASHEET_CORNER_ROWS := power_high_corners power_low psrr_low psrr_high offset kick_vin kick_vout muted_offset model_f0 model_f0_high

@@ -1,4 +1,4 @@
-# Generates the picture of the drawn VDBA, doc/vdba_layout.png, from build/gds/vdba.gds.
+# Draws a picture of one drawn cell from its GDS, such as doc/vdba_layout.png from build/gds/vdba.gds.
 import os
 import sys
 
@@ -6,13 +6,19 @@ import klayout.db as db
 import klayout.lay as lay
 
 KIT = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2', 'libs.tech', 'klayout')
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (31, 0), (36, 0)}
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (31, 0), (36, 0), (128, 0)}
 
 gds = sys.argv[1] if len(sys.argv) > 1 else 'build/gds/vdba.gds'
 picture = sys.argv[2] if len(sys.argv) > 2 else 'doc/vdba_layout.png'
+cell = sys.argv[3] if len(sys.argv) > 3 else None  # the only top cell by default
 
 view = lay.LayoutView()
 view.load_layout(gds, True)
+cellview = view.cellview(0)
+if cell:
+    if cellview.layout().cell(cell) is None:
+        raise SystemExit(f'{gds} has no cell {cell}')
+    cellview.cell_name = cell
 view.load_layer_props(os.path.join(KIT, 'tech', 'sg13g2.lyp'))
 view.max_hier()
 view.set_config('background-color', '#ffffff')
@@ -27,6 +33,6 @@ while not layers.at_end():
     view.set_layer_properties(layers, node)
     layers.next()
 
-box = view.cellview(0).cell.dbbox().enlarged(2, 2)
+box = cellview.cell.dbbox().enlarged(4, 2)  # room for the port labels on the outer spines
 os.makedirs(os.path.dirname(picture) or '.', exist_ok=True)
 view.save_image_with_options(picture, 1000, round(1000 * box.height() / box.width()), 0, 1, 0, box, False)

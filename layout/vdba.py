@@ -1,9 +1,6 @@
-import os
-import shutil
 import sys
-import tempfile
 
-import klayout.db as db
+from cells import METAL, PITCH, VIAS, WIRE, Row, label, pcell, place, rect, snap, square, start, via, write
 
 # DEVICE SIZES
 # w and l in um as in the schematic, ng fingers
@@ -165,257 +162,10 @@ TAILS = [('n', ['D:XTA1', 'XTA1:1/4', 'XTB1:1/4', 'XTB2:1/4', 'XTA2:1/4', 'D:XTA
          ('n', ['D:XTA1T', 'XTA2T:4/4', 'XTB2T:4/4', 'XTB1T:4/4', 'XTA1T:4/4', 'D:XTA1T'])]
 LEFT = [PAIRS, BUFFER_P, BUFFER_N, MIRRORS_N, CASCODES_P, MIRRORS_P]  # z on three neighbouring rows
 RIGHT = TAILS
-TIES = {'n': 'vss', 'p': 'vdd'}
 SPINE_ORDER = ['rng', 'rng_n']  # first from the left, far from z, which is the last spine beside the plates
 
-# GRID
-PITCH = 0.8  # every via column and track
-WIRE = 0.3
-VIA = 0.19
-GAP = 1.0  # between devices in a row
-
-# LAYERS
-ACTIV, POLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
-METAL = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]  # Metal1 to Metal5, TopMetal1
-VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]  # the via above each metal
-TEXT = 25  # the datatype of net labels on a metal
-
-KIT = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2', 'libs.tech', 'klayout')
-os.environ.setdefault('KLAYOUT_PATH', KIT)
-sys.modules['pya'] = db  # the kit's PCells import pya
-sys.path += [os.path.join(KIT, 'python'), os.path.join(KIT, 'python', 'pycell4klayout-api', 'source', 'python')]
-# The kit's PCell library writes preprocessed modules into the temp folder under fixed names, so two
-# scripts at once would remove each other's files. Each run gets a folder of its own.
-tempfile.tempdir = tempfile.mkdtemp(prefix='vdba_layout_')
-import sg13g2_pycell_lib  # noqa: E402,F401
-
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = 'sg13g2'
-top = layout.create_cell('vdba')
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x0, y0, x1, y1):
-    box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
-    top.shapes(layout.layer(*layer)).insert(box)
-
-
-def square(layer, x, y, size):
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def via(level, x, y):
-    """A via from METAL[level] to the metal above it, with a pad on Metal1 where that is needed."""
-    square(VIAS[level], x, y, VIA)
-    if level == 0:
-        square(METAL[0], x, y, 0.31)
-
-
-def label(level, text, x, y):
-    layer = layout.layer(METAL[level][0], TEXT)
-    top.shapes(layer).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
-
-
-def pcell(name, **params):
-    """A variant of one of the kit's PCells, with lengths in um."""
-    values = {key: f'{snap(value):g}u' if isinstance(value, float) else str(value) for key, value in params.items()}
-    cell = layout.create_cell(name, 'SG13_dev', values)
-    if cell is None:
-        raise SystemExit(f'the kit has no PCell {name}')
-    return cell
-
-
-def place(cell, x, y, rotation=0):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, snap(x), snap(y))))
-
-
-def boxes(cell, layer):
-    return sorted({(box.left, box.bottom, box.right, box.top) for box in
-                   (shape.dbbox() for shape in cell.shapes(layout.layer(*layer)).each())})
-
-
-# ELEMENTS OF A ROW
-class Transistor:
-    """A kit nmos or pmos with its drain, source and gate on Metal2 straps, and one via column for each net."""
-
-    space = 0.0
-
-    def __init__(self, token, kind, nets, width, length, fingers):
-        finger = width / fingers
-        if finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
-            raise SystemExit(f'{token}: a finger of {finger:g} um would be drawn without contacts')
-        self.kind, self.nets = kind, nets
-        self.cell = pcell('nmos' if kind == 'n' else 'pmos', w=float(width), l=float(length), ng=fingers)
-        active = max(boxes(self.cell, ACTIV), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
-        self.active, self.height = active[2] - active[0], active[3] - active[1]
-        strips = [(left + right) / 2 for left, bottom, right, up in boxes(self.cell, METAL[0]) if up - bottom > self.height - 0.01]
-        self.strips = sorted(set(strips))
-        self.gates = sorted({(left + right) / 2 for left, _, right, _ in boxes(self.cell, POLY)})
-        self.columns = list(dict.fromkeys(nets))
-        self.width = max(self.active, PITCH * len(self.columns))
-        self.top = self.height + 0.48
-
-    def slots(self, x):
-        return {net: snap(x + PITCH / 2 + PITCH * n) for n, net in enumerate(self.columns)}
-
-    def draw(self, x, y):
-        left = snap(x + (self.width - self.active) / 2)
-        place(self.cell, left, y)
-        levels = {'s': y + 0.24, 'd': y + self.height - 0.24, 'g': y + self.height + 0.33}
-
-        # source and drain straps
-        for n, strip in enumerate(self.strips):
-            via(0, left + strip, levels['sd'[n % 2]])
-        for key in 'sd':
-            rect(METAL[1], x, levels[key] - 0.14, x + self.width, levels[key] + 0.14)
-
-        # gate bar over the fingers
-        rect(POLY, left, y + self.height + 0.18, left + self.active, y + self.height + 0.48)
-        rect(METAL[0], left, y + self.height + 0.19, left + self.active, y + self.height + 0.47)
-        rect(METAL[1], x, levels['g'] - 0.15, x + self.width, levels['g'] + 0.15)
-        for finger in self.gates:
-            square(CONT, left + finger, levels['g'], 0.16)
-            square(VIAS[0], left + finger, levels['g'], VIA)
-
-        points = []
-        for net, slot in self.slots(x).items():
-            points += [(net, slot, levels[key]) for key, one in zip('dgs', self.nets) if one == net]
-        return points
-
-
-class Resistor:
-    """The kit's rppd laid on its side, with a via column at each end."""
-
-    kind = 'r'
-    space = 2.5  # clear of the well of the row
-
-    def __init__(self, name, ends):
-        width, length = SIZES[name]
-        self.ends = ends
-        self.cell = pcell('rppd', w=float(width), l=float(length), b=0)
-        self.length = length
-        self.width = length + 1.22
-        self.top = 1.4
-
-    def slots(self, x):
-        return {self.ends[0]: snap(x + 0.61 + self.length + 0.28), self.ends[1]: snap(x + 0.33)}
-
-    def draw(self, x, y):
-        place(self.cell, x + 0.61 + self.length, y + 0.2, rotation=1)
-        points = []
-        for net, slot in self.slots(x).items():
-            via(0, slot, y + 0.7)
-            rect(METAL[1], slot - 0.15, y + 0.4, slot + 0.15, y + 1.0)
-            points.append((net, slot, y + 0.7))
-        return points
-
-
-class Capacitor:
-    """The buffer's cmim, first in its row, fed from the two lowest tracks of the row's channel."""
-
-    kind, space, top = 'c', 0.0, 0.0
-
-    def __init__(self, name, plates):
-        self.plates = plates
-        self.size = SIZES[name]
-        self.cell = pcell('cmim', w=float(self.size[0]), l=float(self.size[1]))
-        self.width = 2.6 + self.size[0] + 0.6
-        self.height = self.size[1] + 1.2 - 1.8
-
-    def slots(self, x):
-        return {net: None for net in self.plates}
-
-    def draw(self, x, y):
-        self.x, self.y = x + 2.6, y - 1.2
-        place(self.cell, self.x, self.y)
-        return []
-
-    def taps(self, tracks):
-        """The top plate reaches its track through TopMetal1 and a TopVia1 left of the plate."""
-        top_net, bottom_net = self.plates
-        height = tracks[top_net]
-        heights = [tracks[net] for net in self.plates]
-        if not self.y + 1.0 <= min(heights) < max(heights) <= self.y + self.size[1] - 1.0:
-            raise SystemExit('the tracks of the compensation capacitor miss its plates')
-        rect(METAL[5], self.x - 2.6, height - 1.0, self.x + 0.5, height + 1.0)
-        square(METAL[4], self.x - 1.9, height, 0.62)
-        square(VIAS[4], self.x - 1.9, height, 0.42)
-        return {top_net: (self.x - 1.9, 3), bottom_net: (self.x + self.size[0] / 2, 3)}
-
-
-def element(token, tie):
-    if token == COMPENSATION[0]:
-        return Capacitor(token, COMPENSATION[1:])
-    if token == RESISTOR[0]:
-        return Resistor(token, RESISTOR[1:])
-    if token.startswith('D:'):
-        width, length, fingers = SIZES[token[2:]]
-        return Transistor(token, MOS[token[2:]][0], (tie, tie, tie), width / fingers, length, 1)
-    name, _, part = token.partition(':')
-    width, length, fingers = SIZES[name]
-    if not part:
-        return Transistor(token, MOS[name][0], MOS[name][1:], width, length, fingers)
-
-    # Parts differ by one finger at most where ng does not divide, and a single finger is cut in width.
-    which, parts = map(int, part.split('/'))
-    if fingers < parts:
-        return Transistor(token, MOS[name][0], MOS[name][1:], width / parts, length, 1)
-    share = fingers // parts + (which <= fingers % parts)
-    return Transistor(token, MOS[name][0], MOS[name][1:], width / fingers * share, length, share)
-
-
-# ROWS
-class Row:
-    """Elements side by side over a tie, with a channel of Metal4 tracks above them."""
-
-    def __init__(self, kind, tokens):
-        self.kind, self.tie = kind, TIES[kind]
-        self.parts, x = [], 0.0
-        for token in tokens:
-            part = element(token, self.tie)
-            x += part.space
-            self.parts.append((part, x))
-            x += part.width + GAP
-        self.width = x - GAP
-        self.devices = max(part.top for part, _ in self.parts)
-        nets = [net for part, at in self.parts for net in part.slots(at)]
-
-        # z takes the top track with an empty one below it, to keep its coupling low
-        nets = sorted(dict.fromkeys(nets), key=lambda net: net == 'z')
-        nets[-1:] = [None, 'z'] if nets[-1] == 'z' else nets[-1:]
-        self.order = nets
-        self.height = max([2.0 + self.devices + 1.0 + PITCH * len(nets) + 0.6] +
-                          [2.0 + part.height + 1.0 for part, _ in self.parts if part.kind == 'c'])
-
-    def draw(self, x, y):
-        base = y + 2.0
-        self.tracks = {net: snap(base + self.devices + 1.0 + PITCH * n) for n, net in enumerate(self.order) if net}
-        transistors = [(part, x + at) for part, at in self.parts if part.kind == self.kind]
-        ends = (transistors[0][1] - 0.5, max(at + part.width for part, at in transistors) + 0.5)
-
-        # substrate or well tie along the row
-        tie = pcell('ptap1' if self.kind == 'n' else 'ntap1', w=float(snap(ends[1] - ends[0])), l=1.0)
-        place(tie, ends[0], base - 1.8)
-        if self.kind == 'p':
-            rect(NWELL, ends[0] - 0.6, base - 2.4, ends[1] + 0.6, base + self.devices + 0.3)
-
-        self.points, self.taps = [], {}
-        for part, at in self.parts:
-            self.points += part.draw(x + at, base)
-            if part.kind == 'c':
-                self.taps.update(part.taps(self.tracks))
-            if part.kind == self.kind and self.tie in part.slots(x + at):
-                slot = part.slots(x + at)[self.tie]
-                via(0, slot, base - 1.3)
-                rect(METAL[1], slot - 0.15, base - 1.6, slot + 0.15, base - 1.0)
-                self.points.append((self.tie, slot, base - 1.3))
-
-
-left, right = [Row(*row) for row in LEFT], [Row(*row) for row in RIGHT]
+start('vdba', SIZES, MOS, {RESISTOR[0]: RESISTOR[1:]}, {COMPENSATION[0]: COMPENSATION[1:]})
+left, right = [Row(*row, guarded='z') for row in LEFT], [Row(*row, guarded='z') for row in RIGHT]
 rows = left + right
 
 # SPINES
@@ -428,8 +178,8 @@ for row in rows:
 shared = sorted({net for row in right for net in row.order if net})
 spined = [net for net in used if (used[net] > 1 or net in PORTS) and net not in shared]
 spined = [net for net in SPINE_ORDER if net in spined] + sorted(set(spined) - set(SPINE_ORDER) - {'z'})
-start = max(row.width for row in left) + 2.0
-spines = {net: snap(start + PITCH * n) for n, net in enumerate(spined + shared + [None, 'z']) if net}
+first = max(row.width for row in left) + 2.0
+spines = {net: snap(first + PITCH * n) for n, net in enumerate(spined + shared + [None, 'z']) if net}
 
 # FLOORPLAN
 y = 0.0
@@ -451,23 +201,11 @@ for row in right:
 
 # VIA COLUMNS AND TRACKS
 for row in rows:
-    columns = {}
-    for net, slot, height in row.points:
-        square(VIAS[1], slot, height, VIA)
-        columns.setdefault((net, slot), []).append(height)
-    for (net, slot), heights in columns.items():
-        track = row.tracks[net]
-        rect(METAL[2], slot - WIRE / 2, min(heights) - 0.2, slot + WIRE / 2, track + 0.2)
-        via(2, slot, track)
-    for net, track in row.tracks.items():
-        taps = [row.taps[net]] if net in row.taps else []
+    taps = {net: [tap] for net, tap in row.taps.items()}
+    for net in row.tracks:
         if net in spines and row in left:
-            taps.append((spines[net], 2 if net in shared else 3))
-        xs = [slot for one, slot in columns if one == net] + [tap for tap, _ in taps]
-        rect(METAL[3], min(xs) - 0.2, track - WIRE / 2, max(xs) + 0.2, track + WIRE / 2)
-        for tap, level in taps:
-            if level:
-                via(level, tap, track)
+            taps.setdefault(net, []).append((spines[net], 2 if net in shared else 3))
+    row.wire(taps)
 
 # INTEGRATING CAPACITOR
 width, length = SIZES[INTEGRATOR[0]]
@@ -493,9 +231,4 @@ for net, x in spines.items():
     if net in PORTS:
         label(level, net, x, max(heights))
 
-gds = sys.argv[1] if len(sys.argv) > 1 else 'build/gds/vdba.gds'
-os.makedirs(os.path.dirname(gds) or '.', exist_ok=True)
-options = db.SaveLayoutOptions()
-options.write_context_info = False
-top.write(gds, options)
-shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+write(sys.argv[1] if len(sys.argv) > 1 else 'build/gds/vdba.gds')

@@ -48,6 +48,33 @@ One VDBA with its capacitor is drawn by layout/vdba.py, a klayout.db script that
 
 doc/vdba_layout.png is made by layout/plot.py from the GDS.
 
+## The drawn bias cell
+
+The bias cell is drawn by layout/bias.py in the same manner, and both scripts take their rows, elements and kit set-up from layout/cells.py (`make layout` writes build/gds/bias.gds as well). The cell measures 117.0 by 134.1 um (15,686 um2). signoff/bias.toml checks it in the kit's KLayout DRC deck, matches it in LVS, extracts it with capacitance only and judges one row on the extracted cell, and tools/layout_rules.py checks it as vdba. The filter's benches and the vdba configuration still simulate the bias from its schematic.
+
+- The sixteen units and the two halves of the unit diode form a common centroid over two rows, with the diode halves in the centre column and a dummy finger at each end.
+- The rppd resistor lies between two dummy strips of the same size, which are tied to the substrate tie of their row.
+- The core mirror and its cascodes are interleaved as XM3 XM4 XM4 XM3, and the two output legs as XM13 XM5 XM13 and so on, each with dummies at both ends.
+- Every NMOS row has its own substrate tie and every PMOS row its own well tie.
+
+We extracted it with `signoff extract signoff/bias.toml bias`, and the wiring on the nets that matter is:
+
+| net | wiring capacitance |
+|---|---|
+| vbn | 166 fF |
+| vbb | 59 fF |
+| n1 | 239 fF |
+| n2 | 388 fF |
+| d2 | 110 fF |
+
+The row of signoff/bias.toml (benches/bias_supply.sp) gave a change of 0.026 to 0.036% in the OTA tail current from 1.08 to 1.32 V over the five corners, against +-0.4%. With the drawn bias in place of its schematic in a copy of the vdba configuration, the gm ratio read 1.9921 to 2.0072 over the five corners, as before.
+
+benches/bias.sp, benches/ota.sp and benches/startup.sp read the rppd's resistance or the operating points of bias devices by instance name. The extracted netlist renumbers its devices, so those probes have to move to nets before signoff/nosvdba.toml simulates the drawn bias.
+
+![The drawn bias cell](doc/bias_layout.png)
+
+doc/bias_layout.png is made by layout/plot.py from the GDS as well.
+
 ## The decoder
 
 The decoder is combinational logic in rtl/decoder.sv. It goes through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) by flow/run.sh, with flow/config.mk and flow/constraint.sdc, and the transistor netlist that the filter simulates is written from the same synthesis.
