@@ -37,12 +37,50 @@ Xsink2 load vbb 0 0 sg13_lv_nmos w=88u l=2u ng=22
 Xsink3 load vbb 0 0 sg13_lv_nmos w=88u l=2u ng=22
 Xsink4 load vbb 0 0 sg13_lv_nmos w=88u l=2u ng=22
 
+* COPIES OF THE BIAS CELL'S DEVICES
+* The drawn cell's devices are renumbered in extraction, so the core current and each device's
+* saturation margin are read from copies whose terminals follow the cell's own nets. The sixteen
+* units share their nets, so one copy stands for them.
+Evdd c_vdd 0 vdd 0 1
+En1 c_n1 0 xbias.n1 0 1
+En2 c_n2 0 xbias.n2 0 1
+Enr c_nr 0 xbias.nr 0 1
+Ed2 c_d2 0 xbias.d2 0 1
+Evcn c_vcn 0 xbias.vcn 0 1
+Evcp c_vcp 0 xbias.vcp 0 1
+Ep3 c_p3 0 xbias.p3 0 1
+Ep4 c_p4 0 xbias.p4 0 1
+Ep5 c_p5 0 xbias.p5 0 1
+Ep13 c_p13 0 xbias.p13 0 1
+Em6 c_m6 0 xbias.m6 0 1
+Evbn c_vbn 0 vbn 0 1
+Evbb c_vbb 0 vbb 0 1
+Vcore c_nr core 0
+XRcore core 0 0 rppd w=2u l=87u b=0 mm_ok=0
+Xcm1 c_n1 c_n1 0 0 sg13_lv_nmos w=10u l=3u ng=2 mm_ok=0
+Xcm2 c_d2 c_n1 c_nr 0 sg13_lv_nmos w=10u l=3u ng=2 mm_ok=0
+Xcm7 c_n2 c_vcn c_d2 0 sg13_lv_nmos w=64u l=0.5u ng=8 mm_ok=0
+Xcm8 c_vcn c_d2 0 0 sg13_lv_nmos w=1.5u l=3u ng=1 mm_ok=0
+Xcm10 c_vdd c_n2 c_vcp 0 sg13_lv_nmos w=40u l=10u ng=4 mm_ok=0
+Xcm11 c_vcp c_n1 0 0 sg13_lv_nmos w=1.25u l=4u ng=1 mm_ok=0
+Xcm6t c_vbn c_vbn c_m6 0 sg13_lv_nmos w=76.8u l=2u ng=16 mm_ok=0
+Xcm14 c_vbb c_vbb 0 0 sg13_lv_nmos w=9.6u l=2u ng=2 mm_ok=0
+Xcm3 c_p3 c_n2 c_vdd c_vdd sg13_lv_pmos w=64u l=4u ng=8 mm_ok=0
+Xcm3c c_n1 c_vcp c_p3 c_vdd sg13_lv_pmos w=64u l=0.5u ng=8 mm_ok=0
+Xcm4 c_p4 c_n2 c_vdd c_vdd sg13_lv_pmos w=64u l=4u ng=8 mm_ok=0
+Xcm4c c_n2 c_vcp c_p4 c_vdd sg13_lv_pmos w=64u l=0.5u ng=8 mm_ok=0
+Xcm5 c_p5 c_n2 c_vdd c_vdd sg13_lv_pmos w=64u l=4u ng=8 mm_ok=0
+Xcm5c c_vbn c_vcp c_p5 c_vdd sg13_lv_pmos w=64u l=0.5u ng=8 mm_ok=0
+Xcm13 c_p13 c_n2 c_vdd c_vdd sg13_lv_pmos w=80u l=4u ng=10 mm_ok=0
+Xcm13c c_vbb c_vcp c_p13 c_vdd sg13_lv_pmos w=80u l=0.5u ng=10 mm_ok=0
+Xcm9 c_vcn c_n2 c_vdd c_vdd sg13_lv_pmos w=8u l=4u ng=1 mm_ok=0
+
 .control
 * CORNER SUPPLY
 * The core is read across the rppd resistor itself. Each operating point must land in the running
 * state, so a core current outside 5 to 20 uA stops the run.
 op
-let icore_ua = 1e6*v(xbias.nr)/@n.xbias.xr1.nr1[r_dc]
+let icore_ua = 1e6*i(vcore)
 if icore_ua < 5 or icore_ua > 20
   echo "Error: bias core at $&icore_ua uA at the corner supply"
 end
@@ -57,21 +95,21 @@ set idd_ua = "$&idd_ua"
 * and are left out.
 alter vdd dc=1.08
 op
-let icore_low = 1e6*v(xbias.nr)/@n.xbias.xr1.nr1[r_dc]
+let icore_low = 1e6*i(vcore)
 if icore_low < 5 or icore_low > 20
   echo "Error: bias core at $&icore_low uA with 1.08 V"
 end
 let itail_low = -1e6*i(vtail)
 set itail_low = "$&itail_low"
 let sat_margin_mv = 1000
-foreach device xm1 xm2a xm2b xm2c xm2d xm2e xm2f xm2g xm2h xm2i xm2j xm2k xm2l xm2m xm2n xm2o xm2p xm7 xm8 xm10 xm11 xm6t xm14
-  let margin = 1e3*(abs(@n.xbias.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xbias.{$device}.nsg13_lv_nmos[vdss]))
+foreach device xcm1 xcm2 xcm7 xcm8 xcm10 xcm11 xcm6t xcm14
+  let margin = 1e3*(abs(@n.{$device}.nsg13_lv_nmos[vds]) - abs(@n.{$device}.nsg13_lv_nmos[vdss]))
   if margin < sat_margin_mv
     let sat_margin_mv = margin
   end
 end
-foreach device xm3 xm3c xm4 xm4c xm5 xm5c xm13 xm13c xm9
-  let margin = 1e3*(abs(@n.xbias.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xbias.{$device}.nsg13_lv_pmos[vdss]))
+foreach device xcm3 xcm3c xcm4 xcm4c xcm5 xcm5c xcm13 xcm13c xcm9
+  let margin = 1e3*(abs(@n.{$device}.nsg13_lv_pmos[vds]) - abs(@n.{$device}.nsg13_lv_pmos[vdss]))
   if margin < sat_margin_mv
     let sat_margin_mv = margin
   end
@@ -81,7 +119,7 @@ set sat_margin_mv = "$&sat_margin_mv"
 * HIGH SUPPLY
 alter vdd dc=1.32
 op
-let icore_high = 1e6*v(xbias.nr)/@n.xbias.xr1.nr1[r_dc]
+let icore_high = 1e6*i(vcore)
 if icore_high < 5 or icore_high > 20
   echo "Error: bias core at $&icore_high uA with 1.32 V"
 end

@@ -47,8 +47,6 @@ foreach level 0.53 0.6 0.67
   let tail_sat = @n.xtrep.nsg13_lv_nmos[vdss]
   set tail_top_vds$index = "$&tail_top_vds"
   set tail_sat$index = "$&tail_sat"
-  let rbias = @n.xbias.xr1.nr1[r_dc]
-  set rbias = "$&rbias"
   set tail$index = "$&tail"
 
   * samples at -50, -25, 0, +25, +50 mV
@@ -85,7 +83,6 @@ reset
 dc vz 0.55 0.65 0.05
 let gz = (i(vz)[2] - i(vz)[0])/0.1
 let gm_rz = 1e-6*$gm2/abs(gz)
-let gm_r = 1e-6*$gm2*$rbias
 
 * 1 is the 0.53 V trough, 2 mid-rail, 3 the 0.67 V crest
 let gm_us = $gm2
@@ -98,7 +95,7 @@ let tail_vds_053_v = $tail1
 let pair_vgs_v = 0.6 - $tail2
 let tail_margin_053_mv = 1000*($tail_top_vds1 - $tail_sat1)
 let gm_supply_pct = 100*($gm_supply2/$gm_supply1 - 1)
-print gm_r gm_rz gm_us gm_dev_053_pct gm_dev_067_pct hd2_worst_db hd3_worst_db tail_vds_v tail_vds_053_v pair_vgs_v
+print gm_rz gm_us gm_dev_053_pct gm_dev_067_pct hd2_worst_db hd3_worst_db tail_vds_v tail_vds_053_v pair_vgs_v
 print tail_margin_053_mv gm_supply_pct
 .endc
 .end

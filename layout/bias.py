@@ -63,6 +63,8 @@ MOS = {
 }
 RESISTORS = {'XR1': ('nr', 'vss')}
 PORTS = ('vbn', 'vbb', 'vdd', 'vss')
+# inner nets that the benches read, labelled to keep their names in extraction
+PROBES = ('nr', 'n1', 'n2', 'd2', 'vcn', 'vcp', 'p3', 'p4', 'p5', 'p13', 'm6', 's')
 
 # PLACEMENT
 # Rows from the bottom up. NAME:k/n is the k-th of n parts of a device, D:NAME a dummy finger of
@@ -108,7 +110,12 @@ for row in rows:
 for net, x in spines.items():
     heights = [row.tracks[net] for row in rows if net in row.tracks]
     rect(METAL[4], x - WIRE / 2, min(heights) - 0.2, x + WIRE / 2, max(min(heights) + 1.0, max(heights)) + 0.2)
-    if net in PORTS:
+    if net in PORTS or net in PROBES:
         label(4, net, x, max(heights))
+for row in rows:
+    for net in row.tracks:
+        if net in PROBES and net not in spines:
+            slot = min(slot for one, slot, _ in row.points if one == net)
+            label(3, net, slot, row.tracks[net])
 
 write(sys.argv[1] if len(sys.argv) > 1 else 'build/gds/bias.gds')
