@@ -67,4 +67,11 @@ XS1 s vss vdd vdd sg13_lv_pmos w=0.3u l=30u ng=1 $ weak pull-up, tens of nA
 XS2 s n1 vss vss sg13_lv_nmos w=4u l=1u ng=1 $ sense, sinks uA at the running n1
 XS3 n2 s vss vss sg13_lv_nmos w=0.5u l=5u ng=1 $ injector, long to keep its hot leakage near 1 nA once released
 
+* VBN DECOUPLING
+* The common-mode swing of the second VDBA's tail node reaches vbn through the tails' drain-gate
+* capacitance, and the tails, in weak inversion, turn a millivolt there into about 3% of current, which
+* the second OTA turns into HD2 at vout. A gate capacitor of about 40 pF holds vbn down at f0. NMOS,
+* because a PMOS gate leaks about 0.3 uA into vbn at ff_hot and moves f0 by 2%.
+XCD vss vbn vss vss sg13_lv_nmos w=320u l=10u ng=32
+
 .ends bias
