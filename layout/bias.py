@@ -32,7 +32,7 @@ SIZES = {
     'XS1': (0.3, 30, 1),
     'XS2': (4, 1, 1),
     'XS3': (0.5, 5, 1),
-    'XCD': (320, 10, 32),
+    'XCD': (640, 10, 64),
 }
 
 # CONNECTIONS
@@ -84,7 +84,7 @@ CASCODES_P = ('p', ['D:XM3C', 'XM3C:1/2', 'XM4C:1/2', 'XM4C:2/2', 'XM3C:2/2', 'D
 MIRRORS_P = ('p', ['D:XM3', 'XM3:1/4', 'XM4:1/4', 'XM4:2/4', 'XM3:2/4', 'XM3:3/4', 'XM4:3/4', 'XM4:4/4', 'XM3:4/4', 'D:XM3'])
 LEGS_P = ('p', ['D:XM5', 'XM13:1/5', 'XM5:1/4', 'XM13:2/5', 'XM5:2/4', 'XM13:3/5', 'XM5:3/4', 'XM13:4/5', 'XM5:4/4',
                 'XM13:5/5', 'D:XM5'])
-DECOUPLING = [('n', [f'XCD:{part}/4']) for part in range(1, 5)]
+DECOUPLING = [('n', [f'XCD:{part}/8', f'XCD:{part + 1}/8']) for part in range(1, 9, 2)]
 ROWS = [*DECOUPLING, RESISTOR, *UNITS, CORE_N, *DIODE, CASCODES_P, MIRRORS_P, LEGS_P]
 
 start('bias', SIZES, MOS, RESISTORS)
