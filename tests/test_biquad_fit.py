@@ -238,6 +238,79 @@ def test_ngspice_rlc(tmp_path):
     assert relative_error(dict(parse_figures(result.stdout))["f0_rlc_mhz"], f0 / 1e6) < 0.005
 
 
+# PEAK GAIN FROM THE SAMPLES
+# A Q = 5 resonance added at f0 raises the peak by 8%, which no single biquad follows, so the
+# fitted K lies about 0.4 dB under the sampled maximum. The gain figures must be the latter.
+
+PEAKED_DECK = ROOT / "tests" / "cases" / "rlc_peaked.sp"
+BUMP = 0.08
+BUMP_RESISTANCE = 13.71
+
+
+def peaked(freq, f0, q, gain):
+    return bandpass(freq, f0, q, gain) * (1 + bandpass(freq, f0, 5.0, BUMP))
+
+
+def sampled_peak_db(h):
+    return 20 * math.log10(np.max(np.abs(h)))
+
+
+@pytest.mark.parametrize("f0, q, gain", CASES)
+def test_peaked_gain_is_sampled(f0, q, gain):
+    h = peaked(SWEEP, f0, q, gain)
+    fit = biquad_fit.fit_bandpass(SWEEP, h)
+    assert fit.peak_db == pytest.approx(sampled_peak_db(h), abs=1e-9)
+    assert fit.peak_db - fit.gain_db > 0.15
+    assert relative_error(fit.f0_hz, f0) < 0.005
+
+
+def test_command_peaked_low_high(tmp_path):
+    low_h = peaked(SWEEP, 2.2e6, 1.0, 1.0)
+    high_h = peaked(SWEEP, 4.7e6, 1.0, 0.89)
+    low = write_wrdata(tmp_path / "bp_low.dat", SWEEP, low_h)
+    high = write_wrdata(tmp_path / "bp_high.dat", SWEEP, high_h)
+    result = run_tool("--low", low, "--high", high)
+    assert result.returncode == 0, result.stderr
+    values = dict(parse_figures(result.stdout))
+
+    # about +0.67 dB and -0.34 dB, so a lost sign or a factor of two is caught
+    assert values["gain_low_db"] == pytest.approx(sampled_peak_db(low_h), abs=0.001)
+    assert values["gain_high_db"] == pytest.approx(sampled_peak_db(high_h), abs=0.001)
+    assert values["gain_low_db"] == pytest.approx(0.667, abs=0.01)
+    assert values["gain_high_db"] == pytest.approx(-0.345, abs=0.01)
+
+    low_fit = biquad_fit.fit_file(low)
+    high_fit = biquad_fit.fit_file(high)
+    assert values["gain_low_db"] - low_fit.gain_db > 0.3
+    assert values["gain_high_db"] - high_fit.gain_db > 0.3
+    assert values["f0_low_mhz"] == pytest.approx(2.2, rel=0.005)
+    assert values["f0_high_mhz"] == pytest.approx(4.7, rel=0.005)
+
+
+def test_ngspice_peaked(tmp_path):
+    run = run_ngspice(PEAKED_DECK, tmp_path)
+    path = tmp_path / "bp_peaked.dat"
+    assert path.is_file(), run.stdout + run.stderr
+
+    freq, h = biquad_fit.read_ac(path)
+    s = 2j * np.pi * freq
+    first = RESISTANCE / (RESISTANCE + s * INDUCTANCE + 1 / (s * CAPACITANCE))
+    second = BUMP_RESISTANCE / (BUMP_RESISTANCE + s * INDUCTANCE + 1 / (s * CAPACITANCE))
+    expected_db = sampled_peak_db(first * (1 + BUMP * second))
+    assert expected_db == pytest.approx(20 * math.log10(1 + BUMP), abs=0.01)
+
+    fit = biquad_fit.fit_bandpass(freq, h)
+    f0 = 1 / (2 * math.pi * math.sqrt(INDUCTANCE * CAPACITANCE))
+    assert relative_error(fit.f0_hz, f0) < 0.005
+    assert expected_db - fit.gain_db > 0.3
+
+    result = run_tool(path, "--name", "rlc")
+    assert result.returncode == 0, result.stderr
+    values = dict(parse_figures(result.stdout))
+    assert values["gain_rlc_db"] == pytest.approx(expected_db, abs=0.001)
+    assert values["f0_rlc_mhz"] == pytest.approx(fit.f0_hz / 1e6, rel=1e-5)
+
+
 # FAULTY FILES
 
 def good_lines():

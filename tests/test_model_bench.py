@@ -155,7 +155,7 @@ def test_sweep_without_a_low_point_fails():
 @pytest.mark.parametrize("ratio", [1.03, 0.97])
 def test_error_either_side(ratio):
     def fit(f0):
-        return model_bench.biquad_fit.BandpassFit(f0, 1.0, 1.0, 0.0, 0.0, 0.0, 100)
+        return model_bench.biquad_fit.BandpassFit(f0, 1.0, 1.0, 0.0, 0.0, 0.0, 0.0, 100)
 
     params = {"gm_low": GM, "gm_high": 2 * GM, "imax_low": 24e-6, "imax_high": 48e-6, "fg_low": MIRROR_POLE,
               "a": 0.9988, "gz_low": GZ, "gz_high": 2 * GZ, "cz_low": CZ, "c": CAPACITOR, "cin_low": CIN,

@@ -25,7 +25,8 @@ class BandpassFit:
     f0_hz: float
     q: float
     gain: float         # signed K, so an inverted response is visible
-    gain_db: float
+    gain_db: float      # |K| in dB
+    peak_db: float      # sampled maximum of the response, in dB
     delay_s: float      # excess phase of the far poles, as a delay
     residual: float
     points: int
@@ -182,7 +183,7 @@ def fit_bandpass(freq, h):
     sampled_db = 20 * math.log10(magnitude[peak])
     if abs(gain_db - sampled_db) > MAX_PEAK_ERROR_DB:
         raise FitError(f"fitted peak {gain_db:.3f} dB against sampled maximum {sampled_db:.3f} dB")
-    return BandpassFit(f0_hz, q, gain, gain_db, delay_s, rms, stop - start)
+    return BandpassFit(f0_hz, q, gain, gain_db, sampled_db, delay_s, rms, stop - start)
 
 
 def fit_file(path):
@@ -195,8 +196,9 @@ def fit_file(path):
 
 # COMMAND LINE
 
+# The gain figure is the sampled peak, because K misses any peaking that a biquad cannot follow.
 def figures(name, fit):
-    return [(f"f0_{name}_mhz", fit.f0_hz / 1e6), (f"q_{name}", fit.q), (f"gain_{name}_db", fit.gain_db)]
+    return [(f"f0_{name}_mhz", fit.f0_hz / 1e6), (f"q_{name}", fit.q), (f"gain_{name}_db", fit.peak_db)]
 
 
 def drift_pct(reference, fits):
