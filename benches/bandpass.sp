@@ -24,15 +24,20 @@ Xdut vin vout vcm mode0 mode1 range en vdd 0 nosvdba
 Cload vout 0 1p
 
 .control
+save v(vout) v(vcm)
+
 * OUTPUT OFFSET FROM MID-RAIL, LOW RANGE
 op
 let offset_mv = (v(vout) - v(vcm))*1000
 print offset_mv
 
+* RESPONSE IN BOTH RANGES
+* The range is switched by its source and not by alterparam, because a reset re-reads the
+* netlist and costs as much as the operating point.
 ac dec 200 100k 100meg
 wrdata bp_low.dat v(vout)
-alterparam high=1
-reset
+let supply = @vdd[dc]
+alter vrange dc = $&supply
 ac dec 200 100k 100meg
 wrdata bp_high.dat v(vout)
 .endc

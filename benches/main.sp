@@ -24,6 +24,7 @@ Xben en hi vdd 0 sg13g2_buf_1
 Xdut vin vout vcm mode0 mode1 range en vdd 0 nosvdba
 Cload vout 0 1p
 
+.save v(vin) v(vout)
 .tran 2n 12u 0 5n
 .meas tran vin_pp pp v(vin) from=8u to=12u
 .meas tran vout_pp pp v(vout) from=8u to=12u

@@ -38,9 +38,10 @@ print lp_f3db_mhz
 
 * HIGH-PASS, MODE 10
 * f0 is taken where the phase crosses 90 deg, and the pass band is read at ten times that.
-alterparam bit0=0
-alterparam bit1=1
-reset
+let supply = @vdd[dc]
+set supply = "$&supply"
+alter vmode0 dc = 0
+alter vmode1 dc = $supply
 ac dec 200 100k 100meg
 wrdata mode_hp.dat v(vout)
 let hp_phase = cph(v(vout))
@@ -55,8 +56,7 @@ print hp_f3db_mhz
 * NOTCH, MODE 11
 * The coarse sweep steps past the zero. The minimum is located where the slope of the magnitude
 * changes sign, then resolved by a linear sweep in 0.02% steps.
-alterparam bit0=1
-reset
+alter vmode0 dc = $supply
 ac dec 200 100k 100meg
 wrdata mode_notch.dat v(vout)
 meas ac notch_ref_db find vdb(vout) at=100k

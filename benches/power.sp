@@ -24,6 +24,7 @@ Xben en vlogic vlogic 0 sg13g2_buf_1
 Xdut vin vout vcm mode0 mode1 range en vdd 0 nosvdba
 Cload vout 0 1p
 
+.save i(vdd)
 .tran 5n 20u 0 20n
 .meas tran idd_high avg i(Vdd) from=8u to=10u
 .meas tran idd_low avg i(Vdd) from=18u to=20u

@@ -41,8 +41,8 @@ let psrr_low_db = $sig_low - sup_low_db
 set psrr_low = "$&psrr_low_db"
 
 * HIGH RANGE
-alterparam high=1
-reset
+let supply = @vdd[dc]
+alter vrange dc = $&supply
 alter vsig ac = 1
 alter vdd ac = 0
 ac dec 100 500k 20meg

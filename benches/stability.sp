@@ -47,15 +47,13 @@ foreach name $names
   set out = $outs[$index]
   set sense = $senses[$index]
 
-  alterparam inject_v$index=1
-  reset
+  alter vprobe$index ac = 1
   ac dec 40 100k 2g
   let tv = -v($out)/v($sense)
   set voltage_plot = $curplot
 
-  alterparam inject_v$index=0
-  alterparam inject_i$index=1
-  reset
+  alter vprobe$index ac = 0
+  alter iprobe$index ac = 1
   ac dec 40 100k 2g
   let ti = 1/i(vprobe$index) - 1
   let loop = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
@@ -71,7 +69,7 @@ foreach name $names
   set ugf_$name = "$&ugf"
   set zlow_$name = "$&z_low"
   set zhigh_$name = "$&z_high"
-  alterparam inject_i$index=0
+  alter iprobe$index ac = 0
 end
 
 let pm_w1_deg = $pm_w1

@@ -27,18 +27,19 @@ Cload vout 0 1p
 .control
 set num_threads=1
 save v(vout)
+
+* Supply and range are switched by their sources and not by alterparam, because a reset
+* re-reads the netlist and costs as much as the operating point.
 ac dec 200 100k 100meg
 wrdata sup_low_108.dat v(vout)
-alterparam high=1
-reset
+alter vrange dc = 1.08
 ac dec 200 100k 100meg
 wrdata sup_high_108.dat v(vout)
-alterparam supply=1.32
-reset
+alter vdd dc = 1.32
+alter vrange dc = 1.32
 ac dec 200 100k 100meg
 wrdata sup_high_132.dat v(vout)
-alterparam high=0
-reset
+alter vrange dc = 0
 ac dec 200 100k 100meg
 wrdata sup_low_132.dat v(vout)
 .endc

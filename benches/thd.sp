@@ -23,6 +23,8 @@ Xdut vin vout vcm mode0 mode1 range en vdd 0 nosvdba
 Cload vout 0 1p
 
 .control
+save v(vout)
+
 * f0 from the half-power points of the AC response
 ac dec 100 200k 20meg
 meas ac peak max vm(vout)
@@ -33,17 +35,21 @@ let f0 = sqrt(f_lower*f_upper)
 print f0
 set fsig = $&f0
 
-* tone at f0, settled over 6 periods, Fourier over the last 10
+* TONE AT F0, SETTLED OVER 4 PERIODS, FOURIER OVER THE NEXT 2
+* The tone starts abruptly, and its transient must fall some 70 dB, below HD3, before the window
+* opens. Four periods bring THD and HD2 within 0.001 dB and HD3 within 0.005 dB of a 16-period run
+* at ss_cold and ss_hot (nominal and four mismatch samples each), about the spread that the time
+* steps alone give. Two periods leave up to 0.35 dB in THD and several dB in HD3.
 let vmid = @vmid[dc]
 let amplitude = 0.05
 alter @vsig[sin] = [ $&vmid $&amplitude $&f0 0 0 0 ]
 let period = 1/f0
 let tstep = period/200
-let tstop = 16*period
+let tstop = 6*period
 tran $&tstep $&tstop 0 $&tstep
 linearize v(vout)
 let points = length(time)
-let window = 2000
+let window = 400
 let first = points - window
 let t = time[first,points-1]
 let vo = v(vout)[first,points-1]

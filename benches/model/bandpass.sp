@@ -26,10 +26,13 @@ Xdut vin vout vcm mode0 mode1 range en vdd 0 nosvdba
 Cload vout 0 1p
 
 .control
+save v(vout)
+* The range is switched by its source and not by alterparam, because a reset re-reads the
+* netlist and costs as much as the operating point.
 ac dec 200 100k 100meg
 wrdata bp_low.dat v(vout)
-alterparam high=1
-reset
+let supply = @vdd[dc]
+alter vrange dc = $&supply
 ac dec 200 100k 100meg
 wrdata bp_high.dat v(vout)
 .endc
