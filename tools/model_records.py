@@ -132,8 +132,8 @@ def modes(params, folder):
     _, nt = biquad_fit.read_ac(folder / "mode_notch.dat")
     notch_hz, depth = notch(freq, nt, 100e3)
     return {
-        "f0_low_mhz": bp.f0_hz / 1e6, "q_low": bp.q, "gain_low_db": bp.gain_db,
-        "f0_high_mhz": bp_high.f0_hz / 1e6, "q_high": bp_high.q, "gain_high_db": bp_high.gain_db,
+        "f0_low_mhz": bp.f0_hz / 1e6, "q_low": bp.q, "gain_low_db": bp.peak_db,
+        "f0_high_mhz": bp_high.f0_hz / 1e6, "q_high": bp_high.q, "gain_high_db": bp_high.peak_db,
         "lp_gain_db": level_at(freq, lp, 100e3), "lp_edge_mhz": lowpass_edge(freq, lp) / 1e6,
         "hp_gain_db": level_at(freq, hp, 10 * bp.f0_hz),
         "notch_mhz": notch_hz / 1e6, "notch_depth_db": depth,

@@ -35,7 +35,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 | en | input | low mutes the filter (all three inputs at vcm, low range) |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-Each analog block is a hand-written SPICE subcircuit in circuits/ (vdba, buffer, bias, tgate), and the top is circuits/nosvdba.sp. The decoder's subcircuit, circuits/decoder.sp, is generated from its synthesis (see below). Each VDBA holds two identical OTAs (the second switched in by the range pin) with wide-swing cascoded mirrors into z and self-cascode tails, its buffer from z to w, and its 10 pF capacitor. The bias cell is a cascoded beta multiplier with K = 16 on one rppd resistor, whose vbn line feeds the OTA tails and whose vbb line feeds the buffers. The benches in benches/ are plain ngspice decks, and tools/biquad_fit.py fits f0, Q and peak gain to their AC data. The decoder is also written in SystemVerilog (rtl/decoder.sv), and tb/ holds its Icarus testbench against the mode table and a power-up test from unknown inputs. doc/design_review.rst keeps the design review's findings with the tests that cover them, doc/design_failures.rst the failures met on the way, and doc/crossings.rst the crossing runs outside CI.
+Each analog block is a hand-written SPICE subcircuit in circuits/ (vdba, buffer, bias, tgate), and the top is circuits/nosvdba.sp. The decoder's subcircuit, circuits/decoder.sp, is generated from its synthesis (see below). Each VDBA holds two identical OTAs (the second switched in by the range pin) with wide-swing cascoded mirrors into z and self-cascode tails, its buffer from z to w, and its 10 pF capacitor. The bias cell is a cascoded beta multiplier with K = 16 on one rppd resistor, whose vbn line feeds the OTA tails and whose vbb line feeds the buffers. The benches in benches/ are plain ngspice decks, and tools/biquad_fit.py fits f0 and Q to their AC data and reads the peak gain from the sampled response. The decoder is also written in SystemVerilog (rtl/decoder.sv), and tb/ holds its Icarus testbench against the mode table and a power-up test from unknown inputs. doc/design_review.rst keeps the design review's findings with the tests that cover them, doc/design_failures.rst the failures met on the way, and doc/crossings.rst the crossing runs outside CI.
 
 ## The drawn VDBA
 
