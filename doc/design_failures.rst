@@ -154,3 +154,42 @@ The synthesised decoder has other cells than the hand-instanced one, and it is i
 - Over the 40 samples of that run, HD2 at ss_cold and at ss_hot correlate at 0.98, and with the output offset of the same samples at tt at only -0.40, so the spread follows the draw but not mainly through the output's DC level. The pairs (60 um2 a device) and tails are too large for their own offsets to explain a 2 dB spread, and which devices set it was not found.
 
 A fix has to take capacitance off the tail node (shorter sa wiring in the drawn cell, or fewer and longer tail fingers) while the tail keeps its saturation margin at the trough, and the pair width, which sets that margin, is bounded by the OTA's HD3 row (Linearity after centring). No change was made in this step, and the row stands in signoff/pending with its figure.
+
+Sign-off
+========
+
+The failures below were met while the design was brought to sign-off. Figures are from ``signoff sim`` runs of the bench named, with both VDBAs and the bias cell extracted unless the note says schematic.
+
+Tail margin read from ground
+----------------------------
+The ota bench subtracted the saturation voltage of the tail's top device, which the model refers to that device's own source, from v(sa), which is referred to ground. The bottom device of the self-cascode takes 29 to 51 mV, so that much of the figure was not margin. The bench now reads the top device's own Vds from the cell's labelled nets sa and mta1, and its vdss from a copy of the device held at the same terminal voltages. At the 0.53 V trough the corrected margin is -33.3 mV at ss_hot, +2.7 mV at ff_hot, +13.8 mV at ss_cold, +23.0 mV at tt and +60.4 mV at ff_cold, where the old figure read +9.6 to +95.9 mV. At the ss_bcs crossing (85 C, 1.08 V) it is -62.9 mV.
+
+Tail margin at the hot corners
+------------------------------
+At 85 C the top device runs in weak inversion, where its saturation voltage is about 4.5 UT (0.138 V at ss_hot) whatever its width, and the bottom device needs 25 to 45 mV below it to give the tail its output resistance. The trough therefore needs v(sa) of about 0.17 to 0.18 V, which means a pair Vgs of at most 0.35 to 0.36 V at ss_hot, against 0.395 V. The pair's inversion level is fixed by its HD3 at ss_cold (row ota_hd3), so only its threshold can move. Each attempt was run on the ota bench on the schematic at ss_hot, ss_cold, ff_hot and the ss_bcs crossing, with the bias cell's tail copy changed to match:
+
+- Longer pairs at the same W/L, with wider fingers, since the kit's threshold falls with length and with finger width. A w=13.3u l=4u pair gave -22.5 mV at ss_hot and a w=20u l=6u pair -5.5 mV, but the larger gate area loads z2 and vout: on the thd and stability benches the w=20u pair gave pm_w2 and pm_drive3 of 41 deg at ff_cold and THD 1.4 dB worse at ss_cold. The w=13.3u pair gave pm_w2 of 50.0 deg on the schematic, which leaves the drawn cell at the 45 deg row.
+- A wider bottom device (w=153.6u l=4u under w=76.8u l=2u), which lowers its drop from 43 to 25 mV: -15.1 mV at ss_hot, but the gm change at the ss_cold trough went from -1.5% to -2.1% and the OTA's HD2 from -67 to -54 dB.
+- A short top device (l=1u) over the wider bottom, with the w=13.3u l=4u pair: +0.2 mV at ss_hot and -28.7 mV at ss_bcs, with gm falling 2.75% at the ss_cold trough and the pair's larger gate area.
+- A single-device tail (w=76.8u l=4u): +1.2 mV at ss_hot and -28.5 mV at ss_bcs, but the gm change at the trough doubled and the OTA's HD2 rose to -48 dB, past its -50 dB row.
+- Pairs with their bulk on their source, which would need an isolated p-well under them: -16.6 mV at ss_hot, and the well's junction capacitance would sit on the tail node.
+
+No attempt keeps the row and the linearity and stability rows together, so the pair and tail are unchanged and ota_tail_margin stands in signoff/pending with its records. The ss_bcs crossing, 30 mV further out, stays listed with the crossing runs.
+
+OTA HD3 margin
+--------------
+The OTA's HD3 is -45.28 dB at ss_cold against the -45 dB row, which is 0.28 dB of margin and not the 0.5 dB aimed for. A narrower or longer pair buys it (w=9.6u l=3u gives -45.70 dB, w=10u l=3.2u -45.92 dB on the schematic) but raises the pair's Vgs by 6 to 7 mV, which takes the tail margin at ff_hot from +2.7 to -4.1 and -6.4 mV. The pair is kept.
+
+Distortion through the tail gate line
+-------------------------------------
+vbn is the gate line of every running tail of both VDBAs. The second VDBA's tail node follows its input common mode (49 mV peak at f0), and reaches vbn through the tail devices' drain-gate capacitance and the cell's wiring (39.9 fF from sa to vbn in the extraction). The tails run in weak inversion, so the 0.3 to 0.5 mV that this leaves on vbn moves every tail current by about 1%, and the second OTA turns that into HD2 at vout. Added to the schematic one net at a time, the sa-vbn coupling alone cost 1.0 dB of HD2 at ss_cold and 0.7 dB at ss_hot, the most of any net. The attempts, on the thd bench:
+
+- A filtered gate line for the top devices (1 Mohm and 2 pF from vbn, schematic): THD fell from -43.8 to -41.6 dB at ss_cold, because the small filtered node moved more than vbn did.
+- A PMOS gate capacitor of 40 pF on vbn: THD -43.66 dB at ss_cold and -45.17 dB at ss_hot, from -42.11 and -43.70, but its gate leakage (0.3 uA at ff_hot) raised f0 by 2% at ff_hot and ff_cold.
+- An NMOS gate capacitor, whose leakage leaves vbn: 40 pF gave -43.40 and -44.97 dB and left f0 unchanged, and 80 pF gave -44.04 and -45.47 dB.
+
+The bias cell now carries the 80 pF NMOS capacitor (XCD, w=640u l=10u), drawn as four rows of eight-finger parts. Over 40 samples at ss_cold and 40 at ss_hot, thd_mismatch is -41.68 dB worst (ss_cold, sample 17) against -39.80 dB before, and every sample is at or below -41 dB.
+
+Bias probes by instance name
+----------------------------
+The bias, start-up and ota benches read the rppd current, the injector current and each bias device's saturation margin by instance name, which the extraction renumbers. The drawn bias cell now labels its inner nets, and the benches read each device through a copy held at the cell's own node voltages, with its own mismatch off, on a supply copy so that the bias cell's supply current is still its own.
