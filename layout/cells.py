@@ -106,7 +106,7 @@ class Transistor:
 
     space = 0.0
 
-    def __init__(self, token, kind, nets, width, length, fingers):
+    def __init__(self, token, kind, nets, width, length, fingers, gate_first=False):
         finger = width / fingers
         if finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
             raise SystemExit(f'{token}: a finger of {finger:g} um would be drawn without contacts')
@@ -117,7 +117,8 @@ class Transistor:
         strips = [(left + right) / 2 for left, bottom, right, up in boxes(self.cell, METAL[0]) if up - bottom > self.height - 0.01]
         self.strips = sorted(set(strips))
         self.gates = sorted({(left + right) / 2 for left, _, right, _ in boxes(self.cell, POLY)})
-        self.columns = list(dict.fromkeys(nets))
+        drain, gate, source = nets
+        self.columns = list(dict.fromkeys((gate, drain, source) if gate_first else nets))
         self.width = max(self.active, PITCH * len(self.columns))
         self.top = self.height + 0.48
 
@@ -238,7 +239,7 @@ class Capacitor:
         return {top_net: (self.x - 1.9, 3), bottom_net: (self.x + self.size[0] / 2, 3)}
 
 
-def element(token, tie):
+def element(token, tie, gate_first=False):
     if token in CAPACITORS:
         return Capacitor(token, CAPACITORS[token])
     if token in RESISTORS:
@@ -251,28 +252,30 @@ def element(token, tie):
     name, _, part = token.partition(':')
     width, length, fingers = SIZES[name]
     if not part:
-        return Transistor(token, MOS[name][0], MOS[name][1:], width, length, fingers)
+        return Transistor(token, MOS[name][0], MOS[name][1:], width, length, fingers, gate_first)
 
     # Parts differ by one finger at most where ng does not divide, and a single finger is cut in width.
     which, parts = map(int, part.split('/'))
     if fingers < parts:
-        return Transistor(token, MOS[name][0], MOS[name][1:], width / parts, length, 1)
+        return Transistor(token, MOS[name][0], MOS[name][1:], width / parts, length, 1, gate_first)
     share = fingers // parts + (which <= fingers % parts)
-    return Transistor(token, MOS[name][0], MOS[name][1:], width / fingers * share, length, share)
+    return Transistor(token, MOS[name][0], MOS[name][1:], width / fingers * share, length, share, gate_first)
 
 
 # ROWS
 class Row:
     """Elements side by side over a tie, with a channel of Metal4 tracks above them.
 
-    The guarded net takes the top track with an empty one below it, to keep its coupling low.
+    The guarded net takes the top track with an empty one below it, to keep its coupling low. Tracks
+    follow order from the bottom up where one is given, and the nets it leaves out follow in the order
+    of their first columns. gate_first puts each gate on the device's first via column.
     """
 
-    def __init__(self, kind, tokens, guarded=None):
+    def __init__(self, kind, tokens, order=(), guarded=None, gate_first=False):
         self.kind, self.tie = kind, TIES[kind]
         self.parts, x = [], 0.0
         for token in tokens:
-            part = element(token, self.tie)
+            part = element(token, self.tie, gate_first)
             x += part.space
             self.parts.append((part, x))
             x += part.width + GAP
@@ -280,7 +283,9 @@ class Row:
         self.devices = max(part.top for part, _ in self.parts)
         nets = [net for part, at in self.parts for net in part.slots(at)]
 
-        nets = sorted(dict.fromkeys(nets), key=lambda net: net == guarded)
+        nets = list(dict.fromkeys(nets))
+        nets = [net for net in order if net in nets] + [net for net in nets if net not in order]
+        nets = sorted(nets, key=lambda net: net == guarded)
         nets[-1:] = [None, guarded] if nets[-1] == guarded else nets[-1:]
         self.order = nets
         self.height = max([2.0 + self.devices + 1.0 + PITCH * len(nets) + 0.6] +

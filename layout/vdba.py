@@ -82,9 +82,9 @@ MOS = {
     'XBNB': ('n', 'ync', 'vcn', 'vss'),
     'XPA': ('n', 'dpa', 'p', 'sa'),
     'XNA': ('n', 'dna', 'n', 'sa'),
-    'XTA1T': ('n', 'sa', 'vbn', 'mta1'),
+    'XTA1T': ('n', 'mta1', 'vbn', 'sa'),  # source on the tail node, so its strap lies away from the gate strap
     'XTA1': ('n', 'mta1', 'vbn', 'vss'),
-    'XTA2T': ('n', 'sa', 'vbn', 'mta2'),
+    'XTA2T': ('n', 'mta2', 'vbn', 'sa'),
     'XTA2': ('n', 'mta2', 'vbn', 'vss'),
     'XLPA': ('p', 'mpa', 'dpa', 'vdd'),
     'XCLPA': ('p', 'dpa', 'vcp', 'mpa'),
@@ -100,9 +100,9 @@ MOS = {
     'XMOA': ('n', 'zca', 'casa', 'vss'),
     'XPB': ('n', 'dpb', 'p', 'sb'),
     'XNB': ('n', 'dnb', 'n', 'sb'),
-    'XTB1T': ('n', 'sb', 'tg', 'mtb1'),
+    'XTB1T': ('n', 'mtb1', 'tg', 'sb'),
     'XTB1': ('n', 'mtb1', 'tg', 'vss'),
-    'XTB2T': ('n', 'sb', 'tg', 'mtb2'),
+    'XTB2T': ('n', 'mtb2', 'tg', 'sb'),
     'XTB2': ('n', 'mtb2', 'tg', 'vss'),
     'XLPB': ('p', 'mpb', 'dpb', 'vdd'),
     'XCLPB': ('p', 'dpb', 'vcp', 'mpb'),
@@ -137,22 +137,28 @@ PROBES = ('sa', 'mta1', 'mta2')  # inner nets that the ota bench reads, labelled
 
 # PLACEMENT
 # Rows from the bottom up, left of the spines and right of them under the plates. NAME:k/n is
-# the k-th of n parts of a device, and D:NAME a dummy finger of NAME tied to the row's tie.
+# the k-th of n parts of a device, and D:NAME a dummy finger of NAME tied to the row's tie. A third
+# list sets the order of the row's tracks from the bottom up. dna takes a top track beside a quiet
+# net, because load on OTA A's n-side mirror costs more HD2 than the same load on its p side.
 PAIRS = ('n', ['D:XPA', 'XPA:1/2', 'XNA:1/2', 'XPB:1/2', 'XNB:1/2', 'XNB:2/2', 'XPB:2/2', 'XNA:2/2', 'XPA:2/2', 'D:XPA',
-               'XSN', 'XSG', 'XBST', 'XBS', 'XBNT', 'XBNB'])
+               'XSN', 'XSG', 'XBST', 'XBS', 'XBNT', 'XBNB'],
+         ['vss', 'dpa', 'p', 'sa', 'n', 'dpb', 'sb', 'dnb', 'vbn', 'rng', 'tg', 'rng_n', 'vcp', 'mbs', 'vcn', 'ync', 'dna'])
 BUFFER_P = ('p', ['XBUF/XC1', 'XBUF/XM6:1/2', 'XBUF/XM6:2/2',
                   'D:XBUF/XM3', 'XBUF/XM3:1/2', 'XBUF/XM4:1/2', 'XBUF/XM4:2/2', 'XBUF/XM3:2/2', 'D:XBUF/XM3',
                   'XSP', 'XKP', 'XKN', 'XBPT', 'XBPB', 'XBQT', 'XBQB', 'XBUF/XR1'])
 BUFFER_N = ('n', ['XBUF/XM7:1/2', 'XBUF/XM7:2/2', 'XBUF/XM5',
                   'D:XBUF/XM1', 'XBUF/XM1:1/2', 'XBUF/XM2:1/2', 'XBUF/XM2:2/2', 'XBUF/XM1:2/2', 'D:XBUF/XM1'])
 MIRRORS_N = ('n', ['D:XMDA', 'XMDA:1/2', 'XMOA:1/2', 'XMDB:1/2', 'XMOB:1/2', 'XMOB:2/2', 'XMDB:2/2', 'XMOA:2/2', 'XMDA:2/2', 'D:XMDA',
-                   'D:XMCA', 'XMCA:1/2', 'XMKA:1/2', 'XMCB:1/2', 'XMKB:1/2', 'XMKB:2/2', 'XMCB:2/2', 'XMKA:2/2', 'XMCA:2/2', 'D:XMCA'])
+                   'D:XMCA', 'XMCA:1/2', 'XMKA:1/2', 'XMCB:1/2', 'XMKB:1/2', 'XMKB:2/2', 'XMCB:2/2', 'XMKA:2/2', 'XMCA:2/2', 'D:XMCA'],
+             ['zcb', 'dmb', 'casb', 'vss', 'zca', 'dma', 'casa', 'vcn'])
 CASCODES_P = ('p', ['D:XCLNA', 'XCLNA:1/2', 'XCONA:1/2', 'XCONA:2/2', 'XCLNA:2/2', 'XCLNB:1/2', 'XCONB:1/2', 'XCONB:2/2', 'XCLNB:2/2',
                     'XCLPB:1/2', 'XCOPB:1/2', 'XCOPB:2/2', 'XCLPB:2/2', 'XCLPA:1/2', 'XCOPA:1/2', 'XCOPA:2/2', 'XCLPA:2/2', 'D:XCLNA'])
 MIRRORS_P = ('p', ['D:XLNA', 'XLNA:1/2', 'XONA:1/2', 'XONA:2/2', 'XLNA:2/2', 'XLNB:1/2', 'XONB:1/2', 'XONB:2/2', 'XLNB:2/2',
-                   'XLPB:1/2', 'XOPB:1/2', 'XOPB:2/2', 'XLPB:2/2', 'XLPA:1/2', 'XOPA:1/2', 'XOPA:2/2', 'XLPA:2/2', 'D:XLNA'])
+                   'XLPB:1/2', 'XOPB:1/2', 'XOPB:2/2', 'XLPB:2/2', 'XLPA:1/2', 'XOPA:1/2', 'XOPA:2/2', 'XLPA:2/2', 'D:XLNA'],
+             ['mna', 'mona', 'mnb', 'dnb', 'monb', 'mpb', 'dpb', 'mopb', 'mpa', 'dpa', 'mopa', 'vdd', 'dna'])
 # The four tails in a 4 by 4 common centroid, each a long device under a short one of the same
-# width, and the short ones in the same pattern above
+# width, and the short ones in the same pattern above. Their gates take the first via column, so
+# the tail node's column is the farthest from it.
 TAILS = [('n', ['D:XTA1', 'XTA1:1/4', 'XTB1:1/4', 'XTB2:1/4', 'XTA2:1/4', 'D:XTA1']),
          ('n', ['D:XTA1', 'XTB2:2/4', 'XTA2:2/4', 'XTA1:2/4', 'XTB1:2/4', 'D:XTA1']),
          ('n', ['D:XTA1', 'XTB1:3/4', 'XTA1:3/4', 'XTA2:3/4', 'XTB2:3/4', 'D:XTA1']),
@@ -161,12 +167,18 @@ TAILS = [('n', ['D:XTA1', 'XTA1:1/4', 'XTB1:1/4', 'XTB2:1/4', 'XTA2:1/4', 'D:XTA
          ('n', ['D:XTA1T', 'XTB2T:2/4', 'XTA2T:2/4', 'XTA1T:2/4', 'XTB1T:2/4', 'D:XTA1T']),
          ('n', ['D:XTA1T', 'XTB1T:3/4', 'XTA1T:3/4', 'XTA2T:3/4', 'XTB2T:3/4', 'D:XTA1T']),
          ('n', ['D:XTA1T', 'XTA2T:4/4', 'XTB2T:4/4', 'XTB1T:4/4', 'XTA1T:4/4', 'D:XTA1T'])]
+TAIL_TRACKS = ['mta1', 'mta2', 'mtb1', 'mtb2', 'vbn', 'tg', 'vss', 'sb', 'sa']  # vss between the tail gates and the tail nodes
 LEFT = [PAIRS, BUFFER_P, BUFFER_N, MIRRORS_N, CASCODES_P, MIRRORS_P]  # z on three neighbouring rows
 RIGHT = TAILS
-SPINE_ORDER = ['rng', 'rng_n']  # first from the left, far from z, which is the last spine beside the plates
+# Left spines from the left. rng and rng_n stay far from z, the output cascode sources sit nearest
+# the rows to keep their tracks short, and dna has an empty pitch on each side.
+SPINE_ORDER = ['rng', 'rng_n', 'mopb', 'mopa', 'mpa', 'mpb', 'vcn', 'vcp', None, 'dna', None, 'vdd', 'dpa', 'mna', 'mona',
+               'casa', 'casb', 'monb', 'mnb', 'dnb', 'dpb', 'n', 'p', 'vbb', 'd1', 'x', 'w', 'ws']
+SHARED_ORDER = ['vss', 'vbn', 'tg', 'mta1', 'mta2', 'mtb1', 'mtb2', 'sa', 'sb']  # tail gates apart from the tail nodes
 
 start('vdba', SIZES, MOS, {RESISTOR[0]: RESISTOR[1:]}, {COMPENSATION[0]: COMPENSATION[1:]})
-left, right = [Row(*row, guarded='z') for row in LEFT], [Row(*row, guarded='z') for row in RIGHT]
+left = [Row(*row, guarded='z') for row in LEFT]
+right = [Row(*row, order=TAIL_TRACKS, gate_first=True) for row in RIGHT]
 rows = left + right
 
 # SPINES
@@ -176,9 +188,10 @@ used = {}
 for row in rows:
     for net in filter(None, row.order):
         used[net] = used.get(net, 0) + 1
-shared = sorted({net for row in right for net in row.order if net})
+shared = {net for row in right for net in row.order if net}
+shared = [net for net in SHARED_ORDER if net in shared] + sorted(shared - set(SHARED_ORDER))
 spined = [net for net in used if (used[net] > 1 or net in PORTS) and net not in shared]
-spined = [net for net in SPINE_ORDER if net in spined] + sorted(set(spined) - set(SPINE_ORDER) - {'z'})
+spined = [net for net in SPINE_ORDER if net is None or net in spined] + sorted(set(spined) - set(SPINE_ORDER) - {'z'})
 first = max(row.width for row in left) + 2.0
 spines = {net: snap(first + PITCH * n) for n, net in enumerate(spined + shared + [None, 'z']) if net}
 
