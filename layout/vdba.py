@@ -170,10 +170,10 @@ TAILS = [('n', ['D:XTA1', 'XTA1:1/4', 'XTB1:1/4', 'XTB2:1/4', 'XTA2:1/4', 'D:XTA
 TAIL_TRACKS = ['mta1', 'mta2', 'mtb1', 'mtb2', 'vbn', 'tg', 'vss', 'sb', 'sa']  # vss between the tail gates and the tail nodes
 LEFT = [PAIRS, BUFFER_P, BUFFER_N, MIRRORS_N, CASCODES_P, MIRRORS_P]  # z on three neighbouring rows
 RIGHT = TAILS
-# Left spines from the left. rng and rng_n stay far from z, the output cascode sources sit nearest
-# the rows to keep their tracks short, and dna has an empty pitch on each side.
-SPINE_ORDER = ['rng', 'rng_n', 'mopb', 'mopa', 'mpa', 'mpb', 'vcn', 'vcp', None, 'dna', None, 'vdd', 'dpa', 'mna', 'mona',
-               'casa', 'casb', 'monb', 'mnb', 'dnb', 'dpb', 'n', 'p', 'vbb', 'd1', 'x', 'w', 'ws']
+# Left spines from the left. rng and rng_n stay far from z, d1 and the output cascode sources sit
+# nearest the rows to keep their tracks short, and dna has an empty pitch on each side.
+SPINE_ORDER = ['rng', 'rng_n', 'd1', 'mopb', 'mopa', 'mpa', 'mpb', 'vcn', 'vcp', None, 'dna', None, 'vdd', 'dpa', 'mna', 'mona',
+               'casa', 'casb', 'monb', 'mnb', 'dnb', 'dpb', 'n', 'p', 'vbb', 'w', 'ws', 'x']
 SHARED_ORDER = ['vss', 'vbn', 'tg', 'mta1', 'mta2', 'mtb1', 'mtb2', 'sa', 'sb']  # tail gates apart from the tail nodes
 
 start('vdba', SIZES, MOS, {RESISTOR[0]: RESISTOR[1:]}, {COMPENSATION[0]: COMPENSATION[1:]})
