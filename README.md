@@ -43,6 +43,8 @@ One VDBA with its capacitor is drawn by layout/vdba.py, a klayout.db script that
 
 - OTA A and OTA B sit in common-centroid rows with dummies at both ends: the pairs as A B B A with each device in two halves, the mirrors and cascodes interleaved, and the eight tail devices in two 4 by 4 arrays.
 - The four 2.5 pF plates form a 2 by 2 square, with z kept on the track farthest from rng and rng_n. The extracted wiring on z is 87 fF besides the capacitor, against an allowance of 0.35 pF.
+- In the upper tail rows the tail node's strap and tracks keep away from the tail gate line, and the tail gate takes the first via column. The extracted coupling from sa to vbn fell from 39.9 to 11.9 fF, and about 9 fF of what is left sits inside the devices. OTA A's n-side mirror tracks run beside quiet nets, so dna carries no more wiring than dpa.
+- The inner nets sa, mta1 and mta2 are labelled, so that the ota bench can read the tail's top device at its own terminals.
 
 ![The drawn vdba](doc/vdba_layout.png)
 
@@ -50,26 +52,25 @@ doc/vdba_layout.png is made by layout/plot.py from the GDS.
 
 ## The drawn bias cell
 
-The bias cell is drawn by layout/bias.py in the same manner, and both scripts take their rows, elements and kit set-up from layout/cells.py (`make layout` writes build/gds/bias.gds as well). The cell measures 117.0 by 134.1 um (15,686 um2). signoff/bias.toml checks it in the kit's KLayout DRC deck, matches it in LVS, extracts it with capacitance only and judges one row on the extracted cell, and tools/layout_rules.py checks it as vdba. The filter's benches and the vdba configuration still simulate the bias from its schematic.
+The bias cell is drawn by layout/bias.py in the same manner, and both scripts take their rows, elements and kit set-up from layout/cells.py (`make layout` writes build/gds/bias.gds as well). The cell measures 36,054 um2, of which the vbn decoupling capacitor takes about half. signoff/bias.toml checks it in the kit's KLayout DRC deck, matches it in LVS, extracts it with capacitance only and judges one row on the extracted cell, and tools/layout_rules.py checks it as vdba. Every bench of signoff/nosvdba.toml and of signoff/vdba.toml simulates the extracted bias cell.
 
 - The sixteen units and the two halves of the unit diode form a common centroid over two rows, with the diode halves in the centre column and a dummy finger at each end.
 - The rppd resistor lies between two dummy strips of the same size, which are tied to the substrate tie of their row.
 - The core mirror and its cascodes are interleaved as XM3 XM4 XM4 XM3, and the two output legs as XM13 XM5 XM13 and so on, each with dummies at both ends.
+- An 80 pF NMOS gate capacitor (XCD, w=640u l=10u) holds vbn against the common-mode swing of the tail nodes, which reaches it through the tails' drain-gate capacitance. It sits in four rows of two eight-finger parts below the resistor.
 - Every NMOS row has its own substrate tie and every PMOS row its own well tie.
 
-We extracted it with `signoff extract signoff/bias.toml bias`, and the wiring on the nets that matter is:
+The extracted wiring (`signoff extract signoff/bias.toml bias`, summed over every capacitor on the net) is:
 
 | net | wiring capacitance |
 |---|---|
-| vbn | 166 fF |
-| vbb | 59 fF |
-| n1 | 239 fF |
-| n2 | 388 fF |
-| d2 | 110 fF |
+| vbn | 1,249 fF, most of it over the decoupling capacitor |
+| vbb | 74 fF |
+| n1 | 266 fF |
+| n2 | 413 fF |
+| d2 | 131 fF |
 
-The row of signoff/bias.toml (benches/bias_supply.sp) gave a change of 0.026 to 0.036% in the OTA tail current from 1.08 to 1.32 V over the five corners, against +-0.4%. With the drawn bias in place of its schematic in a copy of the vdba configuration, the gm ratio read 1.9921 to 2.0072 over the five corners, as before.
-
-benches/bias.sp, benches/ota.sp and benches/startup.sp read the rppd's resistance or the operating points of bias devices by instance name. The extracted netlist renumbers its devices, so those probes have to move to nets before signoff/nosvdba.toml simulates the drawn bias.
+The inner nets that the bias, start-up and ota benches read (nr, n1, n2, s and the legs' nets) are labelled, so they keep their names in extraction. The benches read a device's current or saturation margin through a copy of it held at the cell's own node voltages.
 
 ![The drawn bias cell](doc/bias_layout.png)
 
