@@ -15,7 +15,7 @@ Both transconductances are set by one constant-gm bias on an rppd resistor, so f
 - No resistor in the signal path, and only gates on vin and vcm
 - Under 1.2 mW in the high range at typical
 - Static mode pins from a synthesised decoder of kit standard cells
-- One drawn VDBA cell of 45,024 um2, used for both VDBAs
+- One drawn VDBA cell of 45,024 um2, used for both VDBAs, and a drawn bias cell of 36,054 um2
 
 Block diagram
 -------------
@@ -210,7 +210,7 @@ The tables are made by tools/datasheet_table.py from spec/values.csv of the whol
 
 The column From says what was simulated:
 
-- transistors: the whole filter or one block in ngspice, with both VDBAs as the netlist extracted from the drawn cell (capacitance only), the plate drivers, bias and switches from their schematics with estimated wire loads, and the decoder as its synthesised netlist of kit cells;
+- transistors: the whole filter or one block in ngspice, with both VDBAs and the bias as the netlists extracted from their drawn cells (capacitance only), the plate drivers and switches from their schematics with estimated wire loads, and the decoder as its synthesised netlist of kit cells;
 - model: the Verilog-A model, fitted at that corner to block benches of the same netlists;
 - RTL and flow: the decoder's SystemVerilog in Icarus, and the decoder through the stock OpenROAD flow.
 
@@ -268,7 +268,7 @@ model/vdba.va, model/driver.va and model/tgate.va are compiled by OpenVAF at bui
 - the plate driver as its gain and an output impedance of R plus L;
 - the switch as its on-resistance, and the capacitors as capacitors.
 
-The model bench takes gm in both ranges, imax, kcm, a, the z-node resistance and capacitance, the buffer poles, the plate driver's output impedance and the switch's on-resistance from block decks of the extracted vdba and the schematic blocks at each corner. It then simulates the model's band-pass and the transistors' band-pass in its own decks and fits both. The model_f0 row holds the low-range error to 5% at every corner, and a project row does the same for the high range. The planted fault that halves one PMOS output mirror in the vdba moves the model's f0 out of the specification's window, and a fault entry of its own checks that.
+The model bench takes gm in both ranges, imax, kcm, a, the z-node resistance and capacitance, the buffer poles, the plate driver's output impedance and the switch's on-resistance from block decks of the extracted vdba and bias and the schematic blocks at each corner. It then simulates the model's band-pass and the transistors' band-pass in its own decks and fits both. The model_f0 row holds the low-range error to 5% at every corner, and a project row does the same for the high range. The planted fault that halves one PMOS output mirror in the vdba moves the model's f0 out of the specification's window, and a fault entry of its own checks that.
 
 Records
 ~~~~~~~
@@ -291,7 +291,11 @@ One VDBA with its 10 pF capacitor is drawn by layout/vdba.py and used for both V
 
 The picture is drawn by layout/plot.py from the GDS that make layout writes.
 
-The bias cell, plate drivers, switches and decoder are not drawn.
+The bias cell is drawn by layout/bias.py and measures 36,054 um2, about half of it an 80 pF NMOS gate capacitor on vbn. The sixteen units and the unit diode form a two-row common centroid with dummies, the rppd resistor lies between dummy strips, and the core mirror and the two output legs are interleaved. It is clean in DRC and LVS in its own configuration, signoff/bias.toml, and both drawn cells are simulated extracted in every bench.
+
+.. image:: bias_layout.png
+
+The plate drivers, switches and decoder are not drawn.
 
 Open items
 ----------

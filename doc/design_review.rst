@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand (findings 1 to 7). The first whole filter was then simulated at the locked corners and at the crossings, and the revised plan was reviewed again against its figures (findings 8 to 15). The table keeps each finding with the fix that was taken and the test or run that covers it. Unless a row says otherwise, figures are from the whole ``signoff run signoff/nosvdba.toml`` recorded in the README, with both VDBAs simulated from the extracted drawn cell and the other blocks from their schematics.
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand (findings 1 to 7). The first whole filter was then simulated at the locked corners and at the crossings, and the revised plan was reviewed again against its figures (findings 8 to 15). The built design, with the drawn VDBA, the model and the decoder's flow, was then rerun and probed at the corners and crossings (findings 16 to 21). The table keeps each finding with the fix that was taken and the test or run that covers it. Unless a row says otherwise, figures are from the whole ``signoff run signoff/nosvdba.toml`` recorded in the README, with both VDBAs simulated from the extracted drawn cell and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -60,12 +60,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 10
      - ss_hot, 100 mVpp at f0: the tails sit 5 mV inside triode at rest and 60 mV at the 0.53 V trough, and gm times Z-node resistance is 51.9.
      - degrades the thd_low margin, risks the OTA rows
-     - Self-cascode tails four times sparser than the first cut's. The tail keeps 9.6 mV above its own saturation voltage at the trough (ss_hot), and gm times Z-node resistance is 183. Met.
+     - Self-cascode tails four times sparser than the first cut's, and gm times Z-node resistance is 183. Measured correctly (finding 16), the tail's top device is still 33.3 mV short of its own saturation voltage at the ss_hot trough, where gm falls 1.9%. Not met at ss_hot, pending with its records.
      - ota rows ota_tail_margin, ota_gm_rz, ota_gm_trough at every corner; thd_mismatch at ss_hot
    * - 11
      - ss_cold, THD under mismatch: 16 samples give -45.3 to -41.3 dB against -40 dB.
      - risks thd_low under mismatch
-     - HD2 comes from the tail current following the common-mode trough. Self-cascode tails (w=76.8u l=2u over l=4u) lower it: thd_low is -42.07 dB worst (ss_cold). Over 40 samples at ss_cold and ss_hot every sample stayed at or below -40.28 dB with the hand-instanced decoder, but the draw with the synthesised decoder gives -39.80 dB in one sample of 80 (ss_cold, sample 17). Open in signoff/pending (Design failures, THD under mismatch with the new draw).
+     - HD2 comes from the tail current following the common-mode trough. Self-cascode tails (w=76.8u l=2u over l=4u) lower it: that and the quiet vbn line of finding 20 bring thd_low to about -44.5 dB (ss_cold), and every sample of 80 stays at or below -41 dB. Met.
      - thd_mismatch (40 samples at ss_cold and ss_hot); thd_low
    * - 12
      - f0 under mismatch: sigma 1.7% at tt and 2.2% at ss_cold, so at ss_hot one sigma leaves the window.
@@ -87,3 +87,33 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - risks pm_drive3 once extracted
      - Each Z node at most 0.35 pF besides its capacitor. On the schematic with 0.35 pF on both Z nodes every buffer keeps 54.2 deg or more at the five corners (stability bench, run outside CI). The drawn cell carries 87 fF of wiring on z, and pm_drive3 is 58.7 deg worst on the extracted cell (ff_cold). Met.
      - stability row pm_drive3 at five corners on the extracted cell
+   * - 16
+     - ss_hot, 0.53 V trough: the tail-margin figure subtracted the top device's vdss, which is referred to its own source, from v(sa), which is referred to ground, so the bottom device's 29 to 51 mV read as margin. True margins were -33.3 mV (ss_hot), +2.7 (ff_hot), +13.8 (ss_cold), +23.0 (tt) and +60.4 (ff_cold).
+     - a row that passed a tail in triode at a locked corner
+     - The ota bench reads the top device's own Vds from the labelled nets sa and mta1 and its vdss from a copy held at the same terminal voltages. The figure is -33.3 mV at ss_hot and positive at the other four corners. Four attempts to restore it (longer and wider-fingered pairs, another self-cascode ratio, a short top device, a single-device tail) each broke the buffers' phase margin, the OTA's HD2 row or the linearity, so the row is pending with its records (Design failures, Tail margin at the hot corners). Not met at ss_hot.
+     - ota_tail_margin at every corner (out_of_reach records); make crossings
+   * - 17
+     - ss_bcs (slow devices, low rppd and cmim), 85 C, 1.08 V: the OTA tail is out of saturation and neither thd nor stability ran there. The pending claim that pm_* hold 45 deg at ff, 0 C, 1.08 V had no run behind it.
+     - unproven rows at legal operating points
+     - make crossings runs thd and stability too. THD is -43.4 dB worst over the crossings (ss_bcs, 85 C, 1.32 V) and every buffer in the filter keeps 49.9 deg or more (pm_w2 at ff, 0 C, 1.08 V). The tail margin at ss_bcs, 85 C, 1.08 V is -62.9 mV and stays listed. Met for THD and stability, not met for the tail.
+     - make crossings (doc/crossings.rst); crossing rows in signoff/pending
+   * - 18
+     - Peak gain was printed from the fitted K, which only has to land within 0.5 dB of the sampled maximum, on a row with 0.18 dB of margin at ff_cold.
+     - a row read from a fit instead of the response
+     - gain_low_db and gain_high_db are the sampled maximum of the response. The fit still gives f0 and Q and still checks its K against the peak. A test case with added peaking (tests/cases/rlc_peaked.sp) has K 0.39 dB under the sampled peak, and the printed gain is the sampled one. Met.
+     - gain_low, gain_high; tests/test_biquad_fit.py
+   * - 19
+     - f0_ratio under mismatch was locked at tt alone, while 40 samples at ss_hot and ff_cold were already drawn and printed the ratio (1.972 to 2.085 at ff_cold).
+     - the specification's "including under mismatch" judged at one corner
+     - The locked row runs at tt, ss_hot and ff_cold on the samples that the band-pass runs already draw. See the README's results for its worst sample. Met.
+     - f0_ratio_mismatch
+   * - 20
+     - ss_cold, THD under mismatch: one sample of 80 (-39.80 dB) missed the row that an earlier draw met, and the extracted cell was about 2 dB worse than the schematic.
+     - blocks thd_mismatch
+     - Added one net at a time to the schematic, the sa-vbn coupling cost most (1.0 dB of HD2 at ss_cold), because every tail in weak inversion follows vbn. An 80 pF NMOS gate capacitor on vbn in the bias cell and a tail row that keeps sa away from vbn (39.9 to 11.9 fF) bring thd_low to about -44.5 dB at ss_cold. Every sample of 40 at ss_cold and at ss_hot stays at or below -41 dB. Met.
+     - thd_low; thd_mismatch (40 samples at ss_cold and ss_hot); thd in make crossings
+   * - 21
+     - vdba gm_ratio was met on the extracted cell but held open, because its bench took vbn and vbb from the undrawn bias cell.
+     - blocked the last locked row
+     - The bias cell is drawn (layout/bias.py), checked on its own by signoff/bias.toml, and simulated extracted in every bench of nosvdba and vdba. gm_ratio is 1.992 to 2.006 over the five corners. Met.
+     - gm_ratio in signoff/vdba.toml; tail_supply in signoff/bias.toml

@@ -105,7 +105,7 @@ The filter has a behavioural model in model/, compiled by OpenVAF (`make model` 
 | driver | in out | Vout = gain Vin - (rout + s lout) Iout, the plate driver's output impedance below its unity-gain frequency |
 | tgate | a b on | ron while on is above vth, roff below |
 
-The `model` bench of signoff/nosvdba.toml fits the model at each corner. tools/model_bench.py runs three block decks in benches/model on the extracted vdba and the schematic buffer, bias and switch, writes what they give to model_params.sp in the run folder, and then fits the band-pass of the model (benches/model/filter.sp) and of the transistors (benches/model/bandpass.sp) with tools/biquad_fit.py.
+The `model` bench of signoff/nosvdba.toml fits the model at each corner. tools/model_bench.py runs three block decks in benches/model on the extracted vdba and bias and the schematic buffer and switch, writes what they give to model_params.sp in the run folder, and then fits the band-pass of the model (benches/model/filter.sp) and of the transistors (benches/model/bandpass.sp) with tools/biquad_fit.py.
 
 - vdba.sp holds both cells as they are wired in the filter, with z1 and z2 held by sources, so each buffer is measured in its real load. A DC sweep at x1 gives the tail current (imax). An AC run driven at x1 gives gm, the mirror pole and cin, and one driven at both z nodes gives gz, c, cz, a and the two buffers' pole pairs. A last AC run with both inputs of the first cell at 0.53 V gives gm at the common-mode trough, and kcm from it.
 - driver.sp reads the plate driver's gain and its output impedance at 4.6 MHz, as rout plus the inductance lout.
