@@ -254,7 +254,7 @@ The four modes at tt, low range (bandpass and modes benches, transistors):
 Linearity
 ---------
 
-THD at 100 mVpp at f0 is a row of the specification at every corner, and a project row holds it over 40 mismatch samples at ss_cold and ss_hot. It is dominated by HD2 from the second OTA, whose input common mode swings with the signal. At ss_cold, the worst corner, the thd bench of the run of the tables reads HD2 of -42.3 dB and HD3 of -55.3 dB. THD against amplitude comes from the model (below), which carries the OTA's tanh limit and its gm against input common mode. At 100 mVpp the model reads 1 dB to 5 dB lower THD than the transistors at the same corner (the crosses in the plot), so its 1% points are upper estimates. Under mismatch one sample of 80 misses the row (see Open items). The curves are the records of make records (below), and the crosses the thd bench of the run of the tables.
+THD at 100 mVpp at f0 is a row of the specification at every corner, and a project row holds it over 40 mismatch samples at ss_cold and ss_hot. It is dominated by HD2 from the second OTA, whose input common mode swings with the signal and moves its tail current, both through the tail's own output conductance and through vbn, the gate line of every tail, which the tail nodes reach through the tails' drain-gate capacitance. An 80 pF gate capacitor in the bias cell holds vbn down at f0, and the drawn VDBA keeps its tail node's wiring away from vbn. At ss_cold, the worst corner, the thd bench of the run of the tables reads HD2 of -44.9 dB and HD3 of -55.2 dB (THD -44.5 dB), and every one of the 80 mismatch samples is at or below -41.7 dB. THD against amplitude comes from the model (below), which carries the OTA's tanh limit and its gm against input common mode. At 100 mVpp the model reads lower THD than the transistors at the same corner (the crosses in the plot), so its 1% points are upper estimates. The curves are the records of make records (below), and the crosses the thd bench of the run of the tables.
 
 .. image:: thd_amplitude.png
 
@@ -302,7 +302,6 @@ Open items
 
 The items below stand open in signoff/pending, with their figures:
 
-- THD under mismatch misses the -40 dB row in one sample of 80, with -39.80 dB at ss_cold (sample 17). The miss is HD2 from the second OTA, whose inputs carry a common-mode swing, and it does not change with supply.
-- The bias cell's tail current under mismatch is 0.82% sigma over mean at tt against a budget of 0.7%, after four recorded attempts. The f0 rows under mismatch are met.
-- The vdba configuration's gm ratio row (the drawn cell alone, high range over low range) is met on the extracted cell, from 1.992 to 2.007 over the five corners in the run of the tables, but its bench takes vbn and vbb from the bias cell, which has no layout.
-- Three rows of the crossing runs outside CI: OTA headroom at ss with bcs passives at 85 C and 1.08 V, OTA HD3 0.1 dB short at ff with wcs passives at 0 C and 1.08 V, and the buffer's 60 deg budget at tt, which reads 58.2 deg at two crossings.
+- The tail's top device is 33.3 mV short of its own saturation voltage at the 0.53 V common-mode trough at ss_hot, where the OTA's gm falls 1.9%. It is positive at the other four corners. Four attempts, each of which broke the buffers' phase margin, the OTA's HD2 or the linearity, are recorded with the row.
+- The bias cell's tail current under mismatch is 0.79% sigma over mean at tt against a budget of 0.7%, after four recorded attempts. The f0 rows under mismatch are met.
+- Rows of the crossing runs outside CI: the tail margin at 85 C and 1.08 V (-62.9 mV with ss devices and bcs passives, -1.7 mV with ff devices), the OTA's HD3 0.1 dB short at ff with wcs passives at 0 C and 1.08 V, and the buffer's 60 deg budget at tt, which reads 58.2 deg at two crossings. THD and every buffer in the filter hold their rows at every crossing.

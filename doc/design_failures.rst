@@ -68,7 +68,7 @@ PMOS mirrors of w=8u l=1u were tried for matching. Their saturation voltage (abo
 
 Tails out of saturation at the common-mode trough
 -------------------------------------------------
-At ss_hot the first cut's tails (w=9.6u l=2u, two per OTA) sat 35 mV below their own saturation voltage at the 0.53 V trough. Wider tails lower the saturation voltage and a longer pair lowers its threshold. On the ota bench at ss_hot, with two tails of w=38.4u l=2u, the margin was -35 mV for a w=6u l=2u pair, -20 mV for w=9u l=3u and +11 mV for w=10u l=3u. A w=12u l=3u pair gave +37 mV but an HD3 of -43.8 dB at ss_cold. The pair was then w=10u l=3u. The final pair has the same size in two fingers, on self-cascode tails (see below), and keeps 9.6 mV at ss_hot on the drawn cell (whole run).
+At ss_hot the first cut's tails (w=9.6u l=2u, two per OTA) sat 35 mV below their own saturation voltage at the 0.53 V trough. Wider tails lower the saturation voltage and a longer pair lowers its threshold. On the ota bench at ss_hot, with two tails of w=38.4u l=2u, the margin was -35 mV for a w=6u l=2u pair, -20 mV for w=9u l=3u and +11 mV for w=10u l=3u. A w=12u l=3u pair gave +37 mV but an HD3 of -43.8 dB at ss_cold. The pair was then w=10u l=3u. The final pair has the same size in two fingers, on self-cascode tails (see below), and keeps 9.6 mV at ss_hot on the drawn cell (whole run), on the bench's old figure, read from ground (see Tail margin read from ground).
 
 Buffers starved by the sparser tails
 ------------------------------------
@@ -83,7 +83,7 @@ After the cascodes, thd at ss_cold was -40.5 dB, almost all HD2, while the OTA's
 - Ideal current sources for the tails of OTA A, as a diagnostic only: -54.1 dB, HD2 -62.9 dB. The tail still sets the HD2.
 - The top device's length, with the drawn cell's wiring loads added to the schematic: l=0.5u gave -38.8 dB (w=38.4u) and -38.4 dB (w=19.2u), l=1.5u -42.5 dB, l=2u -43.0 dB, and w=153.6u l=2u -42.4 dB.
 
-The tails are now w=76.8u l=2u over w=76.8u l=4u. On the drawn cell thd_low is -42.10 dB worst (ss_cold) and thd_mismatch -40.28 dB worst over 80 samples (ss_cold, whole run with the hand-instanced decoder), so both were met, with 0.28 dB of margin under mismatch. The draw changed with the synthesised decoder (see THD under mismatch with the new draw). The longer top device costs trough margin, which is 9.6 mV at ss_hot.
+The tails are now w=76.8u l=2u over w=76.8u l=4u. On the drawn cell thd_low is -42.10 dB worst (ss_cold) and thd_mismatch -40.28 dB worst over 80 samples (ss_cold, whole run with the hand-instanced decoder), so both were met, with 0.28 dB of margin under mismatch. The draw changed with the synthesised decoder (see THD under mismatch with the new draw). The longer top device costs trough margin, which is 9.6 mV at ss_hot, on the bench's old figure, read from ground (see Tail margin read from ground).
 
 Buffer phase margin with the full Z-node allowance
 --------------------------------------------------
@@ -120,7 +120,7 @@ The third is in the design. Under 40 samples at tt the f0 sigma was the same (1.
 
 Linearity after centring
 ------------------------
-Centring f0 lowers every current, and the pairs' HD3 follows their overdrive. With the self-cascode tails and f0 near its centre, the ota bench gave at ss_cold and ss_hot, for pairs of L = 3 um with two fingers: w=8u -47.3 dB HD3 and a trough margin of -14 mV, w=9u -46.1 dB and +3 mV, w=10u -45.0 dB and +18 mV, w=11u -44.5 dB and +26 mV. The pair is w=10u. With the final tails it meets both rows on the drawn cell (HD3 -45.3 dB, margin 9.6 mV, whole run).
+Centring f0 lowers every current, and the pairs' HD3 follows their overdrive. With the self-cascode tails and f0 near its centre, the ota bench gave at ss_cold and ss_hot, for pairs of L = 3 um with two fingers: w=8u -47.3 dB HD3 and a trough margin of -14 mV, w=9u -46.1 dB and +3 mV, w=10u -45.0 dB and +18 mV, w=11u -44.5 dB and +26 mV. The pair is w=10u. With the final tails it meets both rows on the drawn cell (HD3 -45.3 dB, margin 9.6 mV, whole run), on the bench's old figure, read from ground (see Tail margin read from ground).
 
 Buffer bench window
 -------------------
@@ -188,7 +188,7 @@ vbn is the gate line of every running tail of both VDBAs. The second VDBA's tail
 - A PMOS gate capacitor of 40 pF on vbn: THD -43.66 dB at ss_cold and -45.17 dB at ss_hot, from -42.11 and -43.70, but its gate leakage (0.3 uA at ff_hot) raised f0 by 2% at ff_hot and ff_cold.
 - An NMOS gate capacitor, whose leakage leaves vbn: 40 pF gave -43.40 and -44.97 dB and left f0 unchanged, and 80 pF gave -44.04 and -45.47 dB.
 
-The bias cell now carries the 80 pF NMOS capacitor (XCD, w=640u l=10u), drawn as four rows of eight-finger parts. Over 40 samples at ss_cold and 40 at ss_hot, thd_mismatch is -41.68 dB worst (ss_cold, sample 17) against -39.80 dB before, and every sample is at or below -41 dB.
+The bias cell now carries the 80 pF NMOS capacitor (XCD, w=640u l=10u), drawn as four rows of two eight-finger parts. With it, 40 samples at ss_cold and 40 at ss_hot gave -41.68 dB worst (ss_cold, sample 17) against -39.80 dB before. The drawn vdba then moved its tail node's strap and tracks away from the tail gate line and OTA A's n-side mirror tracks beside quiet nets, which took the sa-vbn coupling from 39.9 to 11.9 fF and HD2 0.5 dB lower at ss_cold and ss_hot. In the whole run of commit 56bc78c thd_low is -44.50 dB worst (ss_cold) and thd_mismatch -41.73 dB worst (ss_cold, sample 40), so every sample is at or below -41 dB.
 
 Bias probes by instance name
 ----------------------------

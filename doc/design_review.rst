@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand (findings 1 to 7). The first whole filter was then simulated at the locked corners and at the crossings, and the revised plan was reviewed again against its figures (findings 8 to 15). The built design, with the drawn VDBA, the model and the decoder's flow, was then rerun and probed at the corners and crossings (findings 16 to 21). The table keeps each finding with the fix that was taken and the test or run that covers it. Unless a row says otherwise, figures are from the whole ``signoff run signoff/nosvdba.toml`` recorded in the README, with both VDBAs simulated from the extracted drawn cell and the other blocks from their schematics.
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand (findings 1 to 7). The first whole filter was then simulated at the locked corners and at the crossings, and the revised plan was reviewed again against its figures (findings 8 to 15). The built design, with the drawn VDBA, the model and the decoder's flow, was then rerun and probed at the corners and crossings (findings 16 to 21). The table keeps each finding with the fix that was taken and the test or run that covers it. Unless a row says otherwise, figures are from the whole ``signoff run signoff/nosvdba.toml`` recorded in the README, with both VDBAs and the bias simulated from their extracted drawn cells and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 4
      - tt, high range. A buffer driving vout at 150 MHz needs 200 uA for 60 deg, and the OTAs need 90 uA each.
      - risk to pm_w2, power margin
-     - One two-stage Miller buffer serves all four places, 200 MHz closed loop and 65.1 deg in 1.2 pF at tt. The worst margin in the filter is 49.7 deg (pm_w2, ff_cold). Power is 1.091 mW. Met.
+     - One two-stage Miller buffer serves all four places, 200 MHz closed loop and 65.1 deg in 1.2 pF at tt. The worst margin in the filter is 50.1 deg (pm_w2, ff_cold). Power is 1.091 mW. Met.
      - stability rows pm_w1, pm_w2, pm_drive2, pm_drive3; buffer rows; power_high
    * - 5
      - Any corner. The plate drivers' inductive output impedance lowers the range ratio by 2.2% at 100 ohm.
@@ -45,12 +45,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 7
      - Worst corner, band-pass peak gain. The Z1 divider and finite OTA output resistance bring the worst case near -1.2 dB.
      - degrades the gain margin
-     - The z-node sink is cascoded, and gm times the z-node resistance is 183 worst (ss_hot). The excess phase of the drawn cell raises the peak instead: gain_high is 1.32 dB worst (ff_cold). Met.
+     - The z-node sink is cascoded, and gm times the z-node resistance is 183 worst (ss_hot). The excess phase of the drawn cell raises the peak instead: gain_high, the sampled peak, is 1.29 dB worst (ff_cold). Met.
      - bandpass rows gain_low, gain_high; ota row ota_gm_rz
    * - 8
      - ff, 0 C, 1.32 V, bcs passives: f0 is 3.09 MHz (low range), 6.18 MHz (high) and the notch 3.08 MHz, outside their windows, and ss_hot sits 0.9% inside.
      - blocks bp_f0_low, bp_f0_high
-     - Two more locked corners, ss_hot and ff_cold. The supply-independent bias and OTAs narrowed the spread of f0 from 1.90 to 1.60, and rppd centres it at the window's geometric middle from the measured ends: f0_low 1.729 to 2.762 MHz, f0_high 3.474 to 5.556 MHz, notch 1.721 to 2.744 MHz. Met.
+     - Two more locked corners, ss_hot and ff_cold. The supply-independent bias and OTAs narrowed the spread of f0 from 1.90 to 1.60, and rppd centres it at the window's geometric middle from the measured ends: f0_low 1.728 to 2.758 MHz, f0_high 3.473 to 5.553 MHz, notch 1.721 to 2.744 MHz. Met.
      - every row at five corners; bp_f0_low, bp_f0_high, notch_f
    * - 9
      - ss_cold: f0 rises 13.6% from 1.08 to 1.32 V. The bias core current rises 12.3%, and the OTAs' uncascoded PMOS output mirrors add about half of the shift.
@@ -65,12 +65,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 11
      - ss_cold, THD under mismatch: 16 samples give -45.3 to -41.3 dB against -40 dB.
      - risks thd_low under mismatch
-     - HD2 comes from the tail current following the common-mode trough. Self-cascode tails (w=76.8u l=2u over l=4u) lower it: that and the quiet vbn line of finding 20 bring thd_low to about -44.5 dB (ss_cold), and every sample of 80 stays at or below -41 dB. Met.
+     - HD2 comes from the tail current following the common-mode trough. Self-cascode tails (w=76.8u l=2u over l=4u) lower it: that and the quiet vbn line of finding 20 bring thd_low to -44.50 dB (ss_cold), and every sample of 80 stays at or below -41.73 dB. Met.
      - thd_mismatch (40 samples at ss_cold and ss_hot); thd_low
    * - 12
      - f0 under mismatch: sigma 1.7% at tt and 2.2% at ss_cold, so at ss_hot one sigma leaves the window.
      - blocks f0 at the window's ends under mismatch
-     - K = 16 raises the core's I R drop to about 130 mV, the vbn diode is a copy of one tail, and f0 sits near the window's middle. Over 40 samples f0_low stays within 1.674 to 2.827 MHz at ss_hot and ff_cold. Met. The bias cell's own share of the tail current's sigma is 0.82% against a 0.7% budget, which is pending.
+     - K = 16 raises the core's I R drop to about 130 mV, the vbn diode is a copy of one tail, and f0 sits near the window's middle. Over 40 samples f0_low stays within 1.676 to 2.826 MHz at ss_hot and ff_cold. Met. The bias cell's own share of the tail current's sigma is 0.79% against a 0.7% budget, which is pending with its records.
      - bp_f0_low_mismatch, bp_f0_high_mismatch (40 samples at ss_hot and ff_cold); f0_ratio_mismatch; bias_mismatch
    * - 13
      - The budget's room left out rppd's own drift, and the power table counted two OTAs where four run in the high range.
@@ -85,7 +85,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 15
      - ff_hot, 1.32 V: drive3 drives z2's parasitic through C2 near its unity-gain frequency, 48.7 deg with 0.3 pF and about 36 deg with 0.5 pF.
      - risks pm_drive3 once extracted
-     - Each Z node at most 0.35 pF besides its capacitor. On the schematic with 0.35 pF on both Z nodes every buffer keeps 54.2 deg or more at the five corners (stability bench, run outside CI). The drawn cell carries 87 fF of wiring on z, and pm_drive3 is 58.7 deg worst on the extracted cell (ff_cold). Met.
+     - Each Z node at most 0.35 pF besides its capacitor. On the schematic with 0.35 pF on both Z nodes every buffer keeps 54.2 deg or more at the five corners (stability bench, run outside CI). The drawn cell carries 87 fF of wiring on z, and pm_drive3 is 58.8 deg worst on the extracted cell (ff_cold). Met.
      - stability row pm_drive3 at five corners on the extracted cell
    * - 16
      - ss_hot, 0.53 V trough: the tail-margin figure subtracted the top device's vdss, which is referred to its own source, from v(sa), which is referred to ground, so the bottom device's 29 to 51 mV read as margin. True margins were -33.3 mV (ss_hot), +2.7 (ff_hot), +13.8 (ss_cold), +23.0 (tt) and +60.4 (ff_cold).
@@ -105,12 +105,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 19
      - f0_ratio under mismatch was locked at tt alone, while 40 samples at ss_hot and ff_cold were already drawn and printed the ratio (1.972 to 2.085 at ff_cold).
      - the specification's "including under mismatch" judged at one corner
-     - The locked row runs at tt, ss_hot and ff_cold on the samples that the band-pass runs already draw. See the README's results for its worst sample. Met.
+     - The locked row runs at tt, ss_hot and ff_cold on the samples that the band-pass runs already draw, 1.967 to 2.055 over the 120 samples. Met.
      - f0_ratio_mismatch
    * - 20
      - ss_cold, THD under mismatch: one sample of 80 (-39.80 dB) missed the row that an earlier draw met, and the extracted cell was about 2 dB worse than the schematic.
      - blocks thd_mismatch
-     - Added one net at a time to the schematic, the sa-vbn coupling cost most (1.0 dB of HD2 at ss_cold), because every tail in weak inversion follows vbn. An 80 pF NMOS gate capacitor on vbn in the bias cell and a tail row that keeps sa away from vbn (39.9 to 11.9 fF) bring thd_low to about -44.5 dB at ss_cold. Every sample of 40 at ss_cold and at ss_hot stays at or below -41 dB. Met.
+     - Added one net at a time to the schematic, the sa-vbn coupling cost most (1.0 dB of HD2 at ss_cold), because every tail in weak inversion follows vbn. An 80 pF NMOS gate capacitor on vbn in the bias cell and a tail row that keeps sa away from vbn (39.9 to 11.9 fF) bring thd_low to -44.50 dB at ss_cold, and thd_mismatch is -41.73 dB worst over 40 samples at ss_cold and 40 at ss_hot. Met, with every sample at or below -41 dB.
      - thd_low; thd_mismatch (40 samples at ss_cold and ss_hot); thd in make crossings
    * - 21
      - vdba gm_ratio was met on the extracted cell but held open, because its bench took vbn and vbb from the undrawn bias cell.

@@ -113,51 +113,51 @@ The `model` bench of signoff/nosvdba.toml fits the model at each corner. tools/m
 
 The lags matter. Without the mirror pole and the buffer poles the model reads f0 2.3% low in the low range and 4.0% low in the high range at tt, because lag in the damping path raises f0.
 
-The model against the transistors, from `signoff sim -j 2 signoff/nosvdba.toml model` at the five corners (both VDBAs extracted, the rest from schematics):
+The model against the transistors, from `signoff sim -j 5 signoff/nosvdba.toml model --samples 0` at the five corners in `make records` on the committed circuits (both VDBAs and the bias extracted, the rest from schematics):
 
 | corner | transistors f0 low (MHz) | model f0 low (MHz) | error (%) | transistors f0 high (MHz) | model f0 high (MHz) | error (%) |
 |---|---|---|---|---|---|---|
-| tt | 2.1867 | 2.1857 | 0.044 | 4.3977 | 4.3978 | 0.001 |
-| ss_cold | 1.8087 | 1.8084 | 0.014 | 3.6368 | 3.6381 | 0.035 |
-| ss_hot | 1.7291 | 1.7277 | 0.081 | 3.4742 | 3.4756 | 0.042 |
-| ff_cold | 2.7616 | 2.7593 | 0.081 | 5.5558 | 5.5529 | 0.051 |
-| ff_hot | 2.5800 | 2.5793 | 0.027 | 5.1918 | 5.1925 | 0.013 |
+| tt | 2.1845 | 2.1846 | 0.005 | 4.3964 | 4.3973 | 0.019 |
+| ss_cold | 1.8071 | 1.8076 | 0.030 | 3.6359 | 3.6378 | 0.053 |
+| ss_hot | 1.7275 | 1.7271 | 0.026 | 3.4732 | 3.4754 | 0.063 |
+| ff_cold | 2.7582 | 2.7576 | 0.023 | 5.5533 | 5.5516 | 0.029 |
+| ff_hot | 2.5764 | 2.5780 | 0.063 | 5.1868 | 5.1914 | 0.089 |
 
 | corner | gm low (uA/V) | gm high (uA/V) | imax low (uA) | Rz low (Mohm) | cz (fF) | cin (fF) | mirror pole (MHz) | a | output buffer fb (MHz) | driver Zout at 4.6 MHz (ohm) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 139.1 | 278.1 | 23.8 | 1.67 | 169 | 212 | 77 | 0.9988 | 150 | 33.0 |
-| ss_cold | 126.3 | 252.6 | 18.6 | 1.94 | 169 | 206 | 70 | 0.9984 | 133 | 41.9 |
-| ss_hot | 120.8 | 241.7 | 24.7 | 1.41 | 176 | 213 | 71 | 0.9980 | 143 | 43.3 |
-| ff_cold | 158.3 | 316.5 | 24.9 | 1.77 | 167 | 215 | 83 | 0.9993 | 165 | 25.0 |
-| ff_hot | 148.1 | 296.2 | 32.8 | 1.28 | 173 | 226 | 79 | 0.9991 | 174 | 26.8 |
+| tt | 139.0 | 278.1 | 23.8 | 1.68 | 169 | 212 | 79 | 0.9988 | 151 | 33.0 |
+| ss_cold | 126.3 | 252.6 | 18.6 | 1.94 | 170 | 206 | 72 | 0.9984 | 134 | 41.9 |
+| ss_hot | 120.8 | 241.7 | 24.7 | 1.41 | 177 | 213 | 73 | 0.9980 | 145 | 43.3 |
+| ff_cold | 158.2 | 316.5 | 24.9 | 1.77 | 167 | 215 | 86 | 0.9993 | 166 | 25.0 |
+| ff_hot | 148.1 | 296.1 | 32.8 | 1.28 | 173 | 226 | 80 | 0.9991 | 175 | 26.8 |
 
-The bench takes about a minute a corner on one core. The planted fault that halves OTA A's PMOS output mirror moves the model's low-range f0 to 1.358 MHz at ss_cold and 1.291 MHz at ss_hot (signoff sim on a patched copy), below the specification's 1.61 MHz, and its [[fault]] entry holds the model's f0 to that window.
+The bench takes about a minute a corner on one core. The planted fault that halves OTA A's PMOS output mirror moves the model's low-range f0 to 1.358 MHz at ss_cold and 1.291 MHz at ss_hot (signoff sim on a patched copy, run before the bias cell was drawn), below the specification's 1.61 MHz, and its [[fault]] entry holds the model's f0 to that window.
 
 ## Results
 
-The tables below are build/signoff/nosvdba/spec/table.md and build/signoff/vdba/spec/table.md of one whole run of `make test` (through .ci/run, on a fresh clone with an empty HOME) on commit 71ba86e, unchanged. Later commits change documents only. In nosvdba both VDBAs are the extracted drawn cell, the buffers of the plate drivers, the bias cell and the switches are simulated from their schematics, and the decoder from its synthesised netlist of kit cells, which signoff reports as "met on the schematic". The model rows compare the Verilog-A model with those transistors, and the logic and flow rows come from Icarus and the ORFS flow. Worst is taken over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends where a row sweeps them, and over the mismatch samples of the rows that draw them. Rows that are not met or not measured yet are open in signoff/pending, with their figures.
+The tables below are build/signoff/nosvdba/spec/table.md, build/signoff/vdba/spec/table.md and build/signoff/bias/spec/table.md of one whole run of `make test` (through .ci/run, on a fresh clone with an empty HOME) on commit 56bc78c, unchanged. The run took 19.0 minutes on 8 cores and ended SIGNOFF PASS for bias and vdba and SIGNOFF OPEN for nosvdba, open only on the two rows with recorded attempts in signoff/pending. Later commits change documents only. In nosvdba both VDBAs and the bias cell are the extracted drawn cells, the plate drivers' buffers and the switches are simulated from their schematics, and the decoder from its synthesised netlist of kit cells, which signoff reports as "met on the schematic" for every row of a configuration of kind models. The model rows compare the Verilog-A model with those transistors, and the logic and flow rows come from Icarus and the ORFS flow. Worst is taken over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends where a row sweeps them, and over the mismatch samples of the rows that draw them.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| band-pass f0, low range (2.3 MHz +-30%) | at least 1.61, at most 2.99 | 1.7293 | MHz | ss_hot | 1.7293 | 2.7618 | met on the schematic |
-| band-pass f0, high range (4.6 MHz +-30%) | at least 3.22, at most 5.98 | 3.475 | MHz | ss_hot | 3.475 | 5.5579 | met on the schematic |
-| f0 high range over f0 low range (2.00 +-5%) | at least 1.9, at most 2.1 | 2.0129 |  | ff_hot | 2.0095 | 2.0129 | met on the schematic |
-| f0 ratio over 40 mismatch samples, every sample | at least 1.9, at most 2.1 | 2.0783 |  | tt sample 32 | 1.975 | 2.0783 | met on the schematic |
-| band-pass Q, low range | at least 0.7, at most 1.4 | 1.0796 |  | ff_cold | 1.0515 | 1.0796 | met on the schematic |
-| band-pass Q, high range | at least 0.7, at most 1.4 | 1.1879 |  | ff_cold | 1.1329 | 1.1879 | met on the schematic |
-| band-pass peak gain, low range | at least -1.5, at most 1.5 | 0.51072 | dB | ff_cold | 0.25148 | 0.51072 | met on the schematic |
-| band-pass peak gain, high range | at least -1.5, at most 1.5 | 1.3187 | dB | ff_cold | 0.87639 | 1.3187 | met on the schematic |
-| THD at 100 mVpp input at f0, band-pass, low range | at most -40 | -42.065 | dB | ss_cold | -45.164 | -42.065 | met on the schematic |
-| supply power, high range, idle | at most 1.2 | 1.0914 | mW | tt | 1.0914 | 1.0914 | met on the schematic |
-| 2.3 MHz tone gain from a transient that starts at the supply ramp (typical) | at least -3, at most 1.5 | 0.35428 | dB | tt | 0.35428 | 0.35428 | met on the schematic |
-| 2.3 MHz tone gain from a transient that starts at the supply ramp | at least -3, at most 1.5 | 0.35428 | dB | tt | -1.1285 | 0.35428 | met on the schematic |
-| phase margin, buffer of the first VDBA | at least 45 | 70.816 | deg | ff_cold | 70.816 | 81.145 | met on the schematic |
-| phase margin, buffer of the second VDBA (filter output) | at least 45 | 49.705 | deg | ff_cold | 49.705 | 63.465 | met on the schematic |
-| phase margin, driver of the C1 plate (input V2) | at least 45 | 79.62 | deg | ff_cold | 79.62 | 88.096 | met on the schematic |
-| phase margin, driver of the C2 plate (input V3) | at least 45 | 58.654 | deg | ff_cold | 58.654 | 73.696 | met on the schematic |
+| band-pass f0, low range (2.3 MHz +-30%) | at least 1.61, at most 2.99 | 1.7275 | MHz | ss_hot | 1.7275 | 2.7582 | met on the schematic |
+| band-pass f0, high range (4.6 MHz +-30%) | at least 3.22, at most 5.98 | 3.4732 | MHz | ss_hot | 3.4732 | 5.5533 | met on the schematic |
+| f0 high range over f0 low range (2.00 +-5%) | at least 1.9, at most 2.1 | 2.0133 |  | ff_cold | 2.0105 | 2.0133 | met on the schematic |
+| f0 ratio over 40 mismatch samples, every sample | at least 1.9, at most 2.1 | 2.0552 |  | ff_cold sample 21 | 1.9673 | 2.0552 | met on the schematic |
+| band-pass Q, low range | at least 0.7, at most 1.4 | 1.0757 |  | ff_cold | 1.049 | 1.0757 | met on the schematic |
+| band-pass Q, high range | at least 0.7, at most 1.4 | 1.1851 |  | ff_cold | 1.1311 | 1.1851 | met on the schematic |
+| band-pass peak gain, low range | at least -1.5, at most 1.5 | 0.4708 | dB | ff_cold | 0.22488 | 0.4708 | met on the schematic |
+| band-pass peak gain, high range | at least -1.5, at most 1.5 | 1.2947 | dB | ff_cold | 0.85911 | 1.2947 | met on the schematic |
+| THD at 100 mVpp input at f0, band-pass, low range | at most -40 | -44.503 | dB | ss_cold | -47.43 | -44.503 | met on the schematic |
+| supply power, high range, idle | at most 1.2 | 1.0913 | mW | tt | 1.0913 | 1.0913 | met on the schematic |
+| 2.3 MHz tone gain from a transient that starts at the supply ramp (typical) | at least -3, at most 1.5 | 0.31861 | dB | tt | 0.31861 | 0.31861 | met on the schematic |
+| 2.3 MHz tone gain from a transient that starts at the supply ramp | at least -3, at most 1.5 | 0.31861 | dB | tt | -1.1598 | 0.31861 | met on the schematic |
+| phase margin, buffer of the first VDBA | at least 45 | 71.016 | deg | ff_cold | 71.016 | 81.322 | met on the schematic |
+| phase margin, buffer of the second VDBA (filter output) | at least 45 | 50.09 | deg | ff_cold | 50.09 | 63.86 | met on the schematic |
+| phase margin, driver of the C1 plate (input V2) | at least 45 | 79.579 | deg | ff_cold | 79.579 | 88.11 | met on the schematic |
+| phase margin, driver of the C2 plate (input V3) | at least 45 | 58.822 | deg | ff_cold | 58.822 | 74.172 | met on the schematic |
 | current in the bias core's rppd branch 20 us after a 10 ns supply ramp | at least 2 | 9.3127 | uA | ss_cold vdd=1.08 | 9.3127 | 16.8 | met on the schematic |
 | current in the bias core's rppd branch 20 us after a 100 us supply ramp | at least 2 | 9.3127 | uA | ss_cold vdd=1.08 | 9.3127 | 16.8 | met on the schematic |
-| band-pass f0 of the Verilog-A model against the transistors, low range | at most 5 | 0.090191 | % | ff_cold | 0.020426 | 0.090191 | met on the schematic |
+| band-pass f0 of the Verilog-A model against the transistors, low range | at most 5 | 0.062989 | % | ff_hot | 0.0052016 | 0.062989 | met on the schematic |
 | self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs in the reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -165,57 +165,65 @@ The tables below are build/signoff/nosvdba/spec/table.md and build/signoff/vdba/
 | hold slack, slow corner, 5% derate | at least 0 | 0.4999 | ns | tt | 0.4999 | 0.4999 | met |
 | setup slack, fast corner, 5% derate | at least 0 | 11.39 | ns | tt | 11.39 | 11.39 | met |
 | hold slack, fast corner, 5% derate | at least 0 | 0.2078 | ns | tt | 0.2078 | 0.2078 | met |
-| band-pass f0 drift from 27 C over 0 to 85 C, low range | at most 10 | 4.073 | % | tt | 4.073 | 4.073 | met on the schematic (stretch) |
-| integrated output noise, 1 to 10 MHz, band-pass, low range | at most 200 | 146.18 | uV | ff_hot | 116.96 | 146.18 | met on the schematic (stretch) |
-| start-up injector current 20 us after a 10 ns ramp | at most 10 | 2.6601 | nA | ff_hot vdd=1.32 | 0.0034707 | 2.6601 | met on the schematic |
-| start-up injector current 20 us after a 100 us ramp | at most 10 | 2.6601 | nA | ff_hot vdd=1.32 | 0.0034707 | 2.6601 | met on the schematic |
+| band-pass f0 drift from 27 C over 0 to 85 C, low range | at most 10 | 4.0773 | % | tt | 4.0773 | 4.0773 | met on the schematic (stretch) |
+| integrated output noise, 1 to 10 MHz, band-pass, low range | at most 200 | 145.8 | uV | ff_hot | 116.64 | 145.8 | met on the schematic (stretch) |
+| start-up injector current 20 us after a 10 ns ramp | at most 10 | 2.6614 | nA | ff_hot vdd=1.32 | 0.0034783 | 2.6614 | met on the schematic |
+| start-up injector current 20 us after a 100 us ramp | at most 10 | 2.6614 | nA | ff_hot vdd=1.32 | 0.0034784 | 2.6614 | met on the schematic |
 | bias core current window after a 10 ns ramp | at least 5, at most 20 | 16.8 | uA | ff_hot vdd=1.32 | 9.3127 | 16.8 | met on the schematic |
 | bias core current window after a 100 us ramp | at least 5, at most 20 | 16.8 | uA | ff_hot vdd=1.32 | 9.3127 | 16.8 | met on the schematic |
 | transmission gate on-resistance, worst over 0.55 to 0.65 V | at most 1 | 0.75687 | kohm | ss_cold | 0.15771 | 0.75687 | met on the schematic |
 | decoder outputs that miss the mode table, over all 16 input states | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | decoder outputs off their muted value with en low, after power-up with unknown inputs | at most 0 | 0 |  | tt | 0 | 0 | met |
-| low-pass gain at 100 kHz, low range | at least -1.5, at most 1.5 | -0.052365 | dB | ss_hot | -0.052365 | -0.031607 | met on the schematic |
-| high-pass gain at ten times f0, low range | at least -1.5, at most 1.5 | -0.32296 | dB | ss_hot | -0.32296 | -0.30091 | met on the schematic |
-| notch depth against the 100 kHz gain, low range | at most -20 | -24.033 | dB | ff_cold | -28.578 | -24.033 | met on the schematic |
-| notch frequency, low range | at least 1.61, at most 2.99 | 1.7207 | MHz | ss_hot | 1.7207 | 2.7444 | met on the schematic |
+| low-pass gain at 100 kHz, low range | at least -1.5, at most 1.5 | -0.052296 | dB | ss_hot | -0.052296 | -0.031615 | met on the schematic |
+| high-pass gain at ten times f0, low range | at least -1.5, at most 1.5 | -0.33577 | dB | ss_hot | -0.33577 | -0.31522 | met on the schematic |
+| notch depth against the 100 kHz gain, low range | at most -20 | -24.365 | dB | ff_cold | -28.901 | -24.365 | met on the schematic |
+| notch frequency, low range | at least 1.61, at most 2.99 | 1.7205 | MHz | ss_hot | 1.7205 | 2.7437 | met on the schematic |
 | C1 plate driver output impedance at 4.6 MHz, in the filter | at most 50 | 43.025 | ohm | ss_hot | 24.981 | 43.025 | met on the schematic |
-| C2 plate driver output impedance at 4.6 MHz, in the filter | at most 50 | 42.874 | ohm | ss_hot | 25.017 | 42.874 | met on the schematic |
+| C2 plate driver output impedance at 4.6 MHz, in the filter | at most 50 | 42.869 | ohm | ss_hot | 25.015 | 42.869 | met on the schematic |
 | buffer DC loop gain, 1.2 pF load | at least 46 | 52.929 | dB | tt | 52.929 | 52.929 | met on the schematic |
-| buffer closed-loop bandwidth, 1.2 pF load | at least 100 | 200.26 | MHz | tt | 200.26 | 200.26 | met on the schematic |
-| buffer phase margin, 1.2 pF load | at least 60 | 65.055 | deg | tt | 65.055 | 65.055 | met on the schematic |
-| OTA gm times its z-node resistance | at least 50 | 182.6 |  | ss_hot | 182.6 | 280.64 | met on the schematic |
+| buffer closed-loop bandwidth, 1.2 pF load | at least 100 | 200.4 | MHz | tt | 200.4 | 200.4 | met on the schematic |
+| buffer phase margin, 1.2 pF load | at least 60 | 65.039 | deg | tt | 65.039 | 65.039 | met on the schematic |
+| OTA gm times its z-node resistance | at least 50 | 182.6 |  | ss_hot | 182.6 | 280.66 | met on the schematic |
 | OTA tail Vds at rest, 0.6 V common mode | at least 0.18 | 0.20715 | V | ss_cold | 0.20715 | 0.20715 | met on the schematic |
 | OTA pair Vgs with body effect, 0.6 V common mode | at most 0.42 | 0.39285 | V | ss_cold | 0.39285 | 0.39285 | met on the schematic |
-| OTA gm change at 0.53 V common mode against 0.6 V | at least -5 | -1.9252 | % | ss_hot | -1.9252 | -1.097 | met on the schematic |
-| OTA HD3 at 50 mV peak differential, 0.53 to 0.67 V common mode | at most -45 | -45.283 | dB | ss_cold | -54.268 | -45.283 | met on the schematic |
-| OTA HD2 at 50 mV peak differential, 0.53 to 0.67 V common mode | at most -50 | -67.016 | dB | ss_cold | -77.478 | -67.016 | met on the schematic |
-| OTA tail Vds above its own saturation voltage at the 0.53 V trough | at least 0 | 9.643 | mV | ss_hot | 9.643 | 95.917 | met on the schematic |
-| OTA gm change, own supply 1.08 to 1.32 V, bias cell on the corner's supply | at least -1, at most 1 | 0.78958 | % | ff_cold | 0.58252 | 0.78958 | met on the schematic |
-| OTA tail current change from 1.08 to 1.32 V, bias cell alone | at least -0.4, at most 0.4 | 0.036412 | % | ss_cold | 0.026354 | 0.036412 | met on the schematic |
-| least Vds over its saturation voltage in the bias cell, 1.08 V | at least 20 | 71.716 | mV | ss_hot | 71.716 | 101.42 | met on the schematic |
-| OTA tail current over 40 mismatch samples, sigma over mean, bias cell alone | at most 0.007 | 0.0081951 |  | tt, sigma/mean of 40 samples | 0.0081951 | 0.0081951 | missed on the schematic |
-| supply power, high range, idle, every corner | at most 2 | 1.7391 | mW | ff_hot | 0.76278 | 1.7391 | met on the schematic |
-| supply power, low range, idle | at most 2 | 1.5603 | mW | ff_hot | 0.68526 | 1.5603 | met on the schematic |
-| supply rejection at f0, band-pass, low range | at least 20 | 25.307 | dB | ff_hot | 25.307 | 26.398 | met on the schematic |
-| supply rejection at f0, band-pass, high range | at least 16 | 20.318 | dB | ff_cold | 20.318 | 21.092 | met on the schematic |
-| output DC level against vcm, band-pass, low range | at least -10, at most 10 | -5.7124 | mV | ff_hot | -5.7124 | -1.2057 | met on the schematic |
-| output DC level against vcm over 40 mismatch samples, every sample | at least -30, at most 30 | -12.864 | mV | ss_hot sample 4 | -12.864 | 8.2335 | met on the schematic |
-| peak disturbance on vin (1 kohm source) after a mode, range or enable change | at most 250 | 170.41 | mV | ff_cold | 43.899 | 170.41 | met on the schematic |
-| peak disturbance on vout after a mode, range or enable change | at most 100 | 65.025 | mV | ff_hot | 30.05 | 65.025 | met on the schematic |
-| vout against vcm 4 us after en falls | at least -10, at most 10 | -5.6972 | mV | ff_hot | -5.6972 | -1.2027 | met on the schematic |
-| band-pass f0 of the Verilog-A model against the transistors, high range | at most 5 | 0.090745 | % | ff_cold | 0.011164 | 0.090745 | met on the schematic |
-| band-pass f0 of the Verilog-A model, low range | at least 1.61, at most 2.99 | 1.7277 | MHz | ss_hot | 1.7277 | 2.7593 | met on the schematic |
-| band-pass f0 shift from 1.08 to 1.32 V, low range | at most 2 | 0.81836 | % | ff_cold | 0.57201 | 0.81836 | met on the schematic |
-| band-pass f0 shift from 1.08 to 1.32 V, high range | at most 2 | 0.86409 | % | ff_cold | 0.65523 | 0.86409 | met on the schematic |
-| band-pass f0, low range, over 40 mismatch samples, every sample | at least 1.61, at most 2.99 | 1.6953 | MHz | ss_hot sample 17 | 1.6953 | 2.8651 | met on the schematic |
-| band-pass f0, high range, over 40 mismatch samples, every sample | at least 3.22, at most 5.98 | 3.4182 | MHz | ss_hot sample 17 | 3.4182 | 5.7249 | met on the schematic |
-| THD at 100 mVpp at f0, low range, over 40 mismatch samples, every sample | at most -40 | -39.801 | dB | ss_cold sample 17 | -45.681 | -39.801 | missed on the schematic |
+| OTA gm change at 0.53 V common mode against 0.6 V | at least -5 | -1.9253 | % | ss_hot | -1.9253 | -1.0966 | met on the schematic |
+| OTA HD3 at 50 mV peak differential, 0.53 to 0.67 V common mode | at most -45 | -45.282 | dB | ss_cold | -54.264 | -45.282 | met on the schematic |
+| OTA HD2 at 50 mV peak differential, 0.53 to 0.67 V common mode | at most -50 | -67.015 | dB | ss_cold | -77.475 | -67.015 | met on the schematic |
+| OTA tail top device's own Vds above its own saturation voltage at the 0.53 V trough | at least 0 | -33.338 | mV | ss_hot | -33.338 | 60.463 | missed on the schematic |
+| OTA gm change, own supply 1.08 to 1.32 V, bias cell on the corner's supply | at least -1, at most 1 | 0.78911 | % | ff_cold | 0.58254 | 0.78911 | met on the schematic |
+| OTA tail current change from 1.08 to 1.32 V, bias cell alone | at least -0.4, at most 0.4 | 0.036378 | % | ss_cold | 0.026466 | 0.036378 | met |
+| least Vds over its saturation voltage in the bias cell, 1.08 V | at least 20 | 71.716 | mV | ss_hot | 71.716 | 101.42 | met |
+| OTA tail current over 40 mismatch samples, sigma over mean, bias cell alone | at most 0.007 | 0.0079216 |  | tt, sigma/mean of 40 samples | 0.0079216 | 0.0079216 | missed |
+| supply power, high range, idle, every corner | at most 2 | 1.7389 | mW | ff_hot | 0.76277 | 1.7389 | met on the schematic |
+| supply power, low range, idle | at most 2 | 1.5602 | mW | ff_hot | 0.68526 | 1.5602 | met on the schematic |
+| supply rejection at f0, band-pass, low range | at least 20 | 25.6 | dB | ff_hot | 25.6 | 26.41 | met on the schematic |
+| supply rejection at f0, band-pass, high range | at least 16 | 20.408 | dB | ff_cold | 20.408 | 21.188 | met on the schematic |
+| output DC level against vcm, band-pass, low range | at least -10, at most 10 | -5.7107 | mV | ff_hot | -5.7107 | -1.2057 | met on the schematic |
+| output DC level against vcm over 40 mismatch samples, every sample | at least -30, at most 30 | -17.193 | mV | ss_hot sample 24 | -17.193 | 10.059 | met on the schematic |
+| peak disturbance on vin (1 kohm source) after a mode, range or enable change | at most 250 | 170.48 | mV | ff_cold | 43.896 | 170.48 | met on the schematic |
+| peak disturbance on vout after a mode, range or enable change | at most 100 | 64.374 | mV | ff_hot | 29.837 | 64.374 | met on the schematic |
+| vout against vcm 4 us after en falls | at least -10, at most 10 | -5.6955 | mV | ff_hot | -5.6955 | -1.2029 | met on the schematic |
+| band-pass f0 of the Verilog-A model against the transistors, high range | at most 5 | 0.089435 | % | ff_hot | 0.019145 | 0.089435 | met on the schematic |
+| band-pass f0 of the Verilog-A model, low range | at least 1.61, at most 2.99 | 1.7271 | MHz | ss_hot | 1.7271 | 2.7576 | met on the schematic |
+| band-pass f0 shift from 1.08 to 1.32 V, low range | at most 2 | 0.81696 | % | ff_cold | 0.57833 | 0.81696 | met on the schematic |
+| band-pass f0 shift from 1.08 to 1.32 V, high range | at most 2 | 0.86129 | % | ff_cold | 0.64949 | 0.86129 | met on the schematic |
+| band-pass f0, low range, over 40 mismatch samples, every sample | at least 1.61, at most 2.99 | 1.676 | MHz | ss_hot sample 11 | 1.676 | 2.8255 | met on the schematic |
+| band-pass f0, high range, over 40 mismatch samples, every sample | at least 3.22, at most 5.98 | 3.393 | MHz | ss_hot sample 11 | 3.393 | 5.6795 | met on the schematic |
+| THD at 100 mVpp at f0, low range, over 40 mismatch samples, every sample | at most -40 | -41.726 | dB | ss_cold sample 40 | -48.287 | -41.726 | met on the schematic |
 
-The drawn cell alone, extracted, in benches/vdba.sp. Its bench takes vbn and vbb from the bias cell, which is not drawn and is simulated from its schematic, so signoff holds this row open in signoff/pending although its figure is inside the limits:
+The drawn VDBA alone, extracted, in benches/vdba.sp, with vbn and vbb from the extracted bias cell:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VDBA transconductance, high range over low range, extracted cell alone | at least 1.9, at most 2.1 | 1.9921 |  | ff_hot | 1.9921 | 2.0072 | met on the schematic |
+| VDBA transconductance, high range over low range, extracted cell alone | at least 1.9, at most 2.1 | 1.9923 |  | ff_hot | 1.9923 | 2.0058 | met |
+
+The drawn bias cell alone, extracted, in benches/bias_supply.sp:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| OTA tail current change from 1.08 to 1.32 V, drawn bias cell alone, extracted | at least -0.4, at most 0.4 | 0.036399 | % | ss_cold | 0.026197 | 0.036399 | met |
+
+Two rows stay open in signoff/pending with the records of their attempts (doc/attempts): the tail's top device is 33.3 mV short of its own saturation voltage at the 0.53 V trough at ss_hot (Design failures, Tail margin at the hot corners), and the bias cell's share of the tail current's mismatch is 0.79% against 0.7% (Design failures, Bias cell mismatch). The crossing rows of make crossings stand there too.
 
 ## Running it
 
