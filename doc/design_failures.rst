@@ -178,7 +178,7 @@ No attempt keeps the row and the linearity and stability rows together, so the p
 
 OTA HD3 margin
 --------------
-The OTA's HD3 is -45.28 dB at ss_cold against the -45 dB row, which is 0.28 dB of margin and not the 0.5 dB aimed for. A narrower or longer pair buys it (w=9.6u l=3u gives -45.70 dB, w=10u l=3.2u -45.92 dB on the schematic) but raises the pair's Vgs by 6 to 7 mV, which takes the tail margin at ff_hot from +2.7 to -4.1 and -6.4 mV. The pair is kept.
+The OTA's HD3 is -45.28 dB at ss_cold against the -45 dB row, which is 0.28 dB of margin and not the 0.5 dB aimed for. A narrower or longer pair buys it (w=9.6u l=3u gives -45.70 dB, w=10u l=3.2u -45.92 dB on the schematic) but raises the pair's Vgs by 6 to 7 mV, which takes the tail margin at ff_hot from +2.7 to -4.1 and -6.4 mV. A longer pair at a slightly lower W/L (w=11.6u l=3.6u) gave -45.55 dB and kept every corner's margin (+2.0 mV at ff_hot, -31.2 mV at ss_hot), but its larger gate area raised gain_high at ff_cold from 1.29 to 1.44 dB against the 1.5 dB row and took pm_w2 from 50.1 to 48.0 deg (thd, stability and bandpass benches on the extracted cells). The pair is kept.
 
 Distortion through the tail gate line
 -------------------------------------
