@@ -135,7 +135,7 @@ The bench takes about a minute a corner on one core. The planted fault that halv
 
 ## Results
 
-The tables below are build/signoff/nosvdba/spec/table.md, build/signoff/vdba/spec/table.md and build/signoff/bias/spec/table.md of one whole run of `make test` (through .ci/run, on a fresh clone with an empty HOME) on commit 56bc78c, unchanged. The run took 19.0 minutes on 8 cores and ended SIGNOFF PASS for bias and vdba and SIGNOFF OPEN for nosvdba, open only on the two rows with recorded attempts in signoff/pending. Later commits change documents only. In nosvdba both VDBAs and the bias cell are the extracted drawn cells, the plate drivers' buffers and the switches are simulated from their schematics, and the decoder from its synthesised netlist of kit cells, which signoff reports as "met on the schematic" for every row of a configuration of kind models. The model rows compare the Verilog-A model with those transistors, and the logic and flow rows come from Icarus and the ORFS flow. Worst is taken over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends where a row sweeps them, and over the mismatch samples of the rows that draw them.
+The tables below are build/signoff/nosvdba/spec/table.md, build/signoff/vdba/spec/table.md and build/signoff/bias/spec/table.md of one whole run of `make test` (through .ci/run, on a fresh clone with an empty HOME) on commit 56bc78c, unchanged. The run took 19.0 minutes on 8 cores and ended SIGNOFF PASS for bias and vdba and SIGNOFF OPEN for nosvdba, open only on the two rows with recorded attempts in signoff/pending. Later commits change documents and add one pytest file, and a whole run of commit 887b34c (19.8 minutes, 244 tests) gave the same verdicts and the same nosvdba table. In nosvdba both VDBAs and the bias cell are the extracted drawn cells, the plate drivers' buffers and the switches are simulated from their schematics, and the decoder from its synthesised netlist of kit cells, which signoff reports as "met on the schematic" for every row of a configuration of kind models. The model rows compare the Verilog-A model with those transistors, and the logic and flow rows come from Icarus and the ORFS flow. Worst is taken over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends where a row sweeps them, and over the mismatch samples of the rows that draw them.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
