@@ -77,7 +77,7 @@ Xcm9 c_vcn c_n2 c_vdd c_vdd sg13_lv_pmos w=8u l=4u ng=1 mm_ok=0
 
 .control
 * CORNER SUPPLY
-* The core is read across the rppd resistor itself. Each operating point must land in the running
+* The core current is the rppd branch's, read through its copy. Each operating point must land in the running
 * state, so a core current outside 5 to 20 uA stops the run.
 op
 let icore_ua = 1e6*i(vcore)
