@@ -22,7 +22,7 @@ Xrng_n rng_n rsel vdd_ota 0 sg13g2_inv_1
 
 * OTA WITH Z HELD AT MID-RAIL
 * The buffer follows z into its real gate load, and the plate goes to the held node.
-Xdut p n z w w z rng rng_n vbn vbb vdd_ota 0 vdba
+Xdut p n z w w z rng rng_n vdd_ota 0 0 0 0 0 0 vdd_ota vdd_ota vdd_ota vdd_ota vdd_ota vbn vbb vdd_ota 0 vdba
 Vz z 0 0.6
 
 * TAIL SATURATION VOLTAGE

@@ -17,10 +17,18 @@ Xbm1 mode1 0 vdd 0 sg13g2_buf_1
 Xbr range vdd vdd 0 sg13g2_buf_1
 Xben en vdd vdd 0 sg13g2_buf_1
 
+* TRIM WORD, DEFAULT CODE 32
+Xbt5 trim5 vdd vdd 0 sg13g2_buf_1
+Xbt4 trim4 0 vdd 0 sg13g2_buf_1
+Xbt3 trim3 0 vdd 0 sg13g2_buf_1
+Xbt2 trim2 0 vdd 0 sg13g2_buf_1
+Xbt1 trim1 0 vdd 0 sg13g2_buf_1
+Xbt0 trim0 0 vdd 0 sg13g2_buf_1
+
 * THE FILTER, OPENED AT EVERY SENSE INPUT
 * A Tian probe (a voltage source in the loop and a current source at the output) sits between
 * each buffer output and its sense input.
-Xdut vin vout vcm mode0 mode1 range en w1 s1 s2 v2 s3 v3 s4 vdd 0 nosvdba_core
+Xdut vin vout vcm mode0 mode1 range en trim5 trim4 trim3 trim2 trim1 trim0 w1 s1 s2 v2 s3 v3 s4 vdd 0 nosvdba_core
 Cload vout 0 1p
 
 * TIAN PROBES

@@ -18,8 +18,16 @@ Xbm1 mode1 0 vdd 0 sg13g2_buf_1
 Xbr range 0 vdd 0 sg13g2_buf_1
 Xben en vdd vdd 0 sg13g2_buf_1
 
+* TRIM WORD, DEFAULT CODE 32
+Xbt5 trim5 vdd vdd 0 sg13g2_buf_1
+Xbt4 trim4 0 vdd 0 sg13g2_buf_1
+Xbt3 trim3 0 vdd 0 sg13g2_buf_1
+Xbt2 trim2 0 vdd 0 sg13g2_buf_1
+Xbt1 trim1 0 vdd 0 sg13g2_buf_1
+Xbt0 trim0 0 vdd 0 sg13g2_buf_1
+
 * FILTER AND CONVERTER LOAD
-Xdut vin vout vcm mode0 mode1 range en vdd 0 nosvdba
+Xdut vin vout vcm mode0 mode1 range en trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 nosvdba
 Cload vout 0 1p
 
 .control

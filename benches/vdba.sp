@@ -18,7 +18,7 @@ Xrng_n rng_n rsel vdd 0 sg13g2_inv_1
 Vsig sig 0 dc {vcm} ac 1
 Rsig sig p 1k
 Vplate cb 0 {vcm}
-Xdut p w z w w cb rng rng_n vbn vbb vdd 0 vdba
+Xdut p w z w w cb rng rng_n vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vbn vbb vdd 0 vdba
 
 * NEXT-STAGE LOAD ON W
 * w drives the other VDBA's P input, two pair devices with their source near its working point.

@@ -1,12 +1,13 @@
-.subckt nosvdba vin vout vcm mode0 mode1 range en vdd vss
+.subckt nosvdba vin vout vcm mode0 mode1 range en trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 * Every buffer loop closes here, so that a testbench can open it at its sense input.
-Xcore vin vout vcm mode0 mode1 range en w1 w1 vout v2 v2 v3 v3 vdd vss nosvdba_core
+Xcore vin vout vcm mode0 mode1 range en trim5 trim4 trim3 trim2 trim1 trim0 w1 w1 vout v2 v2 v3 v3 vdd vss nosvdba_core
 .ends nosvdba
 
-.subckt nosvdba_core vin vout vcm mode0 mode1 range en w1 sense1 sense2 v2 sense3 v3 sense4 vdd vss
+.subckt nosvdba_core vin vout vcm mode0 mode1 range en trim5 trim4 trim3 trim2 trim1 trim0 w1 sense1 sense2 v2 sense3 v3 sense4 vdd vss
 
 * MODE DECODE
-Xdecoder mode0 mode1 range en sel1 sel1_n sel2 sel2_n sel3 sel3_n rng rng_n vdd vss decoder
+Xdecoder mode0 mode1 range en trim5 trim4 trim3 trim2 trim1 trim0 sel1 sel1_n sel2 sel2_n sel3 sel3_n rng rng_n
++ t5 t4 t3 t2 t1 t0 t5_n t4_n t3_n t2_n t1_n t0_n vdd vss decoder
 
 * INPUT STEERING
 * Each node x1..x3 is a gate load only, so vin and vcm never see a capacitor plate.
@@ -22,8 +23,8 @@ Xdrive2 x2 v2 sense3 vbb vdd vss buffer
 Xdrive3 x3 v3 sense4 vbb vdd vss buffer
 
 * INTEGRATORS
-Xvdba1 x1 z2 z1 w1 sense1 v2 rng rng_n vbn vbb vdd vss vdba
-Xvdba2 w1 vout z2 vout sense2 v3 rng rng_n vbn vbb vdd vss vdba
+Xvdba1 x1 z2 z1 w1 sense1 v2 rng rng_n t5 t4 t3 t2 t1 t0 t5_n t4_n t3_n t2_n t1_n t0_n vbn vbb vdd vss vdba
+Xvdba2 w1 vout z2 vout sense2 v3 rng rng_n t5 t4 t3 t2 t1 t0 t5_n t4_n t3_n t2_n t1_n t0_n vbn vbb vdd vss vdba
 
 * BIAS
 Xbias vbn vbb vdd vss bias

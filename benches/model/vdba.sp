@@ -18,12 +18,12 @@ Vx1 x1 0 dc {vcm} ac 0
 Vn1 n1 0 {vcm}
 Vz1 z1 0 dc {vcm} ac 0
 Vv2 v2 0 {vcm}
-Xvdba1 x1 n1 z1 w1 w1 v2 rng rng_n vbn vbb vdd 0 vdba
+Xvdba1 x1 n1 z1 w1 w1 v2 rng rng_n vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vbn vbb vdd 0 vdba
 Cwire_w1 w1 0 50f
 
 Vz2 z2 0 dc {vcm} ac 0
 Vv3 v3 0 {vcm}
-Xvdba2 w1 vout z2 vout vout v3 rng rng_n vbn vbb vdd 0 vdba
+Xvdba2 w1 vout z2 vout vout v3 rng rng_n vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vbn vbb vdd 0 vdba
 Cwire_vout vout 0 60f
 Cload vout 0 1p
 
