@@ -17,13 +17,21 @@ Xbm1 mode1 0 vdd 0 sg13g2_buf_1
 Xbr range vdd vdd 0 sg13g2_buf_1
 Xben en vdd vdd 0 sg13g2_buf_1
 
-* TRIM WORD, DEFAULT CODE 32
-Xbt5 trim5 vdd vdd 0 sg13g2_buf_1
-Xbt4 trim4 0 vdd 0 sg13g2_buf_1
-Xbt3 trim3 0 vdd 0 sg13g2_buf_1
-Xbt2 trim2 0 vdd 0 sg13g2_buf_1
-Xbt1 trim1 0 vdd 0 sg13g2_buf_1
-Xbt0 trim0 0 vdd 0 sg13g2_buf_1
+* TRIM WORD THROUGH KIT BUFFERS
+* The locked rows run at the default code 32, and rows at codes 0 and 63 set code.
+.param code=32
+Vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+Vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+Vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+Vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+Vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
+Xbt5 trim5 code5 vdd 0 sg13g2_buf_1
+Xbt4 trim4 code4 vdd 0 sg13g2_buf_1
+Xbt3 trim3 code3 vdd 0 sg13g2_buf_1
+Xbt2 trim2 code2 vdd 0 sg13g2_buf_1
+Xbt1 trim1 code1 vdd 0 sg13g2_buf_1
+Xbt0 trim0 code0 vdd 0 sg13g2_buf_1
 
 * THE FILTER, OPENED AT EVERY SENSE INPUT
 * A Tian probe (a voltage source in the loop and a current source at the output) sits between

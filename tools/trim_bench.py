@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Search the trim code that centres f0 in both ranges and judge the trim at one corner."""
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import biquad_fit
+from model_bench import ModelError, ngspice, read_printed
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "trim" / "bandpass.sp"
+
+TARGETS_HZ = {"low": 2.3e6, "high": 4.6e6}
+CODES = 64
+NEAR = ("previous", "found", "next")
+TRIM_TEMP = 27.0     # where a part is trimmed at test
+TRIM_VDD = 1.2
+
+
+def at_trim_conditions(header):
+    """The corner's header with its temperature and supply set to those of the trim at test."""
+    lines = header.splitlines()
+    temps = [n for n, line in enumerate(lines) if re.fullmatch(r"\s*\.temp\s+\S+\s*", line, re.IGNORECASE)]
+    supplies = [n for n, line in enumerate(lines) if re.fullmatch(r"\s*\.param\s+vdd\s*=\s*\S+\s*", line, re.IGNORECASE)]
+    if len(temps) != 1 or len(supplies) != 1:
+        raise ModelError(f"the header holds {len(temps)} .temp and {len(supplies)} .param vdd lines, expected one each")
+    lines[temps[0]] = f".temp {TRIM_TEMP:g}"
+    lines[supplies[0]] = f".param vdd={TRIM_VDD:g}"
+    return "\n".join(lines) + "\n"
+
+
+def nominal_step_ratio(f0_by_code):
+    """The 31 to 32 step over the step of an ideal unit array between the measured ends.
+
+    With equal units 1/f0 is linear in the code, so the ends give the step that the units should make.
+    """
+    ends = 1 / f0_by_code[0], 1 / f0_by_code[CODES - 1]
+    slope = (ends[1] - ends[0]) / (CODES - 1)
+    nominal = 1 / (ends[0] + 31 * slope) - 1 / (ends[0] + 32 * slope)
+    if nominal <= 0:
+        raise ModelError("f0 does not fall from code 0 to code 63")
+    return (f0_by_code[31] - f0_by_code[32]) / nominal
+
+
+def best_near(folder, prefix, found, target):
+    """The code next to the search's result whose f0 lies nearest the target, with its fit."""
+    best = None
+    for offset, name in zip((-1, 0, 1), NEAR):
+        code = found + offset
+        if not 0 <= code < CODES:
+            continue
+        fit = biquad_fit.fit_file(folder / f"{prefix}_{name}.dat")
+        error = abs(fit.f0_hz / target - 1)
+        if best is None or error < best[2]:
+            best = (code, fit, error)
+    return best
+
+
+def run(folder, header, full, field=None):
+    """One run of the deck: the search in both ranges and, if full, the fixed codes."""
+    header_path = folder / f"header_{'corner' if full else 'trim'}.sp"
+    header_path.write_text(header)
+    codes_path = folder / "trim_codes.sp"
+    field = field or {"low": -1, "high": -1}
+    codes_path.write_text(f".csparam full={int(full)} field_low={field['low']} field_high={field['high']}\n")
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header_path), TRIM_CODES=str(codes_path))
+    log = ngspice(DECK, folder, environment)
+    found = read_printed(log, ["code_low", "code_high"])
+    return {name: int(round(found[f"code_{name}"])) for name in TARGETS_HZ}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    try:
+        if not args.dir:
+            raise ModelError("no run folder: give --dir or set SIGNOFF_DIR")
+        folder = Path(args.dir).resolve()
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+            if not os.environ.get(name):
+                raise ModelError(f"{name} is not set")
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        at_trim = math.isclose(float(os.environ["SIGNOFF_TEMP"]), TRIM_TEMP) and \
+            math.isclose(float(os.environ["SIGNOFF_VDD"]), TRIM_VDD)
+
+        # TRIM AT TEST
+        # The code a part gets at 27 C and 1.2 V on this corner's process and passives.
+        field = None
+        if not at_trim:
+            found = run(folder, at_trim_conditions(header), full=False)
+            field = {name: best_near(folder, f"trim_{name}", found[name], target)[0]
+                     for name, target in TARGETS_HZ.items()}
+
+        # AT THE CORNER
+        found = run(folder, header, full=True, field=field)
+        lines = []
+        for name, target in TARGETS_HZ.items():
+            code, fit, error = best_near(folder, f"trim_{name}", found[name], target)
+            f0 = {fixed: biquad_fit.fit_file(folder / f"trim_{name}_{fixed}.dat").f0_hz for fixed in (0, 31, 32, CODES - 1)}
+            field_error = error if at_trim else \
+                abs(biquad_fit.fit_file(folder / f"trim_{name}_field.dat").f0_hz / target - 1)
+            lines += [
+                (f"code_{name}", code),
+                (f"f0_trim_{name}_mhz", fit.f0_hz / 1e6),
+                (f"trim_error_{name}_pct", 100 * error),
+                (f"q_trim_{name}", fit.q),
+                (f"gain_trim_{name}_db", fit.peak_db),
+                (f"f0_code0_{name}_mhz", f0[0] / 1e6),
+                (f"f0_code63_{name}_mhz", f0[CODES - 1] / 1e6),
+                (f"range_above_{name}_pct", 100 * (f0[0] / target - 1)),
+                (f"range_below_{name}_pct", 100 * (1 - f0[CODES - 1] / target)),
+                (f"step_ratio_{name}", nominal_step_ratio(f0)),
+                (f"field_code_{name}", code if at_trim else field[name]),
+                (f"field_error_{name}_pct", 100 * field_error),
+            ]
+    except (OSError, ModelError, biquad_fit.FitError) as error:
+        print(f"trim_bench: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
