@@ -74,6 +74,10 @@ Xcm5c c_vbn c_vcp c_p5 c_vdd sg13_lv_pmos w=64u l=0.5u ng=8 mm_ok=0
 Xcm13 c_p13 c_n2 c_vdd c_vdd sg13_lv_pmos w=80u l=4u ng=10 mm_ok=0
 Xcm13c c_vbb c_vcp c_p13 c_vdd sg13_lv_pmos w=80u l=0.5u ng=10 mm_ok=0
 Xcm9 c_vcn c_n2 c_vdd c_vdd sg13_lv_pmos w=8u l=4u ng=1 mm_ok=0
+* The decoupling device's copy has its gate at vbn's own level, and its AC current gives its
+* capacitance there.
+Vcd c_vbn c_cd 0 ac 0
+Xcmcd 0 c_cd 0 0 sg13_lv_nmos w=640u l=10u ng=64 mm_ok=0
 
 .control
 * CORNER SUPPLY
@@ -89,6 +93,13 @@ let idd_ua = -1e6*i(vdd)
 set icore_ua = "$&icore_ua"
 set itail_ua = "$&itail_ua"
 set idd_ua = "$&idd_ua"
+
+* DECOUPLING CAPACITANCE AT VBN
+alter vcd ac = 1
+ac lin 1 2.3meg 2.3meg
+let vbn_decoupling_pf = abs(imag(i(vcd)))/(2*pi*2.3e6)*1e12
+set vbn_decoupling_pf = "$&vbn_decoupling_pf"
+alter vcd ac = 0
 
 * LOW SUPPLY, WITH THE HEADROOM
 * Every device of the core, its cascode bias and the leg counts. The start-up devices are switches
@@ -131,6 +142,7 @@ let itail_ua = $itail_ua
 let itail_supply_pct = 100*(itail_high/$itail_low - 1)
 let sat_margin_mv = $sat_margin_mv
 let idd_ua = $idd_ua
-print icore_ua itail_ua itail_supply_pct sat_margin_mv idd_ua
+let vbn_decoupling_pf = $vbn_decoupling_pf
+print icore_ua itail_ua itail_supply_pct sat_margin_mv idd_ua vbn_decoupling_pf
 .endc
 .end

@@ -70,7 +70,8 @@ XS3 n2 s vss vss sg13_lv_nmos w=0.5u l=5u ng=1 $ injector, long to keep its hot 
 * VBN DECOUPLING
 * The common-mode swing of the second VDBA's tail node reaches vbn through the tails' drain-gate
 * capacitance, and the tails, in weak inversion, turn a millivolt there into about 3% of current, which
-* the second OTA turns into HD2 at vout. A gate capacitor of about 80 pF holds vbn down at f0. NMOS,
+* the second OTA turns into HD2 at vout. The gate capacitor holds vbn down at f0 with 55 to 59 pF at
+* vbn's own level, well short of its 80 pF gate area, because its gate sits near threshold there. NMOS,
 * because a PMOS gate leaks about 0.3 uA into vbn at ff_hot and moves f0 by 2%.
 XCD vss vbn vss vss sg13_lv_nmos w=640u l=10u ng=64
 

@@ -26,6 +26,7 @@ COPIES = [
     ("benches/bias.sp", "Xcm13c", "circuits/bias.sp", "XM13C"),
     ("benches/bias.sp", "Xcm9", "circuits/bias.sp", "XM9"),
     ("benches/bias.sp", "XRcore", "circuits/bias.sp", "XR1"),
+    ("benches/bias.sp", "Xcmcd", "circuits/bias.sp", "XCD"),
     ("benches/startup.sp", "XRcore", "circuits/bias.sp", "XR1"),
     ("benches/startup.sp", "XSinject", "circuits/bias.sp", "XS3"),
     ("benches/ota.sp", "XTrep", "circuits/vdba.sp", "XTA1T"),
