@@ -17,15 +17,20 @@ layout:
 	done
 
 # DECODER
-# The flow's own synthesis runs in a folder of its own, because flow/run.sh starts build/flow afresh.
-DECODER_SYNTH := build/decoder/results/ihp-sg13g2/decoder/base/1_2_yosys.v
+# The filter simulates the routed decoder, with the port buffers that the flow inserts. The flow runs to
+# its end in a folder of its own, because flow/run.sh starts build/flow afresh. Its 6_final.v leaves out
+# every physical-only cell, antenna diodes among them, so the netlist is the flow's own 6_final.odb.v,
+# every instance of the final database, which a second make writes once 6_final.odb exists.
+DECODER_RESULTS := build/decoder/results/ihp-sg13g2/decoder/base
+DECODER_ROUTED := $(DECODER_RESULTS)/6_final.odb.v
+DECODER_FLOW = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/decoder
 
 decoder:
 	@test -d "$(FLOW_HOME)" || { echo "FLOW_HOME is not set to the ORFS flow folder" >&2; exit 1; }
 	rm -rf build/decoder && mkdir -p build/decoder
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/decoder synth \
-		> build/decoder/synth.log 2>&1 || { tail -n 40 build/decoder/synth.log; exit 1; }
-	$(PYTHON) tools/decoder_spice.py $(DECODER_SYNTH) -o build/decoder/decoder.sp
+	$(DECODER_FLOW) finish > build/decoder/flow.log 2>&1 || { tail -n 40 build/decoder/flow.log; exit 1; }
+	$(DECODER_FLOW) 6_final.odb.v >> build/decoder/flow.log 2>&1 || { tail -n 40 build/decoder/flow.log; exit 1; }
+	$(PYTHON) tools/decoder_spice.py $(DECODER_ROUTED) -o build/decoder/decoder.sp
 
 flow:
 	flow/run.sh
@@ -39,7 +44,8 @@ build/model/%.osdi: model/%.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-main:
+# The band-pass bench simulates the drawn cells, so main builds them first. The decoder's netlist is committed.
+main: layout
 	signoff sim signoff/nosvdba.toml bandpass --corner tt --samples 0
 
 logic:

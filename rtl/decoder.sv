@@ -1,9 +1,10 @@
-// Mode and range decoder that steers the filter's three inputs.
+// Mode, range and trim decoder that steers the filter's three inputs and drives both VDBAs' trim plates.
 module decoder (
   input  logic mode0,
   input  logic mode1,
   input  logic range,
   input  logic en,
+  input  logic [5:0] trim,
   output logic sel1,
   output logic sel1_n,
   output logic sel2,
@@ -11,7 +12,9 @@ module decoder (
   output logic sel3,
   output logic sel3_n,
   output logic rng,
-  output logic rng_n
+  output logic rng_n,
+  output logic [5:0] t,
+  output logic [5:0] t_n
 );
 
   // NODE SELECTS
@@ -26,5 +29,12 @@ module decoder (
   assign sel2_n = ~sel2;
   assign sel3_n = ~sel3;
   assign rng_n  = ~rng;
+
+  // TRIM PLATES
+  // t follows the trim pins while enabled. Muted, it holds the default code 32, so that a muted
+  // part with unknown trim pins still has a known code.
+  localparam logic [5:0] TRIM_DEFAULT = 6'b100000;
+  assign t   = en ? trim : TRIM_DEFAULT;
+  assign t_n = ~t;
 
 endmodule
