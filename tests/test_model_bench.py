@@ -124,6 +124,18 @@ def test_buffer_two_real_poles():
     assert relative_error(qb, math.sqrt(200e6 * 500e6) / 700e6) < 0.01
 
 
+def test_buffer_single_pole_with_a_zero_keeps_its_lag():
+    # The first cell's buffer on the schematic: a pole near 100 MHz and a zero above it, no pole pair.
+    s = 1j * OMEGA
+    pole, zero = 110e6, 600e6
+    h = 0.9988 * (1 + s / (2 * np.pi * zero)) / (1 + s / (2 * np.pi * pole))
+    a, fb, qb = model_bench.buffer_poles(SWEEP, h)
+    assert a == pytest.approx(0.9988, abs=1e-4)
+    assert qb == pytest.approx(model_bench.SINGLE_POLE_Q)
+    # the pair's first-order term, 1 / (wb qb), keeps the fitted lag of the pole and the zero
+    assert relative_error(1 / (2 * np.pi * fb * qb), 1 / (2 * np.pi * pole) - 1 / (2 * np.pi * zero)) < 0.02
+
+
 def test_buffer_with_phase_lead_fails():
     with pytest.raises(model_bench.ModelError, match="second order"):
         model_bench.buffer_poles(SWEEP, np.conj(second_order(0.9988, 150e6, 0.7)))

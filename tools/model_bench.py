@@ -23,6 +23,7 @@ BUFFER_BAND_HZ = (1e6, 50e6)
 ZOUT_HZ = 4.6e6
 TROUGH_V = 0.53             # input common mode of the gm run at the trough
 MIN_BAND_POINTS = 3
+SINGLE_POLE_Q = 0.1          # pole pair of a buffer with no second-order lag: poles 100 times apart
 
 
 class ModelError(Exception):
@@ -169,8 +170,13 @@ def buffer_poles(freq, h):
     excess = a / h[mask] - 1
     first = np.sum(omega * excess.imag) / np.sum(omega ** 2)
     second = -np.sum(omega ** 2 * excess.real) / np.sum(omega ** 4)
-    if first <= 0 or second <= 0:
+    if first <= 0:
         raise ModelError("the buffer response is not low-pass of second order")
+    if second <= 0:
+        # A buffer with little load (the first cell's, on the schematic) is a single pole with a zero
+        # above it in this band, which no pole pair fits. The nearest pair is two real poles
+        # SINGLE_POLE_Q^-2 apart, whose lower one keeps the fitted lag.
+        second = (SINGLE_POLE_Q * first) ** 2
     return a, 1 / (2 * np.pi * math.sqrt(second)), math.sqrt(second) / first
 
 
