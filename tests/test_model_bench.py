@@ -29,6 +29,9 @@ GZ = 0.6e-6
 CAPACITOR = 10e-12
 CZ = 0.17e-12
 
+# A trim array near the drawn one's at tt
+TRIM = {"cfix": 6.69e-12, "cu": 0.1043e-12, "tsw": 0.31e-9, "cbu": 0.8e-15, "cbg": 1.0e-15, "gk": 14e-9}
+
 
 # HELPERS
 
@@ -39,6 +42,30 @@ def write_vectors(path, freq, vectors):
         lines.append(f" {f:.10e}{values} \n")
     path.write_text("".join(lines))
     return path
+
+
+def trim_currents(code, trim=TRIM, omega=OMEGA, gz=GZ, cz=CZ):
+    """Currents of the source driving z and of the one holding cb, by the model's own equations.
+
+    Closed plates reach cb through tsw / C of switch, open ones end on a bottom node with cbu a unit and
+    cbg a group to ground and gk a group to cb.
+    """
+    s = 1j * omega
+    groups = 6 - bin(code).count("1")
+    closed = trim["cu"] * code
+    y_closed = s * closed / (1 + s * trim["tsw"])
+    plates = trim["cu"] * (63 - code)
+    bottom = trim["cbu"] * (63 - code) + trim["cbg"] * groups
+    keepers = trim["gk"] * max(groups, 1)
+    v_bottom = s * plates / (s * (plates + bottom) + keepers)
+    y_open = s * plates * (1 - v_bottom)
+    iplate = s * trim["cfix"] + y_closed + keepers * v_bottom
+    iz = -(gz + s * (cz + trim["cfix"]) + y_closed + y_open)
+    return iz, iplate
+
+
+def trim_runs(trim=TRIM):
+    return {code: trim_currents(code, trim) for code in (0, 32, 63)}
 
 
 def second_order(a, fb, qb):
@@ -108,6 +135,74 @@ def test_z_node_capacitor_on_the_wrong_side_fails():
         model_bench.z_node(SWEEP, iz, iplate)
 
 
+def test_z_node_leaves_the_keepers_out_of_gz():
+    # At code 32 the five open groups' keepers reach cb through their plates; gz is z's own shunt.
+    iz, iplate = trim_currents(32)
+    gz, capacitor, cz = model_bench.z_node(SWEEP, iz, iplate)
+    assert relative_error(gz, GZ) < 1e-3
+    assert relative_error(capacitor, TRIM["cfix"] + 32 * TRIM["cu"]) < 1e-3
+
+
+# TRIM ARRAY
+
+@pytest.mark.parametrize("code, groups", [(0, 6), (32, 5), (63, 0), (21, 3), (1, 5)])
+def test_open_groups(code, groups):
+    assert model_bench.open_groups(code) == groups
+
+
+@pytest.mark.parametrize("code", [-1, 64])
+def test_open_groups_outside_the_codes_fails(code):
+    with pytest.raises(model_bench.ModelError, match="outside"):
+        model_bench.open_groups(code)
+
+
+def test_trim_array():
+    trim, open_cz, open_cz_all = model_bench.trim_array(SWEEP, trim_runs())
+    assert relative_error(trim["cfix"], TRIM["cfix"]) < 1e-4
+    assert relative_error(trim["cu"], TRIM["cu"]) < 1e-3
+    assert relative_error(trim["cbu"], TRIM["cbu"]) < 0.02
+    assert relative_error(trim["cbg"], TRIM["cbg"]) < 0.05
+    assert relative_error(trim["gk"], TRIM["gk"]) < 0.02
+    assert relative_error(trim["tsw"], TRIM["tsw"]) < 0.02
+
+    # the open groups' shunt on z: all six at code 0, the five below the top one at code 32
+    def series(units, groups):
+        plates, bottom = units * TRIM["cu"], units * TRIM["cbu"] + groups * TRIM["cbg"]
+        return plates * bottom / (plates + bottom)
+    assert relative_error(open_cz_all, series(63, 6)) < 0.01
+    assert relative_error(open_cz, series(31, 5)) < 0.01
+
+
+def test_trim_array_with_the_codes_swapped_fails():
+    runs = trim_runs()
+    runs[0], runs[63] = runs[63], runs[0]
+    with pytest.raises(model_bench.ModelError, match="does not grow"):
+        model_bench.trim_array(SWEEP, runs)
+
+
+def test_trim_array_without_code_63_fails():
+    runs = trim_runs()
+    del runs[63]
+    with pytest.raises(model_bench.ModelError, match="at code 63"):
+        model_bench.trim_array(SWEEP, runs)
+
+
+def test_trim_array_with_no_open_parasitic_fails():
+    # Bottom nodes of no capacitance leave the open groups nothing on z.
+    with pytest.raises(model_bench.ModelError, match="add"):
+        model_bench.trim_array(SWEEP, trim_runs(dict(TRIM, cbu=0.0, cbg=0.0)))
+
+
+def test_trim_array_with_a_switch_loss_of_the_wrong_sign_fails():
+    # A closed switch is a resistance, so its loss cannot fall with frequency.
+    runs = trim_runs()
+    for code in (32, 63):
+        iz, iplate = runs[code]
+        runs[code] = (iz, -iplate.real + 1j * iplate.imag)
+    with pytest.raises(model_bench.ModelError, match="Ron C"):
+        model_bench.trim_array(SWEEP, runs)
+
+
 @pytest.mark.parametrize("fb, qb", [(150e6, 0.7), (320e6, 0.34)])
 def test_buffer_pole_pair(fb, qb):
     a, fitted_fb, fitted_qb = model_bench.buffer_poles(SWEEP, second_order(0.9988, fb, qb))
@@ -172,13 +267,30 @@ def test_error_either_side(ratio):
     params = {"gm_low": GM, "gm_high": 2 * GM, "imax_low": 24e-6, "imax_high": 48e-6, "fg_low": MIRROR_POLE,
               "a": 0.9988, "gz_low": GZ, "gz_high": 2 * GZ, "cz_low": CZ, "c": CAPACITOR, "cin_low": CIN,
               "fb_w1_low": 300e6, "qb_w1_low": 0.3, "fb_vout_low": 150e6, "qb_vout_low": 0.7,
-              "drive_gain": 0.998, "drive_zout": 33.0, "ron": 250.0, "kcm": 0.18}
-    model = {"low": fit(2.2e6 * ratio), "high": fit(4.4e6 / ratio)}
-    transistors = {"low": fit(2.2e6), "high": fit(4.4e6)}
+              "drive_gain": 0.998, "drive_zout": 33.0, "ron": 250.0, "kcm": 0.18,
+              **TRIM, "open_cz": 30e-15, "open_cz_all": 56e-15}
+    model = {"low": fit(2.2e6 * ratio), "high": fit(4.4e6 / ratio),
+             "low_code0": fit(3.3e6 * ratio ** 2), "high_code0": fit(6.6e6),
+             "low_code63": fit(1.7e6), "high_code63": fit(3.4e6 / ratio ** 2)}
+    transistors = {"low": fit(2.2e6), "high": fit(4.4e6), "low_code0": fit(3.3e6), "high_code0": fit(6.6e6),
+                   "low_code63": fit(1.7e6), "high_code63": fit(3.4e6)}
     values = dict(model_bench.figures(params, model, transistors))
     assert values["f0_error_pct"] == pytest.approx(3.0, abs=1e-6)
     assert values["f0_high_error_pct"] == pytest.approx(100 * abs(1 / ratio - 1), abs=1e-6)
+    assert values["f0_code0_error_pct"] == pytest.approx(100 * abs(ratio ** 2 - 1), abs=1e-6)
+    assert values["f0_code0_high_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert values["f0_code63_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert values["f0_code63_high_error_pct"] == pytest.approx(100 * abs(1 / ratio ** 2 - 1), abs=1e-6)
+    assert values["transistor_f0_code63_low_mhz"] == pytest.approx(1.7)
     assert values["rz_kohm"] == pytest.approx(1e-3 / GZ)
+    assert values["keeper_mohm"] == pytest.approx(1e-6 / TRIM["gk"])
+
+
+def test_figures_without_a_code_fail():
+    fit = model_bench.biquad_fit.BandpassFit(2.2e6, 1.0, 1.0, 0.0, 0.0, 0.0, 0.0, 100)
+    curves = {"low": fit, "high": fit}
+    with pytest.raises(model_bench.ModelError, match="low_code0"):
+        model_bench.figures({}, curves, curves)
 
 
 # READERS
@@ -259,6 +371,63 @@ def test_missing_block_output_fails(tmp_path):
         model_bench.extract(tmp_path, 0.6)
 
 
+def block_output(folder, codes=(0, 63), garble=None):
+    """The vdba deck's files for a cell by the model's equations, at code 32 in both ranges."""
+    (folder / "vdba.log").write_text("imax_0 = 2.38e-05\nimax_1 = 4.77e-05\n")
+    w = second_order(0.9988, 150e6, 0.7)
+    for index in (0, 1):
+        write_vectors(folder / f"vdba_p_{index}.dat", SWEEP,
+                      [(index + 1) * GM / (1 + 1j * SWEEP / MIRROR_POLE), -1j * OMEGA * CIN])
+        iz, iplate = trim_currents(32, gz=(index + 1) * GZ)
+        write_vectors(folder / f"vdba_z_{index}.dat", SWEEP, [iz, iplate, w, w])
+    for code in codes:
+        write_vectors(folder / f"vdba_trim_{code}.dat", SWEEP, list(trim_currents(code)))
+    write_vectors(folder / "vdba_cm.dat", SWEEP[:2], [np.full(2, 0.98 * GM, dtype=complex), np.zeros(2, dtype=complex)])
+    write_vectors(folder / "driver_gain.dat", SWEEP, [np.full(SWEEP.size, 0.998 + 0j)])
+    write_vectors(folder / "driver_zout.dat", SWEEP, [25 + 1j * OMEGA * 0.75e-6])
+    (folder / "switch.log").write_text("ron = 250\n")
+    if garble:
+        garble(folder)
+
+
+def test_extract_the_trim_from_the_block_output(tmp_path):
+    block_output(tmp_path)
+    params = model_bench.extract(tmp_path, 0.6)
+    assert relative_error(params["cu"], TRIM["cu"]) < 1e-3
+    assert relative_error(params["gk"], TRIM["gk"]) < 0.02
+    # z's shunt besides the open groups, in both ranges, and its conductance without the keepers
+    assert relative_error(params["cz_low"], CZ) < 0.01
+    assert relative_error(params["cz_high"], CZ) < 0.01
+    assert relative_error(params["gz_low"], GZ) < 1e-3
+    assert relative_error(params["gz_high"], 2 * GZ) < 1e-3
+    assert relative_error(params["c"], TRIM["cfix"] + 32 * TRIM["cu"]) < 1e-3
+
+
+def test_extract_without_the_run_at_code_63_fails(tmp_path):
+    block_output(tmp_path, codes=(0,))
+    with pytest.raises(model_bench.ModelError, match="vdba_trim_63.dat: no such file"):
+        model_bench.extract(tmp_path, 0.6)
+
+
+def test_extract_with_a_garbled_trim_run_fails(tmp_path):
+    def garble(folder):
+        path = folder / "vdba_trim_0.dat"
+        lines = path.read_text().splitlines(keepends=True)
+        lines[30] = lines[30].replace("e", "x", 1)
+        path.write_text("".join(lines))
+    block_output(tmp_path, garble=garble)
+    with pytest.raises(model_bench.ModelError, match="vdba_trim_0.dat: line 31: not a number"):
+        model_bench.extract(tmp_path, 0.6)
+
+
+def test_extract_with_a_trim_run_on_another_sweep_fails(tmp_path):
+    def resweep(folder):
+        write_vectors(folder / "vdba_trim_63.dat", SWEEP[:-1], [v[:-1] for v in trim_currents(63)])
+    block_output(tmp_path, garble=resweep)
+    with pytest.raises(model_bench.ModelError, match="sweep differs"):
+        model_bench.extract(tmp_path, 0.6)
+
+
 # COMMAND LINE
 
 def test_command_without_run_folder():
@@ -292,23 +461,28 @@ def test_model_filter_against_its_node_equation(tmp_path):
                          env=dict(os.environ, MODEL_PARAMS=str(PARAMS_CASE)), timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
 
-    # Near-ideal blocks from the case file: z1 carries c and cz, z2 also the first cell's N input
-    # and its wire.
-    c1 = 10e-12 + 0.2e-12
-    c2 = c1 + 0.2e-12 + 50e-15
+    # Near-ideal blocks from the case file: z1 carries C(code) and cz, and the open groups' plates in
+    # series with their bottom nodes, z2 also the first cell's N input and its wire.
     a = 0.995
-    for name, gm in (("low", 145e-6), ("high", 290e-6)):
-        fit = model_bench.biquad_fit.fit_file(tmp_path / f"model_{name}.dat")
-        f0 = math.sqrt(gm * gm * a / (c1 * c2)) / (2 * math.pi)
-        assert relative_error(fit.f0_hz, f0) < 0.005
-        assert relative_error(fit.q, math.sqrt(a * c2 / c1) / a) < 0.005
+    for code in (32, 0, 63):
+        units, groups = 63 - code, 6 - bin(code).count("1")
+        plates, bottom = units * 0.105e-12, units * 1e-15 + groups * 2e-15
+        open_cz = plates * bottom / (plates + bottom) if units else 0.0
+        c1 = 6.64e-12 + code * 0.105e-12 + 0.2e-12 + open_cz
+        c2 = c1 + 0.2e-12 + 50e-15
+        for name, gm in (("low", 145e-6), ("high", 290e-6)):
+            curve = name if code == 32 else f"{name}_code{code}"
+            fit = model_bench.biquad_fit.fit_file(tmp_path / f"model_{curve}.dat")
+            f0 = math.sqrt(gm * gm * a / (c1 * c2)) / (2 * math.pi)
+            assert relative_error(fit.f0_hz, f0) < 0.005, curve
+            assert relative_error(fit.q, math.sqrt(a * c2 / c1) / a) < 0.005, curve
 
 
 def test_model_transconductor_limits(tmp_path):
     assert VDBA_OSDI.is_file(), "run make model first"
     deck = tmp_path / "vdba_dc.sp"
     deck.write_text(f"""vdba model, z current against differential input
-.model ota vdba gm=145u imax=24u gz=0 cz=0 c=10p
+.model ota vdba gm=145u imax=24u gz=0 cz=0
 Vp p 0 0.6
 Vn n 0 0.6
 Vz z 0 0.6
@@ -338,7 +512,7 @@ def test_model_transconductor_follows_common_mode(tmp_path):
     assert VDBA_OSDI.is_file(), "run make model first"
     deck = tmp_path / "vdba_cm.sp"
     deck.write_text(f"""vdba model, z current against input common mode
-.model ota vdba gm=145u imax=24u kcm=0.3 gz=0 cz=0 c=10p
+.model ota vdba gm=145u imax=24u kcm=0.3 gz=0 cz=0
 Vcm cm 0 0.6
 Vp p cm 0.01
 Vn n cm -0.01
@@ -358,3 +532,33 @@ wrdata vdba_cm.dat i(vz)
     data = np.loadtxt(tmp_path / "vdba_cm.dat")
     expected = 24e-6 * np.tanh(145e-6 * 0.02 / 24e-6) * (1 + 0.3 * (data[:, 0] - 0.6))
     assert np.allclose(data[:, 1], expected, rtol=1e-3)
+
+
+@pytest.mark.parametrize("code", [0, 1, 21, 32, 62, 63])
+def test_model_trim_array_against_its_equations(tmp_path, code):
+    # z driven with cb held, as in the vdba deck, against the equations that the extraction inverts
+    assert VDBA_OSDI.is_file(), "run make model first"
+    values = " ".join(f"{name}={value:.6g}" for name, value in TRIM.items())
+    deck = tmp_path / "vdba_trim.sp"
+    deck.write_text(f"""vdba model, z admittance against the trim code
+.model ota vdba gm=145u imax=24u gz={GZ} cz={CZ} {values} code={code}
+Vp p 0 0.6
+Vn n 0 0.6
+Vz z 0 dc 0.6 ac 1
+Vcb cb 0 0.6
+N1 p n z w cb ota
+.control
+pre_osdi {VDBA_OSDI}
+set wr_singlescale
+ac dec 10 10k 1g
+wrdata vdba_trim.dat i(vz) i(vcb)
+.endc
+.end
+""")
+    run = subprocess.run([ngspice(), "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    freq, (iz, iplate) = model_bench.read_vectors(tmp_path / "vdba_trim.dat", 2)
+    expected_iz, expected_iplate = trim_currents(code, omega=2 * np.pi * freq)
+    assert np.allclose(iz, expected_iz, rtol=1e-6, atol=1e-15)
+    assert np.allclose(iplate, expected_iplate, rtol=1e-6, atol=1e-15)

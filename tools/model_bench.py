@@ -17,6 +17,10 @@ DECKS = ROOT / "benches" / "model"
 MODELS = [ROOT / "build" / "model" / f"{name}.osdi" for name in ("vdba", "driver", "tgate")]
 
 RANGES = ("low", "high")
+UNITS = 63                  # unit plates of the trim array, in six binary groups
+GROUPS = 6
+DEFAULT_CODE = 32
+TRIM_CODES = (0, DEFAULT_CODE, UNITS)   # codes of the runs driven at z, and of the band-pass comparison
 MAX_DC_HZ = 100e3           # the first AC point stands for DC
 LAG_BAND_HZ = (1e6, 10e6)   # around both f0, where the mirror lag and the capacitances are read
 BUFFER_BAND_HZ = (1e6, 50e6)
@@ -140,10 +144,12 @@ def common_mode(freq, iz, gm, vcm):
 def z_node(freq, iz, iplate):
     """Conductance, capacitor and parasitic capacitance of z from a run driven at z.
 
-    iz is the current of the source that drives z, iplate that of the source on the far plate.
+    iz is the current of the source that drives z, iplate that of the source on the far plate. What
+    reaches the far plate is the capacitor's, the open trim groups' keepers among it, and the rest of
+    z's admittance is its shunt to ground: gz at the lowest point and the parasitic capacitance.
     """
     admittance = -iz
-    gz = dc_point(freq, admittance)
+    gz = dc_point(freq, admittance - iplate)
     if gz <= 0:
         raise ModelError(f"z node conductance of {gz:.3g} S is not positive")
 
@@ -156,6 +162,80 @@ def z_node(freq, iz, iplate):
     if total <= capacitor:
         raise ModelError(f"z node capacitance {total:.4g} F is not above its capacitor's {capacitor:.4g} F")
     return gz, capacitor, total - capacitor
+
+
+def open_groups(code):
+    """Groups of the trim array left open by CODE, one for each clear bit."""
+    if not 0 <= code <= UNITS:
+        raise ModelError(f"trim code {code} lies outside 0 to {UNITS}")
+    return GROUPS - bin(code).count("1")
+
+
+def plate_loss(freq, iplate):
+    """The real part of the far plate's current as G + K w^2 over the band.
+
+    G is the open groups' keepers, reached through their plates, and K w^2 the closed groups' switches,
+    whose Ron C (tsw) turns a plate C into a loss w^2 C tsw.
+    """
+    mask = band(freq, LAG_BAND_HZ)
+    w2 = (2 * np.pi * freq[mask]) ** 2
+    scale = w2.max()
+    design = np.column_stack([np.ones_like(w2), w2 / scale])
+    (conductance, slope), *_ = np.linalg.lstsq(design, iplate[mask].real, rcond=None)
+    return float(conductance), float(slope / scale)
+
+
+def trim_array(freq, runs):
+    """The trim array's parameters from runs driven at z at codes 0, 32 and 63.
+
+    RUNS maps each code to (iz, iplate), as for z_node. C(code) = cfix + cu code is the capacitor. An
+    open group of n units ends on a bottom node of cbu n + cbg to ground, which loads z in series with
+    its plates, and of a keeper gk to cb. Against code 63, where no group is open, codes 0 and 32 give
+    the bottom nodes of all six groups and of the five below the top one, and so cbu and cbg.
+    Returns the parameters and the shunt capacitance that the open groups add to z at code 32.
+    """
+    missing = [str(code) for code in TRIM_CODES if code not in runs]
+    if missing:
+        raise ModelError(f"no run driven at z at code {', '.join(missing)}")
+    capacitor, shunt, loss = {}, {}, {}
+    for code in TRIM_CODES:
+        _, capacitor[code], shunt[code] = z_node(freq, *runs[code])
+        loss[code] = plate_loss(freq, runs[code][1])
+    if not capacitor[0] < capacitor[DEFAULT_CODE] < capacitor[UNITS]:
+        raise ModelError("the capacitor does not grow from code 0 through 32 to 63: "
+                         + ", ".join(f"{capacitor[code]:.4g} F" for code in TRIM_CODES))
+    cfix = capacitor[0]
+    cu = (capacitor[UNITS] - capacitor[0]) / UNITS
+
+    # Each open set's bottom capacitance, from its shunt on z in series with its plates.
+    sets = {code: (UNITS - code, open_groups(code)) for code in (0, DEFAULT_CODE)}
+    parasitic, bottom, share = {}, {}, {}
+    for code, (units, _) in sets.items():
+        plates = units * cu
+        parasitic[code] = shunt[code] - shunt[UNITS]
+        if not 0 < parasitic[code] < plates:
+            raise ModelError(f"the open groups at code {code} add {parasitic[code]:.4g} F to z, "
+                             f"not between 0 and their plates' {plates:.4g} F")
+        bottom[code] = parasitic[code] * plates / (plates - parasitic[code])
+        share[code] = plates / (plates + bottom[code])
+    if parasitic[0] <= parasitic[DEFAULT_CODE]:
+        raise ModelError("the open groups' parasitic on z does not grow with the groups open")
+    cbu, cbg = np.linalg.solve([list(sets[0]), list(sets[DEFAULT_CODE])], [bottom[0], bottom[DEFAULT_CODE]])
+    if cbu <= 0 or min(cbu * (UNITS - code) + cbg * open_groups(code) for code in range(UNITS)) <= 0:
+        raise ModelError(f"bottom capacitance of {cbu:.3g} F a unit and {cbg:.3g} F a group is not positive at every code")
+
+    # The keepers reach z through their plates, so code c reads gk m share^2 with m groups open, and
+    # its closed switches read w^2 cu c tsw.
+    weights = np.array([sets[code][1] * share[code] ** 2 for code in sets])
+    gk = float(weights @ [loss[code][0] for code in sets] / (weights @ weights))
+    if gk <= 0:
+        raise ModelError(f"keeper conductance of {gk:.3g} S is not positive")
+    closed = np.array([DEFAULT_CODE, UNITS]) * cu
+    tsw = float(closed @ [loss[DEFAULT_CODE][1], loss[UNITS][1]] / (closed @ closed))
+    if tsw <= 0:
+        raise ModelError(f"closed switches' Ron C of {tsw:.3g} s is not positive")
+    trim = {"cfix": cfix, "cu": cu, "tsw": tsw, "cbu": float(cbu), "cbg": float(cbg), "gk": gk}
+    return trim, parasitic[DEFAULT_CODE], parasitic[0]
 
 
 def buffer_poles(freq, h):
@@ -227,13 +307,25 @@ def extract(folder, vcm):
         imax = tails[f"imax_{index}"]
         if imax <= 0:
             raise ModelError(f"tail current of {imax:.3g} A in the {name} range is not positive")
+        if name == "low":
+            # The trim array is the same in both ranges, so the low range's runs at codes 0 and 63 serve both.
+            runs = {DEFAULT_CODE: (iz, iplate)}
+            for code in (0, UNITS):
+                freq_code, vectors = read_vectors(folder / f"vdba_trim_{code}.dat", 2)
+                if freq_code.shape != freq.shape or not np.allclose(freq_code, freq):
+                    raise ModelError(f"vdba_trim_{code}.dat: its sweep differs from vdba_z_0.dat")
+                runs[code] = tuple(vectors)
+            trim, open_cz, open_cz_all = trim_array(freq, runs)
+            params.update({"c": capacitor, "a": a, **trim, "open_cz": open_cz, "open_cz_all": open_cz_all})
+            freq_cm, (iz_cm, _) = read_vectors(folder / "vdba_cm.dat", 2)
+            params["kcm"] = common_mode(freq_cm, iz_cm, gm, vcm)
+        # cz is z's shunt besides the open groups, which the model adds at its own code.
+        cz -= params["open_cz"]
+        if cz <= 0:
+            raise ModelError(f"z node capacitance besides the open groups of {cz:.3g} F in the {name} range is not positive")
         params.update({f"gm_{name}": gm, f"imax_{name}": imax, f"fg_{name}": fg, f"gz_{name}": gz,
                        f"cz_{name}": cz, f"cin_{name}": cin, f"fb_w1_{name}": fb_w1, f"qb_w1_{name}": qb_w1,
                        f"fb_vout_{name}": fb_vout, f"qb_vout_{name}": qb_vout})
-        if name == "low":
-            params.update({"c": capacitor, "a": a})
-            freq, (iz, _) = read_vectors(folder / "vdba_cm.dat", 2)
-            params["kcm"] = common_mode(freq, iz, gm, vcm)
 
     freq_gain, (gain,) = read_vectors(folder / "driver_gain.dat", 1)
     freq_zout, (zout,) = read_vectors(folder / "driver_zout.dat", 1)
@@ -253,8 +345,37 @@ def write_params(path, params, corner, vdd, vcm):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def curves():
+    """The band-pass curves that both filter decks write: model_NAME.dat and bp_NAME.dat.
+
+    Code 32 is written as low and high, codes 0 and 63 as low_code0, high_code63 and so on.
+    """
+    return [name if code == DEFAULT_CODE else f"{name}_code{code}" for code in TRIM_CODES for name in RANGES]
+
+
 def figures(params, model, transistors):
-    error = {name: 100 * abs(model[name].f0_hz / transistors[name].f0_hz - 1) for name in RANGES}
+    missing = [name for name in curves() if name not in model or name not in transistors]
+    if missing:
+        raise ModelError(f"no band-pass fit for {', '.join(missing)}")
+    error = {name: 100 * abs(model[name].f0_hz / transistors[name].f0_hz - 1) for name in curves()}
+    trim = []
+    for code in (0, UNITS):
+        trim += [(f"f0_code{code}_error_pct", error[f"low_code{code}"]),
+                 (f"f0_code{code}_high_error_pct", error[f"high_code{code}"])]
+    for code in (0, UNITS):
+        for name in RANGES:
+            trim += [(f"f0_code{code}_{name}_mhz", model[f"{name}_code{code}"].f0_hz / 1e6),
+                     (f"transistor_f0_code{code}_{name}_mhz", transistors[f"{name}_code{code}"].f0_hz / 1e6)]
+    trim += [
+        ("cfix_pf", 1e12 * params["cfix"]),
+        ("cu_ff", 1e15 * params["cu"]),
+        ("switch_ron_c_ps", 1e12 * params["tsw"]),
+        ("bottom_unit_ff", 1e15 * params["cbu"]),
+        ("bottom_group_ff", 1e15 * params["cbg"]),
+        ("keeper_mohm", 1e-6 / params["gk"]),
+        ("open_cz_code0_ff", 1e15 * params["open_cz_all"]),
+        ("open_cz_code32_ff", 1e15 * params["open_cz"]),
+    ]
     return [
         ("f0_error_pct", error["low"]),
         ("f0_high_error_pct", error["high"]),
@@ -283,7 +404,7 @@ def figures(params, model, transistors):
         ("drive_gain", params["drive_gain"]),
         ("zout_ohm", params["drive_zout"]),
         ("ron_ohm", params["ron"]),
-    ]
+    ] + trim
 
 
 def main(argv=None):
@@ -312,8 +433,8 @@ def main(argv=None):
 
         ngspice(DECKS / "filter.sp", folder, dict(os.environ, MODEL_PARAMS=str(params_path)))
         ngspice(DECKS / "bandpass.sp", folder)
-        model = {name: biquad_fit.fit_file(folder / f"model_{name}.dat") for name in RANGES}
-        transistors = {name: biquad_fit.fit_file(folder / f"bp_{name}.dat") for name in RANGES}
+        model = {name: biquad_fit.fit_file(folder / f"model_{name}.dat") for name in curves()}
+        transistors = {name: biquad_fit.fit_file(folder / f"bp_{name}.dat") for name in curves()}
         lines = figures(params, model, transistors)
     except (ModelError, biquad_fit.FitError) as error:
         print(f"model_bench: {error}", file=sys.stderr)

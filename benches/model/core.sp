@@ -1,14 +1,18 @@
-* nosvdba Verilog-A model filter with selectable inputs and range, band-pass and low range unless altered
-.param high=0 s1=0 s2=1 s3=0
+* nosvdba Verilog-A model filter with selectable inputs, range and trim code, band-pass, low range and
+* code 32 unless altered
+.param high=0 s1=0 s2=1 s3=0 code=32
 
 * MODELS
 * The range pin is not modelled. Each range takes the parameters that the block decks found in it.
+* The trim array is the same in both ranges, and both cells take the same code.
 .model ota1 vdba gm={high ? gm_high : gm_low} imax={high ? imax_high : imax_low} fg={high ? fg_high : fg_low}
 + gz={high ? gz_high : gz_low} cz={high ? cz_high : cz_low} cin_p={high ? cin_high : cin_low} cin_n={high ? cin_high : cin_low}
-+ kcm={kcm} c={c} a={a} fb={high ? fb_w1_high : fb_w1_low} qb={high ? qb_w1_high : qb_w1_low} vref={vcm}
++ kcm={kcm} a={a} fb={high ? fb_w1_high : fb_w1_low} qb={high ? qb_w1_high : qb_w1_low} vref={vcm}
++ code={code} cfix={cfix} cu={cu} tsw={tsw} cbu={cbu} cbg={cbg} gk={gk}
 .model ota2 vdba gm={high ? gm_high : gm_low} imax={high ? imax_high : imax_low} fg={high ? fg_high : fg_low}
 + gz={high ? gz_high : gz_low} cz={high ? cz_high : cz_low} cin_p={high ? cin_high : cin_low} cin_n={high ? cin_high : cin_low}
-+ kcm={kcm} c={c} a={a} fb={high ? fb_vout_high : fb_vout_low} qb={high ? qb_vout_high : qb_vout_low} vref={vcm}
++ kcm={kcm} a={a} fb={high ? fb_vout_high : fb_vout_low} qb={high ? qb_vout_high : qb_vout_low} vref={vcm}
++ code={code} cfix={cfix} cu={cu} tsw={tsw} cbu={cbu} cbg={cbg} gk={gk}
 .model plate driver gain={drive_gain} rout={drive_rout} lout={drive_lout}
 .model gate tgate ron={ron} vth={vdd/2}
 
