@@ -83,3 +83,104 @@ def test_read_wave_rejects_garbled_and_missing_files(tmp_path):
         records.read_wave(path)
     with pytest.raises(records.RecordError, match="no such file"):
         records.read_wave(tmp_path / "absent.dat")
+
+
+# F0 AGAINST THE TRIM CODE
+
+def ideal_trim(f0_code0=3.25e6, f0_code63=1.66e6):
+    """f0 of an array of equal units: 1/f0 linear in the code."""
+    codes = np.arange(64)
+    return list(1 / (1 / f0_code0 + codes * (1 / f0_code63 - 1 / f0_code0) / 63))
+
+
+def test_trim_record_of_an_ideal_array():
+    f0 = ideal_trim()
+    record = records.trim_record(f0, 2.3e6)
+    assert record["step_ratio"] == pytest.approx(1.0, abs=1e-9)
+    assert record["range_above_pct"] == pytest.approx(100 * (3.25 / 2.3 - 1))
+    assert record["range_below_pct"] == pytest.approx(100 * (1 - 1.66 / 2.3))
+    assert record["f0_code32_mhz"] == pytest.approx(f0[32] / 1e6)
+    # the code nearest 2.3 MHz, found by hand on 1/f0
+    code = round((1 / 2.3e6 - 1 / 3.25e6) / ((1 / 1.66e6 - 1 / 3.25e6) / 63))
+    assert record["code"] == code
+    assert record["error_pct"] == pytest.approx(100 * abs(f0[code] / 2.3e6 - 1))
+    # the first step is the largest, 1/f0 growing by the same amount at every code
+    assert record["largest_step_pct"] == pytest.approx(100 * (1 - f0[1] / f0[0]))
+
+
+def test_nearest_code_and_its_error():
+    assert records.nearest_code([3e6, 2.4e6, 2.25e6, 2e6], 2.3e6) == (2, pytest.approx(100 * 0.05 / 2.3))
+
+
+def test_trim_that_rises_with_the_code_fails():
+    f0 = ideal_trim()
+    f0[40], f0[41] = f0[41], f0[40]
+    with pytest.raises(records.RecordError, match="does not fall from code 40 to 41"):
+        records.largest_step(f0)
+
+
+def test_trim_with_a_code_missing_fails():
+    with pytest.raises(records.RecordError, match="63 codes"):
+        records.largest_step(ideal_trim()[:-1])
+
+
+def test_code_sweep_with_a_missing_code_fails(tmp_path, monkeypatch):
+    # The deck's output without its last code in the high range
+    def fake_run(deck, folder, params, record=None):
+        assert deck == "codes.sp"
+        s = 2j * np.pi * FREQ
+        for name, scale in (("low", 1), ("high", 2)):
+            for code, f0 in enumerate(ideal_trim()):
+                if name == "high" and code == 63:
+                    continue
+                h = bandpass(scale * f0, 1.0, s)
+                lines = "".join(f" {f:.8e}  {v.real:.8e}  {v.imag:.8e}\n" for f, v in zip(FREQ, h))
+                (folder / f"code_{name}_{code}.dat").write_text(lines)
+    monkeypatch.setattr(records, "model_run", fake_run)
+    with pytest.raises(records.biquad_fit.FitError, match="code_high_63.dat: no such file"):
+        records.code_sweep(tmp_path / "params.sp", tmp_path / "codes")
+
+
+def test_code_sweep_reads_every_code(tmp_path, monkeypatch):
+    def fake_run(deck, folder, params, record=None):
+        s = 2j * np.pi * FREQ
+        for name, scale in (("low", 1), ("high", 2)):
+            for code, f0 in enumerate(ideal_trim()):
+                h = bandpass(scale * f0, 1.0, s)
+                lines = "".join(f" {f:.8e}  {v.real:.8e}  {v.imag:.8e}\n" for f, v in zip(FREQ, h))
+                (folder / f"code_{name}_{code}.dat").write_text(lines)
+    monkeypatch.setattr(records, "model_run", fake_run)
+    f0 = records.code_sweep(tmp_path / "params.sp", tmp_path / "codes")
+    assert np.allclose(f0["low"], ideal_trim(), rtol=1e-3)
+    assert np.allclose(f0["high"], 2 * np.array(ideal_trim()), rtol=1e-3)
+
+
+def bandpass(f0, q, s):
+    w0 = 2 * np.pi * f0
+    return s * w0 / q / (s ** 2 + s * w0 / q + w0 ** 2)
+
+
+# THE TRIM PLOT FROM THE RECORDS' CSV
+
+def write_trim_csv(path, drop=None):
+    lines = ["corner,range,code,f0_mhz"]
+    for index in range(5):
+        for high in (0, 1):
+            for code, f0 in enumerate(ideal_trim()):
+                if (index, high, code) != drop:
+                    lines.append(f"{index},{high},{code},{(1 + high) * f0 / 1e6:.5f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_trim_plot(tmp_path):
+    from tools import datasheet_plots as plots
+    write_trim_csv(tmp_path / "trim_f0.csv")
+    plots.trim_plot(tmp_path, tmp_path, "a test run")
+    assert 0 < (tmp_path / "trim_f0.png").stat().st_size < 100_000
+
+
+def test_trim_plot_with_a_code_missing_fails(tmp_path):
+    from tools import datasheet_plots as plots
+    write_trim_csv(tmp_path / "trim_f0.csv", drop=(2, 1, 17))
+    with pytest.raises(plots.PlotError, match="ss_hot, high range: expected codes 0 to 63"):
+        plots.read_trim(tmp_path)

@@ -6,6 +6,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -15,6 +16,10 @@ from datasheet_table import CORNERS, TableError, read_values  # noqa: E402
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:purple", "ff_cold": "tab:green", "ff_hot": "tab:red"}
 SIZE = (6.4, 3.6)
 DPI = 100
+TRIM_CODES = 64
+TRIM_TARGETS_MHZ = (2.3, 4.6)
+RECORDS_RUN = "the model's records of make records"
+PLOTS = ("bandpass", "modes", "startup", "thd", "trim")
 
 
 class PlotError(Exception):
@@ -124,6 +129,51 @@ def thd_plot(spec, records, out):
     save(figure, out / "thd_amplitude.png")
 
 
+def read_trim(records):
+    """f0 (MHz) at every code, by range and corner, from the records' trim_f0.csv."""
+    path = need(records / "trim_f0.csv")
+    data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    if data.shape[1] != 4:
+        raise PlotError(f"{path}: expected corner index, range, code and f0")
+    curves = {}
+    for high, name in enumerate(("low", "high")):
+        for index, corner in enumerate(CORNERS):
+            rows = data[(data[:, 0] == index) & (data[:, 1] == high)]
+            if len(rows) != TRIM_CODES or not np.array_equal(rows[:, 2], np.arange(TRIM_CODES)):
+                raise PlotError(f"{path}: {corner}, {name} range: expected codes 0 to {TRIM_CODES - 1} in order")
+            if not np.all(np.isfinite(rows[:, 3])) or np.any(rows[:, 3] <= 0):
+                raise PlotError(f"{path}: {corner}, {name} range: f0 must be positive")
+            curves[name, corner] = rows[:, 3]
+    return curves
+
+
+def trim_plot(records, out, run):
+    curves = read_trim(records)
+    codes = np.arange(TRIM_CODES)
+    figure, axis = plt.subplots(figsize=SIZE)
+    for (name, corner), f0 in curves.items():
+        axis.plot(codes, f0, "-" if name == "low" else "--", color=COLOURS[corner],
+                  label=corner if name == "low" else None, linewidth=1)
+    for target in TRIM_TARGETS_MHZ:
+        axis.axhline(target, color="grey", linewidth=0.8, linestyle=":")
+        axis.text(TRIM_CODES - 1, target, f"{target:g} MHz", fontsize=7, color="grey", ha="right", va="bottom")
+    axis.set_xlim(0, TRIM_CODES - 1)
+    axis.set_xticks(range(0, TRIM_CODES, 8))
+    axis.set_yscale("log")
+    axis.set_yticks([1.5, 2, 2.3, 3, 4, 4.6, 6, 8])
+    axis.get_yaxis().set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.get_yaxis().set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("band-pass f0 (MHz)")
+    axis.set_title("f0 against the trim code, low range (solid) and high range (dashed), model", fontsize=10)
+    axis.grid(True, which="major", linewidth=0.3)
+    axis.legend(fontsize=8, loc="upper right", ncol=5)
+    figure.text(0.01, 0.01, f"From {run}.", fontsize=7, color="dimgrey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out / "trim_f0.png", dpi=DPI)
+    plt.close(figure)
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
@@ -135,12 +185,21 @@ def main(argv=None):
     parser.add_argument("spec", type=Path, help="the run's spec folder, such as build/signoff/nosvdba/spec")
     parser.add_argument("records", type=Path, help="the records folder of make records")
     parser.add_argument("out", type=Path, help="folder for the PNG files")
+    parser.add_argument("--records-run", default=RECORDS_RUN,
+                        help="words that name the run of the records, for the trim plot's caption")
+    parser.add_argument("--only", nargs="+", choices=PLOTS, default=PLOTS, help="these plots alone")
     args = parser.parse_args(argv)
     try:
-        bandpass_plot(args.spec, args.out)
-        modes_plot(args.spec, args.out)
-        startup_plot(args.spec, args.out)
-        thd_plot(args.spec, args.records, args.out)
+        if "bandpass" in args.only:
+            bandpass_plot(args.spec, args.out)
+        if "modes" in args.only:
+            modes_plot(args.spec, args.out)
+        if "startup" in args.only:
+            startup_plot(args.spec, args.out)
+        if "thd" in args.only:
+            thd_plot(args.spec, args.records, args.out)
+        if "trim" in args.only:
+            trim_plot(args.records, args.out, args.records_run)
     except (PlotError, TableError, OSError, ValueError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

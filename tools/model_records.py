@@ -11,6 +11,7 @@ import biquad_fit  # noqa: E402
 from datasheet_table import CORNERS, TableError, margin, read_rows  # noqa: E402
 from datasheet_table import list_table as table  # noqa: E402
 from model_bench import DECKS, ModelError, ngspice, read_printed  # noqa: E402
+from trim_bench import CODES, TARGETS_HZ, nominal_step_ratio  # noqa: E402
 
 TEMPERATURES = [0, 27, 50, 85]
 AMPLITUDES_MVPP = [25, 50, 100, 150, 200, 250, 300, 400, 500, 600]
@@ -22,6 +23,8 @@ ROOT = Path(__file__).resolve().parents[1]
 ROW_FILES = [ROOT / "signoff" / "nosvdba.limits.toml", ROOT / "signoff" / "nosvdba.toml"]
 RECORD_ROWS = ["bp_f0_low", "bp_f0_high", "q_low", "q_high", "gain_low", "gain_high", "lp_gain", "hp_gain",
                "notch_depth", "notch_f", "f0_tempco"]
+RANGES = ("low", "high")
+TRIM_ROWS = [f"trim_{row}_{name}" for name in RANGES for row in ("error", "range_top", "range_bottom", "step")]
 
 
 class RecordError(Exception):
@@ -110,6 +113,28 @@ def one_percent_point(amplitudes, thd_db):
     return None
 
 
+def nearest_code(f0_by_code, target):
+    """The code whose f0 lies nearest TARGET, and its error in %."""
+    errors = [abs(f0 / target - 1) for f0 in f0_by_code]
+    code = int(np.argmin(errors))
+    return code, 100 * errors[code]
+
+
+def largest_step(f0_by_code):
+    """The largest change of f0 from one code to the next, in % of the lower code's f0.
+
+    f0 must fall with every step of the code, since every code adds a unit to both capacitors.
+    """
+    f0 = np.asarray(f0_by_code, dtype=float)
+    if len(f0) != CODES:
+        raise RecordError(f"f0 at {len(f0)} codes, expected {CODES}")
+    steps = f0[1:] / f0[:-1] - 1
+    rising = np.nonzero(steps >= 0)[0]
+    if len(rising):
+        raise RecordError(f"f0 does not fall from code {rising[0]} to {rising[0] + 1}")
+    return float(100 * np.max(-steps))
+
+
 def status(value, spec):
     return "missed" if margin(spec, value) < 0 else "met"
 
@@ -153,6 +178,25 @@ def thd_sweep(params, folder, f0_hz):
     return amplitudes, values
 
 
+def code_sweep(params, folder):
+    """f0 at every code in both ranges, from the codes deck."""
+    folder.mkdir(parents=True, exist_ok=True)
+    model_run("codes.sp", folder, params)
+    return {name: [biquad_fit.fit_file(folder / f"code_{name}_{code}.dat").f0_hz for code in range(CODES)]
+            for name in RANGES}
+
+
+def trim_record(f0_by_code, target):
+    """The trim's figures for one range from its f0 at every code."""
+    code, error = nearest_code(f0_by_code, target)
+    return {"f0_code0_mhz": f0_by_code[0] / 1e6, "f0_code32_mhz": f0_by_code[32] / 1e6,
+            "f0_code63_mhz": f0_by_code[CODES - 1] / 1e6,
+            "range_above_pct": 100 * (f0_by_code[0] / target - 1),
+            "range_below_pct": 100 * (1 - f0_by_code[CODES - 1] / target),
+            "code": code, "error_pct": error, "largest_step_pct": largest_step(f0_by_code),
+            "step_ratio": nominal_step_ratio(f0_by_code)}
+
+
 def step(params, folder):
     model_run("step.sp", folder, params)
     result = {}
@@ -172,10 +216,10 @@ def main(argv=None):
 
     try:
         rows_by_name = read_rows(ROW_FILES)
-        missing = [name for name in RECORD_ROWS if name not in rows_by_name]
+        missing = [name for name in RECORD_ROWS + TRIM_ROWS if name not in rows_by_name]
         if missing:
             raise RecordError(f"no row {', '.join(missing)} in {', '.join(map(str, ROW_FILES))}")
-        corner_modes, corner_thd, corner_steps, misses = {}, {}, {}, []
+        corner_modes, corner_thd, corner_steps, corner_codes, misses = {}, {}, {}, {}, []
         for corner in CORNERS:
             params = (args.params / f"{corner}.sp").resolve()
             if not params.is_file():
@@ -185,6 +229,7 @@ def main(argv=None):
             corner_modes[corner] = modes(params, folder)
             corner_thd[corner] = thd_sweep(params, folder, corner_modes[corner]["f0_low_mhz"] * 1e6)
             corner_steps[corner] = step(params, folder)
+            corner_codes[corner] = code_sweep(params, folder / "codes")
 
         temperature_fits = {}
         for temperature in TEMPERATURES:
@@ -203,6 +248,12 @@ def main(argv=None):
         for index, corner in enumerate(CORNERS):
             for amplitude, value in zip(*corner_thd[corner]):
                 handle.write(f"{index},{amplitude},{value:.3f}\n")
+    with open(work / "trim_f0.csv", "w") as handle:
+        handle.write("corner,range,code,f0_mhz\n")
+        for index, corner in enumerate(CORNERS):
+            for high, name in enumerate(RANGES):
+                for code, f0 in enumerate(corner_codes[corner][name]):
+                    handle.write(f"{index},{high},{code},{f0 / 1e6:.5f}\n")
 
     # FOUR MODES AT FIVE CORNERS
     rows = []
@@ -262,6 +313,38 @@ def main(argv=None):
     print(table(f"Response to a {1e3 * STEP_V:.0f} mV input step, low range (model)",
                 ["corner", "BP peak (mV)", "BP settling to 1% (ns)", "LP overshoot (%)", "LP settling to 1% (ns)"],
                 rows))
+
+    # F0 AGAINST THE TRIM CODE
+    try:
+        trims = {corner: {name: trim_record(corner_codes[corner][name], TARGETS_HZ[name]) for name in RANGES}
+                 for corner in CORNERS}
+    except (RecordError, ModelError) as error:
+        print(f"model_records: {error}", file=sys.stderr)
+        return 1
+    rows = []
+    for corner in CORNERS:
+        for name in RANGES:
+            r = trims[corner][name]
+            checks = [
+                ("range above", status(r["range_above_pct"], rows_by_name[f"trim_range_top_{name}"])),
+                ("range below", status(r["range_below_pct"], rows_by_name[f"trim_range_bottom_{name}"])),
+                ("trim error", status(r["error_pct"], rows_by_name[f"trim_error_{name}"])),
+                ("31 to 32 step", status(r["step_ratio"], rows_by_name[f"trim_step_{name}"])),
+            ]
+            missed = [check for check, verdict in checks if verdict == "missed"]
+            misses += [f"{corner} {name} range: {check}" for check in missed]
+            rows.append([corner, name, f"{r['f0_code0_mhz']:.3f}", f"{r['f0_code32_mhz']:.3f}",
+                         f"{r['f0_code63_mhz']:.3f}", f"{r['range_above_pct']:+.1f}", f"{r['range_below_pct']:+.1f}",
+                         str(r["code"]), f"{r['error_pct']:.2f}", f"{r['step_ratio']:.3f}",
+                         f"{r['largest_step_pct']:.2f}", ", ".join(missed) or "all met"])
+    print(table("The trim at the five corners, 2.3 MHz low range and 4.6 MHz high range targets (model)",
+                ["corner", "range", "f0 code 0 (MHz)", "f0 code 32 (MHz)", "f0 code 63 (MHz)",
+                 "code 0 above target (%)", "code 63 below target (%)", "nearest code", "its error (%)",
+                 "31 to 32 step over nominal", "largest step (%)", "rows"], rows))
+    rows = [[str(code)] + [f"{corner_codes[corner][name][code] / 1e6:.4f}" for name in RANGES for corner in CORNERS]
+            for code in range(CODES)]
+    print(table("f0 (MHz) against the trim code, low and high range (model)",
+                ["code"] + [f"{corner} {name}" for name in RANGES for corner in CORNERS], rows))
 
     # F0 AND Q AGAINST TEMPERATURE
     reference = temperature_fits[27]
