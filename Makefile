@@ -2,7 +2,7 @@ comma := ,
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main logic test crossings layout decoder flow model records plots datasheet
+.PHONY: setup main logic test crossings trim layout decoder flow model records plots datasheet
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -72,6 +72,23 @@ crossings:
 		cp build/signoff/crossings.sim.$$bench/spec/table.md build/crossings/$$bench.$$corner.md; \
 	done ) & done; wait
 	$(PYTHON) tools/crossings_table.py build/crossings --command '$(CROSSING_SIM)' > doc/crossings.rst
+
+# The trim bench at every corner and crossing and over 40 mismatch samples at the ends of f0, outside CI.
+# A run that misses a row is recorded too.
+TRIM_SIM = signoff sim -j $(TRIM_JOBS) --out build/trim/RUN signoff/crossings/nosvdba.toml trim
+TRIM_JOBS ?= 8
+
+trim: layout
+	@rm -rf build/trim && mkdir -p build/trim/tables
+	-$(subst RUN,corners,$(TRIM_SIM)) --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 > build/trim/corners.log 2>&1
+	-$(subst RUN,crossings,$(TRIM_SIM)) --corner ss_cold,ff_hot,ss_bcs,ff_wcs --at temp=0,85 --at vdd=1.08,1.32 --samples 0 \
+		> build/trim/crossings.log 2>&1
+	-$(subst RUN,mismatch,$(TRIM_SIM)) --samples 40 > build/trim/mismatch.log 2>&1
+	@for run in corners crossings mismatch; do cp build/trim/$$run/spec/table.md build/trim/tables/trim.$$run.md || exit 1; done
+	$(PYTHON) tools/crossings_table.py build/trim/tables --title Trim \
+		--intro "The trim bench ran at the five locked corners, at the crossings (ss and ff at 0 and 85 C and at 1.08 and 1.32 V, and each process against the opposite passives), and over 40 mismatch samples at ss_hot and ff_cold." \
+		--command '$(subst RUN,corners,$(TRIM_SIM)) --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0; $(subst RUN,crossings,$(TRIM_SIM)) --corner ss_cold,ff_hot,ss_bcs,ff_wcs --at temp=0,85 --at vdd=1.08,1.32 --samples 0; $(subst RUN,mismatch,$(TRIM_SIM)) --samples 40' \
+		> doc/trim.rst
 
 # Records from the Verilog-A model, too long for CI. The model bench fits the model at each corner and at
 # four temperatures of the typical corner, and tools/model_records.py runs its records from those fits.
