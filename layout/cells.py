@@ -82,6 +82,23 @@ def label(level, text, x, y):
     top.shapes(layer).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
 
+def stack(x, y, low, high):
+    """Vias from METAL[low] up to METAL[high] at one point, with a pad on each metal between them."""
+    for level in range(low, high):
+        via(level, x, y)
+        if level > low:
+            square(METAL[level], x, y, 0.42)
+
+
+def hwire(level, y, x0, x1, width=WIRE):
+    """A wire along x on METAL[level], reaching 0.2 um past both ends to cover their vias."""
+    rect(METAL[level], min(x0, x1) - 0.2, y - width / 2, max(x0, x1) + 0.2, y + width / 2)
+
+
+def vwire(level, x, y0, y1, width=WIRE):
+    rect(METAL[level], x - width / 2, min(y0, y1) - 0.2, x + width / 2, max(y0, y1) + 0.2)
+
+
 def pcell(name, **params):
     """A variant of one of the kit's PCells, with lengths in um."""
     values = {key: f'{snap(value):g}u' if isinstance(value, float) else str(value) for key, value in params.items()}
@@ -98,6 +115,37 @@ def place(cell, x, y, rotation=0):
 def boxes(cell, layer):
     return sorted({(box.left, box.bottom, box.right, box.top) for box in
                    (shape.dbbox() for shape in cell.shapes(layout.layer(*layer)).each())})
+
+
+def tie(kind, x0, y0, x1, y1):
+    """A substrate tie (kind n, for NMOS) or a well tie (kind p) over a rectangle, with its Metal1."""
+    place(pcell('ptap1' if kind == 'n' else 'ntap1', w=float(snap(x1 - x0)), l=float(snap(y1 - y0))), x0, y0)
+
+
+def narrow(kind, length, x, y, vertical=False):
+    """A kit nmos or pmos of one 0.15 um finger, whose ends are contact heads wider than the channel.
+
+    It lies along x from x with its channel on y, or stands along y from y with its channel on x.
+    The gate takes a contact on a poly tab beside the middle of the channel, above it or to its
+    right. Returns the two ends and the gate, each with a Via1 onto a Metal2 pad.
+    """
+    cell = pcell('nmos' if kind == 'n' else 'pmos', w=0.15, l=float(length), ng=1)
+    first, last, middle = 0.15, length + 0.59, 0.37 + length / 2  # from the cell's origin along the channel
+    if vertical:
+        place(cell, x + 0.15, y, rotation=1)
+        ends = [(x, y + first), (x, y + last)]
+        gate = (x + 0.51, y + middle)
+        rect(POLY, x + 0.1, gate[1] - 0.15, x + 0.66, gate[1] + 0.15)
+    else:
+        place(cell, x, y - 0.15)
+        ends = [(x + first, y), (x + last, y)]
+        gate = (x + middle, y + 0.51)
+        rect(POLY, gate[0] - 0.15, y + 0.1, gate[0] + 0.15, y + 0.66)
+    square(CONT, *gate, 0.16)
+    for point in ends + [gate]:
+        via(0, *point)
+        square(METAL[1], *point, 0.42)  # of the Metal2 minimum area where nothing else joins it
+    return [tuple(snap(value) for value in point) for point in ends + [gate]]
 
 
 # ELEMENTS OF A ROW

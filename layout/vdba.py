@@ -1,6 +1,7 @@
 import sys
 
-from cells import METAL, PITCH, VIAS, WIRE, Row, label, pcell, place, rect, snap, square, start, via, write
+from cells import (METAL, NWELL, PITCH, VIAS, WIRE, Row, Transistor, hwire, label, narrow, pcell, place, rect, snap,
+                   square, stack, start, tie, via, vwire, write)
 
 # DEVICE SIZES
 # w and l in um as in the schematic, ng fingers
@@ -63,10 +64,25 @@ SIZES = {
     'XBUF/XM7': (88, 2, 22),
     'XBUF/XR1': (1, 10),
     'XBUF/XC1': (14.5, 14.5),
-    'XC1': (40.8, 40.8),
-    'XC2': (40.8, 40.8),
-    'XC3': (40.8, 40.8),
-    'XC4': (40.8, 40.8),
+    **{f'XCF{n}': (33.28, 33.28) for n in range(1, 5)},
+    'XCU': (8.3, 8.3),  # every unit of the trim plates
+    'XSN5': (44, 0.3, 8),
+    'XSP5': (44, 0.3, 8),
+    'XSN4': (22, 0.3, 4),
+    'XSP4': (22, 0.3, 4),
+    'XSN3': (11, 0.3, 2),
+    'XSP3': (11, 0.3, 2),
+    'XSN2': (5.5, 0.3, 1),
+    'XSP2': (5.5, 0.3, 1),
+    'XSN1': (2.75, 0.3, 1),
+    'XSP1': (2.75, 0.3, 1),
+    'XSN0': (1.4, 0.3, 1),
+    'XSP0': (1.4, 0.3, 1),
+    **{f'XGN{bit}': (0.15, 20, 1) for bit in range(6)},
+    **{f'XGP{bit}': (0.15, 40, 1) for bit in range(6)},
+    **{f'XK{bit}': (0.15, 2, 1) for bit in range(6)},
+    'XKR': (9, 2, 2),
+    'XKI': (0.15, 20, 1),
 }
 
 # CONNECTIONS
@@ -128,12 +144,22 @@ MOS = {
     'XBUF/XM4': ('p', 'x', 'd1', 'vdd'),
     'XBUF/XM6': ('p', 'w', 'x', 'vdd'),
     'XBUF/XM7': ('n', 'w', 'vbb', 'vss'),
+    **{f'XSN{bit}': ('n', f'b{bit}', f'gn{bit}', 'cb') for bit in range(6)},
+    **{f'XSP{bit}': ('p', f'b{bit}', f'gp{bit}', 'cb') for bit in range(6)},
+    **{f'XGN{bit}': ('p', f'gn{bit}', 'vss', f't{bit}') for bit in range(6)},
+    **{f'XGP{bit}': ('n', f'gp{bit}', 'vdd', f't{bit}_n') for bit in range(6)},
+    **{f'XK{bit}': ('p', f'b{bit}', 'vk', 'cb') for bit in range(6)},
+    'XKR': ('p', 'vk', 'vk', 'cb'),
+    'XKI': ('n', 'vk', 'vbn', 'vss'),
 }
 RESISTOR = ('XBUF/XR1', 'x', 'rc')
 COMPENSATION = ('XBUF/XC1', 'rc', 'w')  # top plate, bottom plate
-INTEGRATOR = ('XC1', 'XC2', 'XC3', 'XC4')  # top plates on z, bottom plates on cb
-PORTS = ('p', 'n', 'z', 'w', 'ws', 'cb', 'rng', 'rng_n', 'vbn', 'vbb', 'vdd', 'vss')
-PROBES = ('sa', 'mta1', 'mta2')  # inner nets that the ota bench reads, labelled to keep their names in extraction
+BITS = range(5, -1, -1)
+PORTS = ('p', 'n', 'z', 'w', 'ws', 'cb', 'rng', 'rng_n', *(f't{bit}' for bit in BITS), *(f't{bit}_n' for bit in BITS),
+         'vbn', 'vbb', 'vdd', 'vss')
+# inner nets that the benches read, labelled to keep their names in extraction: the tail's for the ota
+# bench, and the trim's plate nodes, switch gates and keeper gate
+PROBES = ('sa', 'mta1', 'mta2', *(f'b{bit}' for bit in BITS), *(f'gn{bit}' for bit in BITS), *(f'gp{bit}' for bit in BITS), 'vk')
 
 # PLACEMENT
 # Rows from the bottom up, left of the spines and right of them under the plates. NAME:k/n is
@@ -222,25 +248,229 @@ for row in rows:
     row.wire(taps)
 
 # INTEGRATING CAPACITOR
-width, length = SIZES[INTEGRATOR[0]]
-plates = snap(width + 1.2)  # Metal5 of neighbouring plates abuts
-cap_x, cap_y = beside + 0.6, y + 0.6
-for n, name in enumerate(INTEGRATOR):
-    cell = pcell('cmim', w=float(SIZES[name][0]), l=float(SIZES[name][1]))
-    place(cell, cap_x + plates * (n % 2), cap_y + plates * (n // 2))
-# The top plates sit closer than the TopMetal1 space, so one plate covers all four.
-rect(METAL[5], cap_x + 0.07, cap_y + 0.07, cap_x + plates + width - 0.07, cap_y + plates + length - 0.07)
-z_rows = [row.tracks['z'] for row in rows if 'z' in row.tracks]
-z_tap = snap(min(max(sum(z_rows) / len(z_rows), cap_y + 2.0), cap_y + plates + length - 2.0))
-rect(METAL[5], spines['z'] - 0.7, z_tap - 1.0, cap_x + 0.5, z_tap + 1.0)
+# Above the rows: the fixed part as a 2 by 2 square on the left, the trim plates in an 8 column
+# array on the right, and their switches and keepers between the two. One TopMetal1 sheet covers
+# each group of top plates, and a strip along the bottom of the switches joins both sheets to the z
+# spine, which rises between them. The switches stand by the array's edge with their keepers on
+# their left, and the keepers' digital ends face the top of the cell, away from the z strip.
+UNIT = snap(SIZES['XCU'][0] + 1.2)  # Metal5 of neighbouring units abuts
+PLATE = snap(SIZES['XCF1'][0] + 1.2)
+GROUP_GAP = 0.8  # Metal5 space between the bottom plates of two bits, over the 0.6 um of M5.f
+# array rows from the bottom, each as (bit, units) from the left; the last row leaves one slot empty
+ARRAY = [[(5, 8)]] * 4 + [[(4, 8)]] * 2 + [[(3, 8)]] + [[(0, 1), (1, 2), (2, 4)]]
+base = snap(max(y, sum(row.height for row in left)) + 2.2)  # bottom of every bottom plate
+right_edge = beside + max(row.width for row in right)
+array_x = snap(right_edge - 8 * UNIT)
+fixed_x = 0.0
+
+for n in range(4):
+    place(pcell('cmim', w=float(SIZES[f'XCF{n + 1}'][0]), l=float(SIZES[f'XCF{n + 1}'][1])),
+          fixed_x + 0.6 + PLATE * (n % 2), base + 0.6 + PLATE * (n // 2))
+fixed_right = snap(fixed_x + 2 * PLATE)
+rect(METAL[5], fixed_x + 0.67, base + 0.67, fixed_right - 0.67, base + 2 * PLATE - 0.67)
+label(4, 'cb', fixed_right - 0.3, base + PLATE)
+
+# Each bit's bottom plate: its Metal5 rectangles, from which the switch's tap is taken at the left edge
+unit = pcell('cmim', w=float(SIZES['XCU'][0]), l=float(SIZES['XCU'][1]))
+plates = {}
+row_y = base
+for number, groups in enumerate(ARRAY):
+    x = array_x
+    for bit, count in groups:
+        for column in range(count):
+            place(unit, x + UNIT * column + 0.6, row_y + 0.6)
+        plates.setdefault(bit, []).append((x, row_y, x + UNIT * count, row_y + UNIT))
+        x = snap(x + UNIT * count + GROUP_GAP)
+    follows = ARRAY[number + 1][0][0] if number + 1 < len(ARRAY) else None
+    row_y = snap(row_y + UNIT + (GROUP_GAP if follows != groups[-1][0] else 0.0))
+array_top = snap(row_y)
+rect(METAL[5], array_x + 0.67, base + 0.67, array_x + 8 * UNIT - 0.67, array_top - 0.67)
+
+# the z strip, which enters both sheets through the side of their bottom plates
+z_tap = snap(base + 2.6)
+rect(METAL[5], fixed_right - 1.1, z_tap - 1.0, array_x + 1.1, z_tap + 1.0)
 square(METAL[4], spines['z'], z_tap, 0.62)
 square(VIAS[4], spines['z'], z_tap, 0.42)
-label(4, 'cb', cap_x - 0.3, cap_y + width / 2)
+
+# TRIM SWITCHES
+# Bands from the bottom, each the device row's height above the plates' bottom. A band holds the
+# bit's NMOS and PMOS switch side by side, their drain straps joined on the plate node and their
+# source straps on cb, and the bit's plate keeper below them. The gates leave on Metal4 to the
+# left, gn on the level of the gate strap and gp one pitch above it. The replica XKR takes the
+# lowest band.
+BANDS = [(5, 16.0), (4, 36.0), (3, 52.0), (2, 59.4), (1, 66.8), (0, 71.45)]
+REPLICA = 9.0
+LINES = {'vss': 4.6, 'vdd': 5.6, 'vbn': 6.6, 'vk': 7.4}  # Metal4 lines under the bands
+lines = {net: snap(base + height) for net, height in LINES.items()}
+well_tie = snap(array_x - 3.2)  # the switches' well tie, between them and the array
+keeper_x = snap(well_tie - 1.0 - 2.74)
+vk_x = snap(keeper_x + 1.37)
+p_x = snap(keeper_x - 1.0 - 5.74)
+n_x = snap(p_x - 1.6 - 5.74)
+substrate_tie = snap(n_x - 1.6)
+cb_x = snap(substrate_tie - 0.8)
+gate_levels = {}  # net to the Metal4 level at which the switch takes it, and the x it ends at
+
+
+TAPS = {3: 59.2, 2: 70.5}  # plate taps above the plates' bottom for the bits whose drain strap misses the plate
+
+
+def plate_tap(bit, height):
+    """The bit's tap into its bottom plate, at the left edge of its leftmost rectangle that spans the
+    height, inside the Metal5 margin of the unit."""
+    height = snap(base + TAPS[bit]) if bit in TAPS else height
+    x0 = min(x0 for x0, y0, x1, y1 in plates[bit] if y0 + 0.4 <= height <= y1 - 0.4)
+    return snap(x0 + 0.3), height
+
+
+jogs = {}
+bands = [('XKR', None, REPLICA)] + [(f'XSN{bit}', f'XSP{bit}', height) for bit, height in BANDS]
+for first, second, height in bands:
+    y = snap(base + height)
+    devices = [(first, n_x if second else p_x)] + ([(second, p_x)] if second else [])
+    drawn = []
+    for name, x in devices:
+        device = Transistor(name, MOS[name][0], MOS[name][1:], *SIZES[name])
+        device.draw(x, y)
+        drawn.append((device, x))
+    h = drawn[0][0].height
+    source, drain, gate = snap(y + min(0.24, h - 0.75)), snap(y + h - 0.24), snap(y + h + 0.33)
+    last = drawn[-1][1] + drawn[-1][0].width
+    if first == 'XKR':
+        # source on cb, drain and gate on vk
+        hwire(1, source, cb_x, p_x, 0.28)
+        via(1, cb_x, source)
+        for level in (drain, gate):
+            hwire(1, level, last, vk_x, 0.28 if level == drain else WIRE)
+            via(1, vk_x, level)
+        continue
+    bit = int(first[3:])
+
+    # the plate keeper below the band, its ends on cb and the plate node and its gate on vk
+    keeper = narrow('p', SIZES[f'XK{bit}'][1], keeper_x, y - 1.05)
+    hwire(1, source, cb_x, keeper[0][0], 0.28)
+    via(1, cb_x, source)
+    vwire(1, keeper[0][0], keeper[0][1], source)
+    vwire(1, keeper[1][0], keeper[1][1], drain)
+    via(1, vk_x, keeper[2][1])
+
+    # drain strap to the array, up to the plate through a jog where the strap misses it
+    x_tap, y_tap = plate_tap(bit, drain)
+    jog = snap(array_x - 1.0 - (0.8 * len(jogs) + 0.8 if abs(y_tap - drain) > 0.01 else 0.0))
+    if abs(y_tap - drain) > 0.01:
+        jogs[bit] = jog
+    hwire(1, drain, n_x, jog, 0.28)
+    via(1, jog, drain)
+    square(METAL[2], jog, drain, 0.42)
+    vwire(2, jog, drain, y_tap)
+    via(2, jog, y_tap)
+    hwire(3, y_tap, jog, x_tap)
+    via(3, x_tap, y_tap)
+    label(3, f'b{bit}', jog, y_tap)
+
+    # gates: gn onto the NMOS gate strap, gp over the NMOS onto the PMOS gate strap
+    gn_x, gp_x = snap(n_x + 1.2), snap(p_x + 1.2)
+    stack(gn_x, gate, 1, 3)
+    via(1, gp_x, gate)
+    vwire(2, gp_x, gate, gate + 0.77)
+    via(2, gp_x, gate + 0.77)
+    gate_levels[f'gn{bit}'] = (gate, gn_x)
+    gate_levels[f'gp{bit}'] = (snap(gate + 0.77), gp_x)
+
+top_band = snap(base + BANDS[-1][1] + SIZES['XSN0'][0] + 0.48)
+vwire(2, cb_x, base + REPLICA + 0.24, base + BANDS[-1][1] + 0.24, 0.5)
+vwire(2, vk_x, lines['vk'], base + BANDS[-1][1] - 0.54)
+label(3, 'vk', vk_x, lines['vk'])
+tie('n', substrate_tie, base + 4.2, substrate_tie + 1.0, top_band)
+stack(substrate_tie + 0.5, lines['vss'], 0, 3)
+tie('p', well_tie, base + 5.1, well_tie + 1.0, top_band - 0.2)
+stack(well_tie + 0.5, lines['vdd'], 0, 3)
+rect(NWELL, p_x - 0.6, base + 4.8, well_tie + 1.4, top_band + 0.4)
+
+# cb reaches the fixed part's bottom plate on a Metal5 strip between the lowest two bands
+cb_strip = snap(base + 28.0)
+stack(cb_x, cb_strip, 2, 4)
+hwire(4, cb_strip, cb_x, fixed_right - 0.5, 2.0)
+
+# SWITCH GATE KEEPERS
+# Two banks of standing keepers left of the switches, their drains at the bottom and their digital
+# sources at the top, where the trim lines leave the cell. Each drain rises or falls on Metal3 to
+# its gate's Metal4 level, which runs to the right over the other banks. The XGP bank's gates take
+# vdd and the XGN bank's vss, each on a Metal2 bar across its gate tabs.
+keeper_top = snap(array_top - 0.7)  # the digital ends
+cell_top = snap(array_top + 0.4)
+banks = [('XGP', 'gp', snap(fixed_right + 3.55), 'vdd'), ('XGN', 'gn', snap(fixed_right + 14.55), 'vss')]
+bars = {}
+for prefix, gate_net, x0, bar_net in banks:
+    length = SIZES[f'{prefix}0'][1]
+    bottom = snap(keeper_top - length - 0.59)
+    bar = []
+    for n, bit in enumerate(BITS):
+        x = snap(x0 + 1.2 * n)
+        drain, digital, gate = narrow(MOS[f'{prefix}{bit}'][0], length, x, bottom, vertical=True)
+        level, end = gate_levels[f'{gate_net}{bit}']
+        via(1, *drain)
+        vwire(2, x, drain[1], level)
+        via(2, x, level)
+        hwire(3, level, x, end)
+        label(3, f'{gate_net}{bit}', end, level)
+        via(1, *digital)
+        vwire(2, x, digital[1], cell_top - 0.2)
+        label(2, MOS[f'{prefix}{bit}'][3], x, cell_top - 0.2)
+        bar.append(gate)
+    bars[prefix] = bar
+
+# XGP bank: NMOS in the substrate, its tie on its left; the bar runs right to the XGN well tie and vdd
+ground_tie = snap(fixed_right + 1.35)
+tie('n', ground_tie, base + 4.2, ground_tie + 1.0, cell_top - 0.4)
+stack(ground_tie + 0.5, lines['vss'], 0, 3)
+xgn_x = banks[1][2]
+xgn_bottom = snap(keeper_top - SIZES['XGN0'][1] - 0.59)
+xgn_tie = snap(xgn_x - 2.2)
+tie('p', xgn_tie, xgn_bottom - 0.4, xgn_tie + 1.0, keeper_top + 0.2)
+rect(NWELL, xgn_tie - 0.5, xgn_bottom - 0.9, snap(xgn_x + 1.2 * 5 + 1.3), keeper_top + 0.6)
+vdd_drop = snap(xgn_tie + 0.5)
+bar_y = bars['XGP'][0][1]
+hwire(1, bar_y, bars['XGP'][0][0], vdd_drop)
+stack(vdd_drop, bar_y, 0, 2)
+vwire(2, vdd_drop, bar_y, lines['vdd'])
+via(2, vdd_drop, lines['vdd'])
+vss_drop = snap(xgn_x + 1.2 * 5 + 2.5)
+bar_y = bars['XGN'][0][1]
+hwire(1, bar_y, bars['XGN'][0][0], vss_drop)
+via(1, vss_drop, bar_y)
+vwire(2, vss_drop, bar_y, lines['vss'])
+via(2, vss_drop, lines['vss'])
+
+# XKI, the replica's sink, standing below the XGP bank: drain on vk, gate on vbn, source to the tie
+sink_x = snap(ground_tie + 4.7)
+drain, source, gate = narrow('n', SIZES['XKI'][1], sink_x, base + 8.5, vertical=True)
+via(1, *drain)
+vwire(2, sink_x, drain[1], lines['vk'])
+via(2, sink_x, lines['vk'])
+hwire(3, lines['vk'], sink_x, vk_x)
+via(2, vk_x, lines['vk'])
+hwire(1, source[1], ground_tie + 0.5, sink_x)
+via(0, ground_tie + 0.5, source[1])
+vbn_drop = snap(gate[0] + 1.2)
+hwire(1, gate[1], gate[0], vbn_drop)
+via(1, vbn_drop, gate[1])
+vwire(2, vbn_drop, gate[1], lines['vbn'])
+via(2, vbn_drop, lines['vbn'])
+hwire(3, lines['vbn'], vbn_drop, spines['vbn'])
+via(2, spines['vbn'], lines['vbn'])
+
+# supply lines from the spines
+hwire(3, lines['vss'], ground_tie + 0.5, spines['vss'])
+via(2, spines['vss'], lines['vss'])
+hwire(3, lines['vdd'], vdd_drop, well_tie + 0.5)
+via(3, spines['vdd'], lines['vdd'])
+RISERS = {'vss': lines['vss'], 'vbn': lines['vbn'], 'vdd': lines['vdd'], 'z': z_tap}  # spines that rise to the trim
 
 # SPINES AND LABELS
 for net, x in spines.items():
     level = 2 if net in shared else 4
-    heights = [row.tracks[net] for row in rows if net in row.tracks] + ([z_tap] if net == 'z' else [])
+    heights = [row.tracks[net] for row in rows if net in row.tracks] + ([RISERS[net]] if net in RISERS else [])
     rect(METAL[level], x - WIRE / 2, min(heights) - 0.2, x + WIRE / 2, max(min(heights) + 1.0, max(heights)) + 0.2)
     if net in PORTS or net in PROBES:
         label(level, net, x, max(heights))
