@@ -160,6 +160,7 @@ def trim_plot(records, out, run):
     axis.set_xlim(0, TRIM_CODES - 1)
     axis.set_xticks(range(0, TRIM_CODES, 8))
     axis.set_yscale("log")
+    axis.set_ylim(1.2, 12)
     axis.set_yticks([1.5, 2, 2.3, 3, 4, 4.6, 6, 8])
     axis.get_yaxis().set_major_formatter(matplotlib.ticker.ScalarFormatter())
     axis.get_yaxis().set_minor_formatter(matplotlib.ticker.NullFormatter())

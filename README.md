@@ -104,37 +104,80 @@ The filter has a behavioural model in model/, compiled by OpenVAF (`make model` 
 
 | module | ports | equations |
 |---|---|---|
-| vdba | p n z w cb | Iz = imax tanh(gm Vd / imax) (1 + kcm (Vcm,in - vcm)), where Vd is V(p, n) behind a single mirror pole fg and Vcm,in the mean of V(p) and V(n). z has a conductance gz to vcm and a capacitance cz besides the capacitor c to cb, and p and n carry cin each. W follows a (Vz - vcm) + vcm through a pole pair (fb, qb) |
+| vdba | p n z w cb | Iz = imax tanh(gm Vd / imax) (1 + kcm (Vcm,in - vcm)), where Vd is V(p, n) behind a single mirror pole fg and Vcm,in the mean of V(p) and V(n). z has a conductance gz to vcm and a capacitance cz besides the trim array, and p and n carry cin each. W follows a (Vz - vcm) + vcm through a pole pair (fb, qb). The array takes the trim as the parameter code (0 to 63): C(code) = cfix + cu code from z to cb, the closed plates through their switches' resistance tsw / (cu code); the open plates, cu (63 - code), end on a node with cbu (63 - code) + cbg m to ground and gk m to cb, m being the number of open groups (clear bits) |
 | driver | in out | Vout = gain Vin - (rout + s lout) Iout, the plate driver's output impedance below its unity-gain frequency |
 | tgate | a b on | ron while on is above vth, roff below |
 
-The `model` bench of signoff/nosvdba.toml fits the model at each corner. tools/model_bench.py runs three block decks in benches/model on the extracted vdba and bias and the schematic buffer and switch, writes what they give to model_params.sp in the run folder, and then fits the band-pass of the model (benches/model/filter.sp) and of the transistors (benches/model/bandpass.sp) with tools/biquad_fit.py.
+The array's parameters are the fixed part cfix, the unit plate cu, the Ron C of a closed group tsw (the switches are scaled with their plates, so it is the same for every group), the open groups' bottom-node capacitance to ground, cbu a unit and cbg a group, and the keeper conductance of an open group gk. An open group's plates and its bottom node in series load z, and its keeper's loss reaches z through its plates, so both follow the code. The model stays continuous in time: the code is a parameter, set on the model card.
 
-- vdba.sp holds both cells as they are wired in the filter, with z1 and z2 held by sources, so each buffer is measured in its real load. A DC sweep at x1 gives the tail current (imax). An AC run driven at x1 gives gm, the mirror pole and cin, and one driven at both z nodes gives gz, c, cz, a and the two buffers' pole pairs. A last AC run with both inputs of the first cell at 0.53 V gives gm at the common-mode trough, and kcm from it.
+The `model` bench of signoff/nosvdba.toml fits the model at each corner. tools/model_bench.py runs three block decks in benches/model on the extracted vdba and bias and the schematic buffer and switch, writes what they give to model_params.sp in the run folder, and then fits the band-pass of the model (benches/model/filter.sp) and of the transistors (benches/model/bandpass.sp) with tools/biquad_fit.py, at codes 32, 0 and 63 in both ranges.
+
+- vdba.sp holds both cells as they are wired in the filter, with z1 and z2 held by sources, so each buffer is measured in its real load. The trim lines come from a kit buffer and inverter on each of the sources Vcode5..Vcode0, at code 32 unless altered. A DC sweep at x1 gives the tail current (imax). An AC run driven at x1 gives gm, the mirror pole and cin, and one driven at both z nodes gives gz, cz, a and the two buffers' pole pairs. In the low range two more runs driven at z at codes 0 and 63 give, with the one at 32, the trim array from the cell's own terminals: the capacitance into cb at codes 0 and 63 gives cfix and cu; the real part of cb's current, fitted as G + K w^2 from 1 to 10 MHz, gives the keepers (G at codes 0 and 32, with six and five groups open) and tsw (K at codes 32 and 63); and z's shunt beyond its code-63 value gives the open groups' series parasitic at codes 0 and 32, from which cbu and cbg follow. gz is z's shunt conductance at 10 kHz, without the keepers, which reach cb, and cz its shunt capacitance without the open groups, which the model adds at its own code. A last AC run with both inputs of the first cell at 0.53 V gives gm at the common-mode trough, and kcm from it.
 - driver.sp reads the plate driver's gain and its output impedance at 4.6 MHz, as rout plus the inductance lout.
 - switch.sp reads the transmission gate's on-resistance at vcm.
+- bandpass.sp sets the code as benches/trim/bandpass.sp does, through kit buffers from sources that alter changes without a reset; filter.sp changes it with altermod on both model cards.
+
+A buffer whose response from 1 to 50 MHz has no second-order lag (the lightly loaded first buffer on the schematic, which is a pole near 100 MHz with a zero above it) is fitted as two real poles 100 times apart that keep its first-order lag, where the bench used to stop.
 
 The lags matter. Without the mirror pole and the buffer poles the model reads f0 2.3% low in the low range and 4.0% low in the high range at tt, because lag in the damping path raises f0.
 
-The model against the transistors, from `signoff sim -j 5 signoff/nosvdba.toml model --samples 0` at the five corners in `make records` on the committed circuits (both VDBAs and the bias extracted, the rest from schematics):
+The model against the transistors, from the model bench at the five corners in the steps of `make records` (`signoff sim -j 1 signoff/nosvdba.toml model --samples 0`, one corner at a time) on commit 4b6b6c2, branch model-trim with main merged: both VDBAs are the drawn cell with its trim array, extracted, as is the bias; the rest is simulated from schematics. Separate runs of tt, ss_hot and ff_cold gave the same figures. At code 32:
 
 | corner | transistors f0 low (MHz) | model f0 low (MHz) | error (%) | transistors f0 high (MHz) | model f0 high (MHz) | error (%) |
 |---|---|---|---|---|---|---|
-| tt | 2.1845 | 2.1846 | 0.005 | 4.3964 | 4.3973 | 0.019 |
-| ss_cold | 1.8071 | 1.8076 | 0.030 | 3.6359 | 3.6378 | 0.053 |
-| ss_hot | 1.7275 | 1.7271 | 0.026 | 3.4732 | 3.4754 | 0.063 |
-| ff_cold | 2.7582 | 2.7576 | 0.023 | 5.5533 | 5.5516 | 0.029 |
-| ff_hot | 2.5764 | 2.5780 | 0.063 | 5.1868 | 5.1914 | 0.089 |
+| tt | 2.1541 | 2.1548 | 0.032 | 4.3346 | 4.3351 | 0.013 |
+| ss_cold | 1.7817 | 1.7836 | 0.107 | 3.5808 | 3.5837 | 0.081 |
+| ss_hot | 1.7043 | 1.7046 | 0.018 | 3.4240 | 3.4267 | 0.078 |
+| ff_cold | 2.7167 | 2.7170 | 0.009 | 5.4702 | 5.4682 | 0.037 |
+| ff_hot | 2.5372 | 2.5396 | 0.092 | 5.1082 | 5.1123 | 0.081 |
+
+At codes 0 and 63 (rows model_f0_code0, model_f0_code63, model_f0_code0_high and model_f0_code63_high, at most 5% at every corner):
+
+| corner | code | transistors f0 low (MHz) | model f0 low (MHz) | error (%) | transistors f0 high (MHz) | model f0 high (MHz) | error (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 3.1792 | 3.1779 | 0.042 | 6.4101 | 6.4014 | 0.136 |
+| tt | 63 | 1.6438 | 1.6441 | 0.017 | 3.3031 | 3.3035 | 0.012 |
+| ss_cold | 0 | 2.6376 | 2.6376 | 0.001 | 5.3160 | 5.3145 | 0.028 |
+| ss_cold | 63 | 1.3580 | 1.3596 | 0.114 | 2.7241 | 2.7269 | 0.103 |
+| ss_hot | 0 | 2.5198 | 2.5177 | 0.084 | 5.0749 | 5.0744 | 0.009 |
+| ss_hot | 63 | 1.2996 | 1.3000 | 0.033 | 2.6068 | 2.6090 | 0.083 |
+| ff_cold | 0 | 4.0030 | 3.9990 | 0.100 | 8.0706 | 8.0500 | 0.255 |
+| ff_cold | 63 | 2.0744 | 2.0742 | 0.007 | 4.1718 | 4.1714 | 0.009 |
+| ff_hot | 0 | 3.7350 | 3.7352 | 0.005 | 7.5283 | 7.5223 | 0.079 |
+| ff_hot | 63 | 1.9383 | 1.9398 | 0.076 | 3.8980 | 3.9011 | 0.079 |
 
 | corner | gm low (uA/V) | gm high (uA/V) | imax low (uA) | Rz low (Mohm) | cz (fF) | cin (fF) | mirror pole (MHz) | a | output buffer fb (MHz) | driver Zout at 4.6 MHz (ohm) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 139.0 | 278.1 | 23.8 | 1.68 | 169 | 212 | 79 | 0.9988 | 151 | 33.0 |
-| ss_cold | 126.3 | 252.6 | 18.6 | 1.94 | 170 | 206 | 72 | 0.9984 | 134 | 41.9 |
-| ss_hot | 120.8 | 241.7 | 24.7 | 1.41 | 177 | 213 | 73 | 0.9980 | 145 | 43.3 |
-| ff_cold | 158.2 | 316.5 | 24.9 | 1.77 | 167 | 215 | 86 | 0.9993 | 166 | 25.0 |
-| ff_hot | 148.1 | 296.1 | 32.8 | 1.28 | 173 | 226 | 80 | 0.9991 | 175 | 26.8 |
+| tt | 139.0 | 278.1 | 23.8 | 1.68 | 187 | 212 | 79 | 0.9988 | 151 | 33.0 |
+| ss_cold | 126.3 | 252.6 | 18.6 | 1.94 | 189 | 206 | 72 | 0.9984 | 134 | 41.9 |
+| ss_hot | 120.8 | 241.7 | 24.7 | 1.41 | 196 | 213 | 73 | 0.9980 | 145 | 43.3 |
+| ff_cold | 158.2 | 316.5 | 24.9 | 1.78 | 185 | 215 | 86 | 0.9993 | 166 | 25.0 |
+| ff_hot | 148.1 | 296.2 | 32.8 | 1.28 | 191 | 226 | 80 | 0.9991 | 175 | 26.8 |
 
-The bench takes about a minute a corner on one core. The planted fault that halves OTA A's PMOS output mirror moves the model's low-range f0 to 1.358 MHz at ss_cold and 1.291 MHz at ss_hot (signoff sim on a patched copy, run before the bias cell was drawn), below the specification's 1.61 MHz, and its [[fault]] entry holds the model's f0 to that window.
+The trim array as the bench reads it (C at code 32 is the capacitor measured there; the open groups' parasitic is their shunt on z):
+
+| corner | cfix (pF) | cu (fF) | C at code 32 (pF) | tsw (ps) | cbu (fF) | cbg (fF) | 1/gk (Mohm) | open groups on z, code 0 (fF) | code 32 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.717 | 105.1 | 10.082 | 316 | 1.62 | 3.92 | 68 | 123 | 68 |
+| ss_cold | 7.381 | 115.2 | 11.070 | 1356 | 1.64 | 3.97 | 179 | 125 | 69 |
+| ss_hot | 7.383 | 115.3 | 11.076 | 951 | 1.68 | 3.99 | 156 | 127 | 70 |
+| ff_cold | 6.053 | 94.7 | 9.087 | 145 | 1.59 | 3.91 | 13 | 121 | 67 |
+| ff_hot | 6.054 | 94.8 | 9.089 | 180 | 1.61 | 3.91 | 21 | 122 | 68 |
+
+On the same extracted cells, the bench before the trim entered the model (main at 260ec7a, which carried the measured code-32 capacitor as c) read f0 0.065% and 0.100% off at tt, 0.139% and 0.311% at ss_hot and 0.026% and 0.035% at ff_cold (low and high range). On the schematic vdba (`--schematic`, before main had the drawn trim array) the bench now reads at most 0.16% at code 32 and 0.19% at codes 0 and 63 over tt, ss_hot and ff_cold.
+
+The bench runs six band-pass operating points of the whole filter (two ranges at three codes) and nine of the two VDBAs, each with gmin stepping, so it costs more than it did. Wall time a corner with `signoff sim -j 1` (ngspice's two threads), on a machine shared with other work:
+
+| vdba | bench | tt (s) | ss_hot (s) | ff_cold (s) |
+|---|---|---|---|---|
+| extracted | before (main 260ec7a) | 55 | 53 | 53 |
+| extracted | with the trim | 98 | 93 | 111 |
+| schematic | before (with the buffer fit above, without which tt and ss_hot stop) | 16 | 15 | 14 |
+| schematic | with the trim | 23 | 23 | 26 |
+
+make records adds f0 at every code from 0 to 63 in both ranges at the five corners (benches/model/codes.sp, from each corner's fitted parameters), a table of the trim at each corner against the trim rows, and trim_f0.csv, which tools/datasheet_plots.py draws as doc/trim_f0.png.
+
+The planted fault that halves OTA A's PMOS output mirror moves the model's low-range f0 to 1.277 MHz at ss_hot (signoff sim on a patched copy of commit 4b6b6c2, extracted), below the specification's 1.61 MHz, and its [[fault]] entry holds the model's f0 to that window. The patch needs no change for the trim model.
 
 ## Results
 
