@@ -300,7 +300,7 @@ square(VIAS[4], spines['z'], z_tap, 0.42)
 # lowest band.
 BANDS = [(5, 16.0), (4, 36.0), (3, 52.0), (2, 59.4), (1, 66.8), (0, 71.45)]
 REPLICA = 9.0
-LINES = {'vss': 4.6, 'vdd': 5.6, 'vbn': 6.6, 'vk': 7.4}  # Metal4 lines under the bands
+LINES = {'vss': 4.6, 'vbn': 5.6, 'vdd': 6.6, 'vk': 7.6}  # Metal4 lines under the bands, vbn between the supplies
 lines = {net: snap(base + height) for net, height in LINES.items()}
 well_tie = snap(array_x - 3.2)  # the switches' well tie, between them and the array
 keeper_x = snap(well_tie - 1.0 - 2.74)
