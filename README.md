@@ -39,16 +39,30 @@ Each analog block is a hand-written SPICE subcircuit in circuits/ (vdba, buffer,
 
 ## The drawn VDBA
 
-One VDBA with its capacitor is drawn by layout/vdba.py, a klayout.db script that places the kit's PCells and wires them (`make layout` writes build/gds/vdba.gds, which is not committed). Both VDBAs in every bench of signoff/nosvdba.toml are the netlist that signoff extracts from it, with capacitance only. The cell measures 218.5 by 206.1 um (45,024 um2) and is clean in the kit's KLayout DRC deck and matched in LVS by signoff/vdba.toml. tools/layout_rules.py measures the kit's LU.b and wide-metal spacing rules on the GDS as well, and CI fails on any violation.
+One VDBA with its capacitor is drawn by layout/vdba.py, a klayout.db script that places the kit's PCells and wires them (`make layout` writes build/gds/vdba.gds, which is not committed). Both VDBAs in every bench of signoff/nosvdba.toml are the netlist that signoff extracts from it, with capacitance only. The cell measures 220.1 by 203.9 um (44,870 um2) and is clean in the kit's KLayout DRC deck and matched in LVS by signoff/vdba.toml. tools/layout_rules.py measures the kit's LU.b and wide-metal spacing rules on the GDS as well, and CI fails on any violation.
 
 - OTA A and OTA B sit in common-centroid rows with dummies at both ends: the pairs as A B B A with each device in two halves, the mirrors and cascodes interleaved, and the eight tail devices in two 4 by 4 arrays.
-- The four 2.5 pF plates form a 2 by 2 square, with z kept on the track farthest from rng and rng_n. The extracted wiring on z is 87 fF besides the capacitor, against an allowance of 0.35 pF.
+- The capacitor lies above the rows: the fixed part as a 2 by 2 square on the left, the 63 trim units in an 8 column array on the right (bit 5 in four rows, bit 4 in two, bit 3 in one, and bits 0, 1 and 2 in the top row with one slot empty), and the switches and keepers between them. The units of a bit abut in Metal5 and the bits keep 0.8 um apart. One TopMetal1 sheet covers each part, and a strip along their bottom joins both to the z spine, which rises between them. In the rows z keeps the track farthest from rng and rng_n.
+- Each bit's two switches stand side by side along the array's edge, their drain straps joined on the plate node and tapped into the bit's Metal5 margin through a Via4 (bits 1 and 2 on Metal4 under the units on their left), with no Metal5 routing. Each plate keeper lies beside its pair, the replica below the lowest pair and its sink under the gate keepers. The gate keepers stand in two banks further left, their drains reaching the switch gates on Metal4 and their sources leaving as the t and t_n pins at the top of the cell, away from the z strip. cb reaches the switches on a Metal5 strip from the fixed part, and vbn runs under the switches between the vss and vdd lines.
 - In the upper tail rows the tail node's strap and tracks keep away from the tail gate line, and the tail gate takes the first via column. The extracted coupling from sa to vbn fell from 39.9 to 11.9 fF, and about 9 fF of what is left sits inside the devices. OTA A's n-side mirror tracks run beside quiet nets, so dna carries no more wiring than dpa.
-- The inner nets sa, mta1 and mta2 are labelled, so that the ota bench can read the tail's top device at its own terminals.
+- The inner nets sa, mta1 and mta2 are labelled, so that the ota bench can read the tail's top device at its own terminals, and so are the trim's plate nodes b0 to b5, switch gates gn0 to gn5 and gp0 to gp5, and keeper gate vk.
+
+The extracted wiring (`signoff extract signoff/vdba.toml vdba` on commit ebf3daa, summed over every capacitor on the net) is:
+
+| net | wiring capacitance |
+|---|---|
+| z | 166 fF, of which 64 fF to b0 to b5, alongside the plates, and 12 fF to cb |
+| b5 | 72 fF, of which 29 fF to z and 25 fF to the substrate |
+| b4 | 45 fF, of which 16 fF to z |
+| b3 | 31 fF, of which 9 fF to z |
+| b2 | 22 fF |
+| b1 | 14 fF |
+| b0 | 9 fF |
+| cb | 95 fF, most of it the fixed part's Metal5 to the substrate |
+
+At code 0 the z node's allowance is 0.45 pF besides its capacitor. The cell's own z wiring is 102 fF besides its coupling to the plate nodes, and circuits/nosvdba.sp estimates the route to the other VDBA's N input at 50 fF. The open plates add 162 fF: an ngspice AC run of the extracted cell at tt with z held at 0.6 V reads each plate node at 0.94 to 0.98 of z, and the plates times the remainder give 162 fF, Metal5 area and switch and keeper junctions together. That makes 314 fF. At code 32 the same run reads 0.18 pF more on z than on the schematic cell, so f0 at that code sits about 1.5% below the schematic's. Each unit is 1% of the capacitor.
 
 ![The drawn vdba](doc/vdba_layout.png)
-
-doc/vdba_layout.png is made by layout/plot.py from the GDS.
 
 ## The drawn bias cell
 
