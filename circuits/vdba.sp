@@ -79,12 +79,13 @@ XKN dnb rng vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 * OTA tails now run four times sparser on vbn.
 XBUF z w ws vbb vdd vss buffer
 
-* INTEGRATING CAPACITOR, 6.67 TO 13.26 PF
-* A fixed part and six binary plates that switch onto cb. Code 32 gives the untrimmed 10 pF.
-XCF1 z cb cap_cmim w=33.28u l=33.28u
-XCF2 z cb cap_cmim w=33.28u l=33.28u
-XCF3 z cb cap_cmim w=33.28u l=33.28u
-XCF4 z cb cap_cmim w=33.28u l=33.28u
+* INTEGRATING CAPACITOR, 6.52 TO 13.11 PF
+* A fixed part and six binary plates that switch onto cb. Code 32 gives the untrimmed 10 pF, less the
+* 0.14 pF that the unit plates' fringe and bottom-plate wiring add on z, so the untrimmed f0 stays centred.
+XCF1 z cb cap_cmim w=32.92u l=32.92u
+XCF2 z cb cap_cmim w=32.92u l=32.92u
+XCF3 z cb cap_cmim w=32.92u l=32.92u
+XCF4 z cb cap_cmim w=32.92u l=32.92u
 
 * TRIM PLATES
 * Every bit is built from equal 0.105 pF units, so that the 31 to 32 step keeps its size.

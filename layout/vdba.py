@@ -64,7 +64,7 @@ SIZES = {
     'XBUF/XM7': (88, 2, 22),
     'XBUF/XR1': (1, 10),
     'XBUF/XC1': (14.5, 14.5),
-    **{f'XCF{n}': (33.28, 33.28) for n in range(1, 5)},
+    **{f'XCF{n}': (32.92, 32.92) for n in range(1, 5)},
     'XCU': (8.3, 8.3),  # every unit of the trim plates
     'XSN5': (44, 0.3, 8),
     'XSP5': (44, 0.3, 8),

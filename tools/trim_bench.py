@@ -47,17 +47,21 @@ def nominal_step_ratio(f0_by_code):
 
 
 def best_near(folder, prefix, found, target):
-    """The code next to the search's result whose f0 lies nearest the target, with its fit."""
-    best = None
+    """The code next to the search's result whose f0 lies nearest the target, with its fit.
+
+    The three codes must bracket the target, f0 falling as the code rises, unless the range ends there.
+    """
+    fits = {}
     for offset, name in zip((-1, 0, 1), NEAR):
         code = found + offset
-        if not 0 <= code < CODES:
-            continue
-        fit = biquad_fit.fit_file(folder / f"{prefix}_{name}.dat")
-        error = abs(fit.f0_hz / target - 1)
-        if best is None or error < best[2]:
-            best = (code, fit, error)
-    return best
+        if 0 <= code < CODES:
+            fits[code] = biquad_fit.fit_file(folder / f"{prefix}_{name}.dat")
+    lowest, highest = min(fits), max(fits)
+    if (lowest > 0 and fits[lowest].f0_hz < target) or (highest < CODES - 1 and fits[highest].f0_hz > target):
+        raise ModelError(f"{prefix}: codes {lowest} to {highest} give f0 of {fits[lowest].f0_hz / 1e6:.4g} to "
+                         f"{fits[highest].f0_hz / 1e6:.4g} MHz, which does not bracket {target / 1e6:.4g} MHz")
+    code = min(fits, key=lambda code: abs(fits[code].f0_hz / target - 1))
+    return code, fits[code], abs(fits[code].f0_hz / target - 1)
 
 
 def run(folder, header, full, field=None):

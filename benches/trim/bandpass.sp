@@ -45,8 +45,7 @@ let supply = @vdd[dc]
 set supply = "$&supply"
 set full = "$&full"
 set targets = ( "$&target_low" "$&target_high" )
-set field_low = "$&field_low"
-set field_high = "$&field_high"
+set fields = ( "$&field_low" "$&field_high" )
 set index = 0
 foreach range low high
   let index = $index + 1
@@ -54,44 +53,44 @@ foreach range low high
   let level = ($index - 1)*$supply
   alter vrange dc = $&level
   set target = $targets[$index]
+  set field = $fields[$index]
 
-  * BINARY SEARCH
-  * The band-pass magnitude is symmetric about f0 on a log scale, so a larger response 10% above the
-  * target than 10% below it means that f0 is still above the target and the bit stays set. The
-  * phase at the target would not do, because the excess lag moves its zero by about 4% of f0.
-  set code = 0
-  foreach bit 5 4 3 2 1 0
-    let trial = $code + 2^$bit
-    set trial = "$&trial"
+  * ENDS OF THE RANGE
+  * Each operating point costs far more than its sweep, so the search spends as few as it can. The
+  * band-pass magnitude is symmetric about f0 on a log scale, so f0 is the geometric mean of the two
+  * -3 dB frequencies, and with equal units 1/f0 is linear in the code.
+  foreach value 0 63
     foreach k 0 1 2 3 4 5
-      let level = (floor($trial/2^$k) - 2*floor($trial/2^($k + 1)))*$supply
+      let level = (floor($value/2^$k) - 2*floor($value/2^($k + 1)))*$supply
       alter vcode$k dc = $&level
     end
-    let below = $target/1.1
-    let above = $target*1.1
-    ac lin 3 $&below $&above
+    ac dec 100 300k 30meg
+    wrdata trim_{$range}_{$value}.dat v(vout)
     let response = mag(v(vout))
-    if response[2] gt response[0]
-      set code = "$trial"
-    end
+    let half = vecmax(response)/sqrt(2)
+    meas ac lower when response=$&half rise=1
+    meas ac upper when response=$&half fall=1
+    let inverse = 1/sqrt(lower*upper)
+    set inverse_$value = "$&inverse"
   end
-  echo code_$range = $code
 
-  * RESPONSES AROUND THE FOUND CODE AND AT THE FIXED CODES
-  let next = $code + 1
-  set next = "$&next"
+  * SEARCH
+  let code = floor(63*(1/$target - $inverse_0)/($inverse_63 - $inverse_0) + 0.5)
+  let code = max(0, min(63, code))
+  set code = "$&code"
+  echo code_$range = $code
   let previous = $code - 1
   set previous = "$&previous"
+  let next = $code + 1
+  set next = "$&next"
   set sweeps = ( $previous $code $next )
   set labels = ( previous found next )
   if $full gt 0
-    if $index eq 1
-      set sweeps = ( $previous $code $next 0 63 31 32 $field_low )
-    else
-      set sweeps = ( $previous $code $next 0 63 31 32 $field_high )
-    end
-    set labels = ( previous found next 0 63 31 32 field )
+    set sweeps = ( $previous $code $next 31 32 $field )
+    set labels = ( previous found next 31 32 field )
   end
+
+  * RESPONSES AROUND THE FOUND CODE AND AT THE FIXED CODES
   set position = 0
   foreach value $sweeps
     let position = $position + 1
