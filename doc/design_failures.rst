@@ -186,10 +186,35 @@ vbn is the gate line of every running tail of both VDBAs. The second VDBA's tail
 
 - A filtered gate line for the top devices (1 Mohm and 2 pF from vbn, schematic): THD fell from -43.8 to -41.6 dB at ss_cold, because the small filtered node moved more than vbn did.
 - A PMOS gate capacitor of 40 pF on vbn: THD -43.66 dB at ss_cold and -45.17 dB at ss_hot, from -42.11 and -43.70, but its gate leakage (0.3 uA at ff_hot) raised f0 by 2% at ff_hot and ff_cold.
-- An NMOS gate capacitor, whose leakage leaves vbn: 40 pF gave -43.40 and -44.97 dB and left f0 unchanged, and 80 pF gave -44.04 and -45.47 dB.
+- An NMOS gate capacitor, whose leakage leaves vbn: 40 pF of gate area gave -43.40 and -44.97 dB and left f0 unchanged, and 80 pF of gate area gave -44.04 and -45.47 dB.
 
-The bias cell now carries the 80 pF NMOS capacitor (XCD, w=640u l=10u), drawn as four rows of two eight-finger parts. With it, 40 samples at ss_cold and 40 at ss_hot gave -41.68 dB worst (ss_cold, sample 17) against -39.80 dB before. The drawn vdba then moved its tail node's strap and tracks away from the tail gate line and OTA A's n-side mirror tracks beside quiet nets, which took the sa-vbn coupling from 39.9 to 11.9 fF and HD2 0.5 dB lower at ss_cold and ss_hot. In the whole run of commit 56bc78c thd_low is -44.50 dB worst (ss_cold) and thd_mismatch -41.73 dB worst (ss_cold, sample 40), so every sample is at or below -41 dB.
+The bias cell now carries the NMOS capacitor (XCD, w=640u l=10u, 80 pF of gate area but 55.3 to 58.5 pF at vbn's own level over the five corners, from the bias bench's vbn_decoupling_pf), drawn as four rows of two eight-finger parts. With it, 40 samples at ss_cold and 40 at ss_hot gave -41.68 dB worst (ss_cold, sample 17) against -39.80 dB before. The drawn vdba then moved its tail node's strap and tracks away from the tail gate line and OTA A's n-side mirror tracks beside quiet nets, which took the sa-vbn coupling from 39.9 to 11.9 fF and HD2 0.5 dB lower at ss_cold and ss_hot. In the whole run of commit 56bc78c thd_low is -44.50 dB worst (ss_cold) and thd_mismatch -41.73 dB worst (ss_cold, sample 40), so every sample is at or below -41 dB.
 
 Bias probes by instance name
 ----------------------------
 The bias, start-up and ota benches read the rppd current, the injector current and each bias device's saturation margin by instance name, which the extraction renumbers. The drawn bias cell now labels its inner nets, and the benches read each device through a copy held at the cell's own node voltages, with its own mismatch off, on a supply copy so that the bias cell's supply current is still its own.
+
+Digitally tuned range
+=====================
+
+The failures below were met while the six-bit capacitor trim was added. Figures are from ``signoff sim`` runs of the bench named, on the schematic cell where the note says so and on the extracted cells otherwise.
+
+Open-plate keepers that could not hold
+---------------------------------------
+An open plate's bottom node floats to 0.70 V (ss_cold) to 0.96 V (ff_hot, ss_hot) on the switch junctions' leakage, in an operating point of the 32-unit plate with its switch alone. Two back-to-back diode-connected devices, the usual pseudo-resistor, held it no better: 0.70 to 0.81 V with PMOS and 0.61 to 0.70 V with NMOS, because the subthreshold current at zero Vgs, under 0.6 V of body bias, is no larger than the junction leakage. A long PMOS in triode with its gate on vss (w=0.15u l=50u, 12 to 26 Mohm) held the node within 2.7 mV, but its 7.5 um2 of gate would have put about 55 fF on each open bottom node and as much again on cb, which the Z-node allowance at code 0 cannot carry. Each keeper is now a w=0.15u l=2u PMOS in weak inversion whose gate comes from a replica diode on cb, fed from the tail line, so its conductance follows the replica current and its gate is a few fF.
+
+Keeper loss at the fast corners
+-------------------------------
+With the replica ten keepers wide and its sink w=0.15u l=10u, the six open keepers put 1.5 uS (ff_hot) and 2.0 uS (ff_cold) on z at code 0 (schematic, z driven with cb held), against the 0.7 uS that keeps the loss at 0.5% of the low-range gm. The replica is now sixty keepers wide and its sink l=20u, which gives 20 nS (ss_cold) to 425 nS (ff_cold), while the largest open plate stays within 19 mV of cb at ss_hot.
+
+Trim search on the phase at the target
+--------------------------------------
+The first trim bench kept a bit when the band-pass phase at 2.3 MHz was positive, as it is below f0 in the ideal filter. The excess lag of the mirrors and buffers moves the zero of the phase about 4% below f0, and at tt the search stopped at code 23, where f0 is 2.41 MHz. The comparison is now on the magnitude, which is symmetric about f0 on a log scale: the search took code 27 and f0 2.306 MHz (schematic).
+
+Trim search time on the extracted cells
+---------------------------------------
+Every operating point of the filter with both extracted VDBAs, the routed decoder and the trim takes about 8 s, in dynamic gmin stepping, while a 200-point sweep adds under a second. A binary search of six AC runs in each range, with the trim at test run first, took about 8 minutes a corner. The search now reads f0 at codes 0 and 63 from their -3 dB points and takes the code where 1/f0, which is linear in the code for equal units, meets the target. The codes on either side are swept as well, and they must bracket the target. A corner now takes 2 to 4 minutes.
+
+f0 at code 32 on the extracted cell
+-----------------------------------
+With the fixed part at 6.67 pF (33.28 um plates) the extracted filter gave 2.154 MHz at tt, 1.4% under the untrimmed filter's 2.1845 MHz, from the fringe of the z sheet to the units' bottom plates and the wiring of the open plates' bottom nodes, about 0.14 pF on z that the schematic does not carry. The fixed part is now four 32.92 um plates (6.52 pF), and the extracted filter gives 2.1846 MHz at tt, 1.7284 at ss_hot and 2.7551 at ff_cold (bandpass bench), as before the trim.

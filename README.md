@@ -32,10 +32,22 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 | vcm | input | 0.6 V mid-rail from the system, gate load only |
 | mode0, mode1 | input | 00 band-pass, 01 low-pass, 10 high-pass, 11 notch (mode1 is the high bit) |
 | range | input | 0 for 2.3 MHz, 1 for 4.6 MHz |
-| en | input | low mutes the filter (all three inputs at vcm, low range) |
+| en | input | low mutes the filter (all three inputs at vcm, low range, trim code 32) |
+| trim5 to trim0 | input | six-bit capacitor trim, code 32 (100000) by default, higher codes lower f0 |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-Each analog block is a hand-written SPICE subcircuit in circuits/ (vdba, buffer, bias, tgate), and the top is circuits/nosvdba.sp. The decoder's subcircuit, circuits/decoder.sp, is generated from its synthesis (see below). Each VDBA holds two identical OTAs (the second switched in by the range pin) with wide-swing cascoded mirrors into z and self-cascode tails, its buffer from z to w, and its 10 pF capacitor. The bias cell is a cascoded beta multiplier with K = 16 on one rppd resistor, whose vbn line feeds the OTA tails and whose vbb line feeds the buffers. The benches in benches/ are plain ngspice decks, and tools/biquad_fit.py fits f0 and Q to their AC data and reads the peak gain from the sampled response. The decoder is also written in SystemVerilog (rtl/decoder.sv), and tb/ holds its Icarus testbench against the mode table and a power-up test from unknown inputs. doc/design_review.rst keeps the design review's findings with the tests that cover them, doc/design_failures.rst the failures met on the way, and doc/crossings.rst the crossing runs outside CI.
+Each analog block is a hand-written SPICE subcircuit in circuits/ (vdba, buffer, bias, tgate), and the top is circuits/nosvdba.sp. The decoder's subcircuit, circuits/decoder.sp, is generated from the routed block of its flow (see below). Each VDBA holds two identical OTAs (the second switched in by the range pin) with wide-swing cascoded mirrors into z and self-cascode tails, its buffer from z to w, and its trimmed capacitor (see below). The bias cell is a cascoded beta multiplier with K = 16 on one rppd resistor, whose vbn line feeds the OTA tails and whose vbb line feeds the buffers. The benches in benches/ are plain ngspice decks, and tools/biquad_fit.py fits f0 and Q to their AC data and reads the peak gain from the sampled response. The decoder is also written in SystemVerilog (rtl/decoder.sv), and tb/ holds its Icarus testbench against the mode table and a power-up test from unknown inputs. doc/design_review.rst keeps the design review's findings with the tests that cover them, doc/design_failures.rst the failures met on the way, and doc/crossings.rst the crossing runs outside CI.
+
+## The digitally tuned range
+
+The untrimmed f0 spans 1.73 to 2.76 MHz over the locked corners, almost all of it from rppd and cmim, so a six-bit trim of both integrating capacitors removes it with a one-time trim at test. Each VDBA's capacitor is a fixed part of 6.52 pF between z and cb and six binary plates of 1 to 32 units of 0.105 pF, each with its top plate on z and its bottom plate switched onto cb when its bit is 1. Code 32 is the untrimmed filter, at which every row of the specification is judged. Both VDBAs take the same code, so the range ratio does not move with it.
+
+- Each plate switch is a transmission gate of L = 0.3 um, scaled with its plate so that Ron times the plate stays under 2 ns at ss_cold (0.5 kohm for the 32-unit plate). L = 0.3 um gives the least Ron times channel capacitance on this kit.
+- The switch gates take their level from the decoder through long keeper devices of about 1 Mohm. Above a few hundred kHz each closed gate follows cb through the switch's own channel capacitance, so the plate drivers do not carry the channel and Ron holds over the signal. The gates settle within about 2 us of the supply ramp or of a code change. main and the kick bench read every gate inside their own windows and count any switch off the state of its code (rows main_trim_gates, kick_trim_gates).
+- An open plate would float to 0.7 to 0.96 V on junction leakage. Each bottom node has a small PMOS keeper to cb in weak inversion, biased by a replica diode that carries tens of nA from the tail line, so its conductance is a scaled replica current over UT. All six keepers together put 20 to 430 nS on each z over the corners (0.7 uS allowed), and the largest open plate sits within 19 mV of cb at ss_hot (schematic, code 0).
+- The decoder passes trim[5:0] with en high and forces code 32 with en low, so a muted part with unknown trim inputs has a known code.
+
+tools/trim_bench.py is the `trim` bench. Its deck, benches/trim/bandpass.sp, runs through signoff's header and netlist, reads f0 at codes 0 and 63 from the -3 dB points, takes the code where 1/f0, which is linear in the code for equal units, meets the target, and fits the band-pass at that code and the codes on either side, which must bracket the target. It prints the code, the f0 error against 2.3 and 4.6 MHz, Q and the sampled peak at that code, f0 at codes 0 and 63, the step from code 31 to 32 over the step of an ideal unit array between the measured ends, and the error in the field, which is the f0 error at the corner's temperature and supply of the code found at 27 C and 1.2 V on the corner's own process and passives. CI runs it at tt, ss_hot and ff_cold, and `make trim` runs it at every corner and crossing and over 40 mismatch samples at ss_hot and ff_cold (doc/trim.rst). A planted fault crosses the two highest trim lines in circuits/nosvdba.sp and is caught by the step row.
 
 ## The drawn VDBA
 
@@ -71,7 +83,7 @@ The bias cell is drawn by layout/bias.py in the same manner, and both scripts ta
 - The sixteen units and the two halves of the unit diode form a common centroid over two rows, with the diode halves in the centre column and a dummy finger at each end.
 - The rppd resistor lies between two dummy strips of the same size, which are tied to the substrate tie of their row.
 - The core mirror and its cascodes are interleaved as XM3 XM4 XM4 XM3, and the two output legs as XM13 XM5 XM13 and so on, each with dummies at both ends.
-- An 80 pF NMOS gate capacitor (XCD, w=640u l=10u) holds vbn against the common-mode swing of the tail nodes, which reaches it through the tails' drain-gate capacitance. It sits in four rows of two eight-finger parts below the resistor.
+- An NMOS gate capacitor (XCD, w=640u l=10u) holds vbn against the common-mode swing of the tail nodes, which reaches it through the tails' drain-gate capacitance. Its gate area would give 80 pF, but at vbn's own level it gives 55.3 to 58.5 pF over the five corners (vbn_decoupling_pf of the bias bench, `signoff sim signoff/nosvdba.toml bias --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` on commit 9abdae1, drawn bias cell extracted), because its gate sits near threshold there. It sits in four rows of two eight-finger parts below the resistor.
 - Every NMOS row has its own substrate tie and every PMOS row its own well tie.
 
 The extracted wiring (`signoff extract signoff/bias.toml bias`, summed over every capacitor on the net) is:
@@ -250,7 +262,8 @@ On a fresh machine with the IHP SG13G2 kit under PDK_ROOT, ngspice, Icarus Veril
     make logic                  # the decoder's Icarus bench and reset test, into build/logic
     make test                   # the layout and its rule check, the decoder netlist, the model, pytest, signoff run on every configuration, and the open items
     make crossings              # each block's shortest bench at the crossings outside CI, into doc/crossings.rst
-    make decoder                # the decoder's synthesis and its SPICE netlist, into build/decoder
+    make trim                   # the trim bench at every corner and crossing and over 40 mismatch samples, into doc/trim.rst
+    make decoder                # the decoder's flow to the routed block and its SPICE netlist, into build/decoder
     make flow                   # the decoder's ORFS flow and its figures, into build/flow
     make records                # the model's records at the corners and temperatures, into doc/records.rst
     make datasheet              # after make test and make records: the datasheet's tables and plots in doc/
