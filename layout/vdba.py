@@ -64,7 +64,7 @@ SIZES = {
     'XBUF/XM7': (88, 2, 22),
     'XBUF/XR1': (1, 10),
     'XBUF/XC1': (14.5, 14.5),
-    **{f'XCF{n}': (33.28, 33.28) for n in range(1, 5)},
+    **{f'XCF{n}': (32.92, 32.92) for n in range(1, 5)},
     'XCU': (8.3, 8.3),  # every unit of the trim plates
     'XSN5': (44, 0.3, 8),
     'XSP5': (44, 0.3, 8),
@@ -300,7 +300,7 @@ square(VIAS[4], spines['z'], z_tap, 0.42)
 # lowest band.
 BANDS = [(5, 16.0), (4, 36.0), (3, 52.0), (2, 59.4), (1, 66.8), (0, 71.45)]
 REPLICA = 9.0
-LINES = {'vss': 4.6, 'vdd': 5.6, 'vbn': 6.6, 'vk': 7.4}  # Metal4 lines under the bands
+LINES = {'vss': 4.6, 'vbn': 5.6, 'vdd': 6.6, 'vk': 7.6}  # Metal4 lines under the bands, vbn between the supplies
 lines = {net: snap(base + height) for net, height in LINES.items()}
 well_tie = snap(array_x - 3.2)  # the switches' well tie, between them and the array
 keeper_x = snap(well_tie - 1.0 - 2.74)
