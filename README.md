@@ -147,30 +147,30 @@ A buffer whose response from 1 to 50 MHz has no second-order lag (the lightly lo
 
 The lags matter. Without the mirror pole and the buffer poles the model reads f0 2.3% low in the low range and 4.0% low in the high range at tt, because lag in the damping path raises f0.
 
-The model against the transistors, from the model bench at the five corners in the steps of `make records` (`signoff sim -j 1 signoff/nosvdba.toml model --samples 0`, one corner at a time) on commit 4b6b6c2, branch model-trim with main merged: both VDBAs are the drawn cell with its trim array, extracted, as is the bias; the rest is simulated from schematics. Separate runs of tt, ss_hot and ff_cold gave the same figures. At code 32:
+The model against the transistors, from the model bench at the five corners in the steps of `make records` (`signoff sim -j 1 signoff/nosvdba.toml model --samples 0`, one corner at a time) on commit 459518b, branch model-trim with main (3c3f0a5) merged: both VDBAs are the drawn cell with its trim array, extracted, as is the bias; the rest is simulated from schematics. Separate runs of tt, ss_hot and ff_cold gave the same figures. At code 32:
 
 | corner | transistors f0 low (MHz) | model f0 low (MHz) | error (%) | transistors f0 high (MHz) | model f0 high (MHz) | error (%) |
 |---|---|---|---|---|---|---|
-| tt | 2.1541 | 2.1548 | 0.032 | 4.3346 | 4.3351 | 0.013 |
-| ss_cold | 1.7817 | 1.7836 | 0.107 | 3.5808 | 3.5837 | 0.081 |
-| ss_hot | 1.7043 | 1.7046 | 0.018 | 3.4240 | 3.4267 | 0.078 |
-| ff_cold | 2.7167 | 2.7170 | 0.009 | 5.4702 | 5.4682 | 0.037 |
-| ff_hot | 2.5372 | 2.5396 | 0.092 | 5.1082 | 5.1123 | 0.081 |
+| tt | 2.1846 | 2.1853 | 0.031 | 4.3961 | 4.3966 | 0.011 |
+| ss_cold | 1.8069 | 1.8088 | 0.107 | 3.6313 | 3.6345 | 0.089 |
+| ss_hot | 1.7284 | 1.7287 | 0.017 | 3.4726 | 3.4752 | 0.077 |
+| ff_cold | 2.7551 | 2.7553 | 0.008 | 5.5476 | 5.5454 | 0.039 |
+| ff_hot | 2.5729 | 2.5753 | 0.091 | 5.1803 | 5.1843 | 0.078 |
 
 At codes 0 and 63 (rows model_f0_code0, model_f0_code63, model_f0_code0_high and model_f0_code63_high, at most 5% at every corner):
 
 | corner | code | transistors f0 low (MHz) | model f0 low (MHz) | error (%) | transistors f0 high (MHz) | model f0 high (MHz) | error (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 3.1792 | 3.1779 | 0.042 | 6.4101 | 6.4014 | 0.136 |
-| tt | 63 | 1.6438 | 1.6441 | 0.017 | 3.3031 | 3.3035 | 0.012 |
-| ss_cold | 0 | 2.6376 | 2.6376 | 0.001 | 5.3160 | 5.3145 | 0.028 |
-| ss_cold | 63 | 1.3580 | 1.3596 | 0.114 | 2.7241 | 2.7269 | 0.103 |
-| ss_hot | 0 | 2.5198 | 2.5177 | 0.084 | 5.0749 | 5.0744 | 0.009 |
-| ss_hot | 63 | 1.2996 | 1.3000 | 0.033 | 2.6068 | 2.6090 | 0.083 |
-| ff_cold | 0 | 4.0030 | 3.9990 | 0.100 | 8.0706 | 8.0500 | 0.255 |
-| ff_cold | 63 | 2.0744 | 2.0742 | 0.007 | 4.1718 | 4.1714 | 0.009 |
-| ff_hot | 0 | 3.7350 | 3.7352 | 0.005 | 7.5283 | 7.5223 | 0.079 |
-| ff_hot | 63 | 1.9383 | 1.9398 | 0.076 | 3.8980 | 3.9011 | 0.079 |
+| tt | 0 | 3.2459 | 3.2444 | 0.045 | 6.5444 | 6.5356 | 0.135 |
+| tt | 63 | 1.6615 | 1.6617 | 0.016 | 3.3387 | 3.3394 | 0.019 |
+| ss_cold | 0 | 2.6932 | 2.6931 | 0.002 | 5.4286 | 5.4259 | 0.049 |
+| ss_cold | 63 | 1.3726 | 1.3742 | 0.114 | 2.7534 | 2.7565 | 0.112 |
+| ss_hot | 0 | 2.5728 | 2.5706 | 0.088 | 5.1816 | 5.1808 | 0.016 |
+| ss_hot | 63 | 1.3135 | 1.3140 | 0.034 | 2.6349 | 2.6371 | 0.083 |
+| ff_cold | 0 | 4.0866 | 4.0822 | 0.106 | 8.2394 | 8.2171 | 0.271 |
+| ff_cold | 63 | 2.0967 | 2.0965 | 0.009 | 4.2167 | 4.2162 | 0.011 |
+| ff_hot | 0 | 3.8127 | 3.8129 | 0.006 | 7.6846 | 7.6773 | 0.095 |
+| ff_hot | 63 | 1.9591 | 1.9606 | 0.075 | 3.9400 | 3.9430 | 0.077 |
 
 | corner | gm low (uA/V) | gm high (uA/V) | imax low (uA) | Rz low (Mohm) | cz (fF) | cin (fF) | mirror pole (MHz) | a | output buffer fb (MHz) | driver Zout at 4.6 MHz (ohm) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -184,26 +184,26 @@ The trim array as the bench reads it (C at code 32 is the capacitor measured the
 
 | corner | cfix (pF) | cu (fF) | C at code 32 (pF) | tsw (ps) | cbu (fF) | cbg (fF) | 1/gk (Mohm) | open groups on z, code 0 (fF) | code 32 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 6.717 | 105.1 | 10.082 | 316 | 1.62 | 3.92 | 68 | 123 | 68 |
-| ss_cold | 7.381 | 115.2 | 11.070 | 1356 | 1.64 | 3.97 | 179 | 125 | 69 |
-| ss_hot | 7.383 | 115.3 | 11.076 | 951 | 1.68 | 3.99 | 156 | 127 | 70 |
-| ff_cold | 6.053 | 94.7 | 9.087 | 145 | 1.59 | 3.91 | 13 | 121 | 67 |
-| ff_hot | 6.054 | 94.8 | 9.089 | 180 | 1.61 | 3.91 | 21 | 122 | 68 |
+| tt | 6.574 | 105.1 | 9.939 | 316 | 1.62 | 3.92 | 68 | 124 | 68 |
+| ss_cold | 7.223 | 115.2 | 10.912 | 1356 | 1.64 | 3.97 | 179 | 125 | 69 |
+| ss_hot | 7.225 | 115.3 | 10.918 | 951 | 1.68 | 3.99 | 156 | 127 | 70 |
+| ff_cold | 5.924 | 94.7 | 8.958 | 145 | 1.59 | 3.91 | 13 | 121 | 67 |
+| ff_hot | 5.925 | 94.8 | 8.960 | 180 | 1.61 | 3.92 | 21 | 122 | 68 |
 
-On the same extracted cells, the bench before the trim entered the model (main at 260ec7a, which carried the measured code-32 capacitor as c) read f0 0.065% and 0.100% off at tt, 0.139% and 0.311% at ss_hot and 0.026% and 0.035% at ff_cold (low and high range). On the schematic vdba (`--schematic`, before main had the drawn trim array) the bench now reads at most 0.16% at code 32 and 0.19% at codes 0 and 63 over tt, ss_hot and ff_cold.
+On the same extracted cells, the bench before the trim entered the model (main at 3c3f0a5, which carried the measured code-32 capacitor as c) reads f0 0.065% and 0.098% off at tt, 0.139% and 0.315% at ss_hot and 0.027% and 0.039% at ff_cold (low and high range). With `--schematic` (the vdba from circuits/vdba.sp, commit 4b6b6c2) the bench reads at most 0.16% at code 32 and 0.19% at codes 0 and 63 over tt, ss_hot and ff_cold.
 
 The bench runs six band-pass operating points of the whole filter (two ranges at three codes) and nine of the two VDBAs, each with gmin stepping, so it costs more than it did. Wall time a corner with `signoff sim -j 1` (ngspice's two threads), on a machine shared with other work:
 
 | vdba | bench | tt (s) | ss_hot (s) | ff_cold (s) |
 |---|---|---|---|---|
-| extracted | before (main 260ec7a) | 55 | 53 | 53 |
-| extracted | with the trim | 98 | 93 | 111 |
-| schematic | before (with the buffer fit above, without which tt and ss_hot stop) | 16 | 15 | 14 |
-| schematic | with the trim | 23 | 23 | 26 |
+| extracted | before (main 3c3f0a5) | 55 | 49 | 59 |
+| extracted | with the trim (459518b) | 105 | 93 | 110 |
+| schematic | before (339c993: main's bench with the buffer fit above, without which tt and ss_hot stop) | 16 | 15 | 14 |
+| schematic | with the trim (4b6b6c2) | 23 | 23 | 26 |
 
 make records adds f0 at every code from 0 to 63 in both ranges at the five corners (benches/model/codes.sp, from each corner's fitted parameters), a table of the trim at each corner against the trim rows, and trim_f0.csv, which tools/datasheet_plots.py draws as doc/trim_f0.png.
 
-The planted fault that halves OTA A's PMOS output mirror moves the model's low-range f0 to 1.277 MHz at ss_hot (signoff sim on a patched copy of commit 4b6b6c2, extracted), below the specification's 1.61 MHz, and its [[fault]] entry holds the model's f0 to that window. The patch needs no change for the trim model.
+The planted fault that halves OTA A's PMOS output mirror moves the model's low-range f0 to 1.295 MHz at ss_hot (signoff sim on a patched copy of commit 459518b, extracted), below the specification's 1.61 MHz, and its [[fault]] entry holds the model's f0 to that window. The patch needs no change for the trim model.
 
 ## Results
 
