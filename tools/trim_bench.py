@@ -94,41 +94,56 @@ def main(argv=None):
             math.isclose(float(os.environ["SIGNOFF_VDD"]), TRIM_VDD)
 
         # TRIM AT TEST
-        # The code a part gets at 27 C and 1.2 V on this corner's process and passives.
-        field = None
+        # The code a part gets at 27 C and 1.2 V on this corner's process and passives. A search that
+        # fails leaves its figures out, so that their rows fail, while the fixed codes still give theirs.
+        failures = []
+        field = {name: -1 for name in TARGETS_HZ}
         if not at_trim:
             found = run(folder, at_trim_conditions(header), full=False)
-            field = {name: best_near(folder, f"trim_{name}", found[name], target)[0]
-                     for name, target in TARGETS_HZ.items()}
+            for name, target in TARGETS_HZ.items():
+                try:
+                    field[name] = best_near(folder, f"trim_{name}", found[name], target)[0]
+                except ModelError as error:
+                    failures.append(f"at 27 C and 1.2 V: {error}")
 
         # AT THE CORNER
         found = run(folder, header, full=True, field=field)
         lines = []
         for name, target in TARGETS_HZ.items():
-            code, fit, error = best_near(folder, f"trim_{name}", found[name], target)
             f0 = {fixed: biquad_fit.fit_file(folder / f"trim_{name}_{fixed}.dat").f0_hz for fixed in (0, 31, 32, CODES - 1)}
-            field_error = error if at_trim else \
-                abs(biquad_fit.fit_file(folder / f"trim_{name}_field.dat").f0_hz / target - 1)
+            lines += [
+                (f"f0_code0_{name}_mhz", f0[0] / 1e6),
+                (f"f0_code63_{name}_mhz", f0[CODES - 1] / 1e6),
+                (f"range_above_{name}_pct", 100 * (f0[0] / target - 1)),
+                (f"range_below_{name}_pct", 100 * (1 - f0[CODES - 1] / target)),
+                (f"step_ratio_{name}", nominal_step_ratio(f0)),
+            ]
+            try:
+                code, fit, error = best_near(folder, f"trim_{name}", found[name], target)
+            except ModelError as error:
+                failures.append(str(error))
+                continue
             lines += [
                 (f"code_{name}", code),
                 (f"f0_trim_{name}_mhz", fit.f0_hz / 1e6),
                 (f"trim_error_{name}_pct", 100 * error),
                 (f"q_trim_{name}", fit.q),
                 (f"gain_trim_{name}_db", fit.peak_db),
-                (f"f0_code0_{name}_mhz", f0[0] / 1e6),
-                (f"f0_code63_{name}_mhz", f0[CODES - 1] / 1e6),
-                (f"range_above_{name}_pct", 100 * (f0[0] / target - 1)),
-                (f"range_below_{name}_pct", 100 * (1 - f0[CODES - 1] / target)),
-                (f"step_ratio_{name}", nominal_step_ratio(f0)),
-                (f"field_code_{name}", code if at_trim else field[name]),
-                (f"field_error_{name}_pct", 100 * field_error),
             ]
+            if at_trim:
+                lines += [(f"field_code_{name}", code), (f"field_error_{name}_pct", 100 * error)]
+            elif field[name] >= 0:
+                field_fit = biquad_fit.fit_file(folder / f"trim_{name}_field.dat")
+                lines += [(f"field_code_{name}", field[name]),
+                          (f"field_error_{name}_pct", 100 * abs(field_fit.f0_hz / target - 1))]
     except (OSError, ModelError, biquad_fit.FitError) as error:
         print(f"trim_bench: {error}", file=sys.stderr)
         return 1
 
     for name, value in lines:
         print(f"{name} = {value:.6g}")
+    for failure in failures:
+        print(f"trim_bench: search failed, its figures are left out: {failure}", file=sys.stderr)
     return 0
 
 
