@@ -77,6 +77,8 @@ crossings:
 # A run that misses a row is recorded too.
 TRIM_SIM = signoff sim -j $(TRIM_JOBS) --out build/trim/RUN signoff/crossings/nosvdba.toml trim
 TRIM_JOBS ?= 8
+TRIM_CORNER_ROWS := trim_error_low trim_error_high trim_q_low trim_q_high trim_gain_low trim_gain_high trim_range_top_low \
+	trim_range_bottom_low trim_range_top_high trim_range_bottom_high trim_step_low trim_step_high trim_field_low trim_field_high
 
 trim: layout
 	@rm -rf build/trim && mkdir -p build/trim/tables
@@ -89,6 +91,9 @@ trim: layout
 		--intro "The trim bench ran at the five locked corners, at the crossings (ss and ff at 0 and 85 C and at 1.08 and 1.32 V, and each process against the opposite passives), and over 40 mismatch samples at ss_hot and ff_cold." \
 		--command '$(subst RUN,corners,$(TRIM_SIM)) --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0; $(subst RUN,crossings,$(TRIM_SIM)) --corner ss_cold,ff_hot,ss_bcs,ff_wcs --at temp=0,85 --at vdd=1.08,1.32 --samples 0; $(subst RUN,mismatch,$(TRIM_SIM)) --samples 40' \
 		> doc/trim.rst
+	$(PYTHON) tools/datasheet_table.py build/trim/corners/spec/values.csv --locked signoff/nosvdba.limits.toml \
+		--project signoff/nosvdba.toml --run "the corners run of make trim on commit $(shell git rev-parse --short HEAD)" \
+		--by-corner $(TRIM_CORNER_ROWS) --corners-only > doc/trim_corners.rst
 
 # Records from the Verilog-A model, too long for CI. The model bench fits the model at each corner and at
 # four temperatures of the typical corner, and tools/model_records.py runs its records from those fits.

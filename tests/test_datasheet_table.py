@@ -88,3 +88,21 @@ def test_main_fails_on_an_unknown_corner_row(tmp_path):
     values = write(tmp_path, "values.csv", "row,where,value,unit,netlist\nf0,tt,2.2,MHz,schematic\n")
     code = table.main([str(values), "--locked", str(limits), "--project", str(limits), "--run", "x", "--by-corner", "nope"])
     assert code == 1
+
+
+def test_corners_only_prints_the_corner_table_alone(tmp_path, capsys):
+    limits = write(tmp_path, "limits.toml", LIMITS)
+    values = write(tmp_path, "values.csv", "row,where,value,unit,netlist\nf0,tt,2.2,MHz,schematic\nf0,ff_cold,2.7,MHz,schematic\n")
+    code = table.main([str(values), "--locked", str(limits), "--project", str(limits), "--run", "x",
+                       "--by-corner", "f0", "--corners-only"])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert "By corner" in out and "Rows of the specification" not in out
+    assert "     - 2.7" in out
+
+
+def test_corners_only_without_rows_fails(tmp_path):
+    limits = write(tmp_path, "limits.toml", LIMITS)
+    values = write(tmp_path, "values.csv", "row,where,value,unit,netlist\nf0,tt,2.2,MHz,schematic\n")
+    code = table.main([str(values), "--locked", str(limits), "--project", str(limits), "--run", "x", "--corners-only"])
+    assert code == 1
