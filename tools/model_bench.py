@@ -375,6 +375,7 @@ def figures(params, model, transistors):
         ("keeper_mohm", 1e-6 / params["gk"]),
         ("open_cz_code0_ff", 1e15 * params["open_cz_all"]),
         ("open_cz_code32_ff", 1e15 * params["open_cz"]),
+        ("z_load_code0_ff", 1e15 * (params["cz_low"] + params["open_cz_all"])),
     ]
     return [
         ("f0_error_pct", error["low"]),
