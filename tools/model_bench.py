@@ -280,6 +280,16 @@ def driver(freq_gain, gain, freq_zout, zout):
 
 # RUNS
 
+def run_folder(directory, names):
+    """A command bench's run folder, once the signoff variables that it reads are all set."""
+    if not directory:
+        raise ModelError("no run folder: give --dir or set SIGNOFF_DIR")
+    for name in names:
+        if not os.environ.get(name):
+            raise ModelError(f"{name} is not set")
+    return Path(directory).resolve()
+
+
 def ngspice(deck, folder, environment=None):
     log = folder / f"{Path(deck).stem}.log"
     with open(log, "w") as output:
@@ -415,12 +425,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if not args.dir:
-            raise ModelError("no run folder: give --dir or set SIGNOFF_DIR")
-        folder = Path(args.dir).resolve()
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCM"):
-            if not os.environ.get(name):
-                raise ModelError(f"{name} is not set")
+        folder = run_folder(args.dir, ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCM"))
         missing = [str(path) for path in MODELS if not path.is_file()]
         if missing:
             raise ModelError(f"compiled model missing, run make model: {', '.join(missing)}")

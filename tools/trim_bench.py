@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import biquad_fit
-from model_bench import ModelError, ngspice, read_printed
+from model_bench import ModelError, ngspice, read_printed, run_folder
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "trim" / "bandpass.sp"
@@ -83,12 +83,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if not args.dir:
-            raise ModelError("no run folder: give --dir or set SIGNOFF_DIR")
-        folder = Path(args.dir).resolve()
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
-            if not os.environ.get(name):
-                raise ModelError(f"{name} is not set")
+        folder = run_folder(args.dir, ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD"))
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         at_trim = math.isclose(float(os.environ["SIGNOFF_TEMP"]), TRIM_TEMP) and \
             math.isclose(float(os.environ["SIGNOFF_VDD"]), TRIM_VDD)
