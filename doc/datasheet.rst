@@ -6,16 +6,17 @@ Band-select biquad for ultrasound receive, 2.3 MHz and 4.6 MHz, IHP SG13G2
 Description
 -----------
 
-nosvdba is a resistorless second-order filter for the receive channel of a wearable ultrasound patch. Two voltage differencing buffered amplifiers (VDBA) and two 10 pF MIM capacitors form a two-integrator loop. Band-pass at 2.3 MHz is the main function, and the range pin doubles both transconductances for 4.6 MHz. Low-pass, high-pass and notch come from the same loop by steering the input to a different node.
+nosvdba is a resistorless second-order filter for the receive channel of a wearable ultrasound patch. Two voltage differencing buffered amplifiers (VDBA) and two trimmed MIM capacitors of 10 pF at the default code form a two-integrator loop. Band-pass at 2.3 MHz is the main function, and the range pin doubles both transconductances for 4.6 MHz. Low-pass, high-pass and notch come from the same loop by steering the input to a different node.
 
 Both transconductances are set by one constant-gm bias on an rppd resistor, so f0 follows 1/(R C) of two kit passives and not the transistors. The high range switches in a second input pair and tail in each VDBA at the same current density, which keeps the ratio of the two centre frequencies at 2.00 over process, supply, temperature and mismatch. With equal capacitors and equal transconductances Q is 1/a2, close to 1, and the lag of the mirrors and buffers raises it a little, more in the high range.
 
 - One supply of 1.08 V to 1.32 V, 0 C to 85 C
 - Band-pass f0 at 2.3 MHz and 4.6 MHz within the specification's 30% window at every corner, untrimmed
+- A six-bit capacitor trim that centres f0 within 1% of 2.3 MHz and 4.6 MHz after one trim at test
 - No resistor in the signal path, and only gates on vin and vcm
 - Under 1.2 mW in the high range at typical
 - Static mode pins from a synthesised decoder of kit standard cells
-- One drawn VDBA cell of 45,024 um2, used for both VDBAs, and a drawn bias cell of 36,054 um2
+- One drawn VDBA cell of 44,870 um2 with its trimmed capacitor, used for both VDBAs, and a drawn bias cell of 36,054 um2
 
 Block diagram
 -------------
@@ -38,7 +39,7 @@ Block diagram
                                             +-N------------+   |
                                               +----------------+
     bias: vbn to every OTA tail, vbb to every buffer
-    decoder: mode0 mode1 range en -> sel1..3, rng
+    decoder: mode0 mode1 range en trim[5:0] -> sel1..3, rng, t[5:0] to the plate switches of both VDBAs
 
 The transfer function from the three steered inputs is
 
@@ -74,7 +75,10 @@ Pins
      - 0 for 2.3 MHz, 1 for 4.6 MHz
    * - en
      - input
-     - low mutes the filter: all three inputs at vcm, low range
+     - low mutes the filter: all three inputs at vcm, low range, trim code 32
+   * - trim5 to trim0
+     - input
+     - capacitor trim code, static; 32 (100000) is the untrimmed filter, and a higher code lowers f0
    * - vdd, vss
      - supply
      - 1.08 V to 1.32 V
@@ -210,7 +214,7 @@ The tables are made by tools/datasheet_table.py from spec/values.csv of the whol
 
 The column From says what was simulated:
 
-- transistors: the whole filter or one block in ngspice, with both VDBAs and the bias as the netlists extracted from their drawn cells (capacitance only), the plate drivers and switches from their schematics with estimated wire loads, and the decoder as its synthesised netlist of kit cells;
+- transistors: the whole filter or one block in ngspice, with both VDBAs and the bias as the netlists extracted from their drawn cells (capacitance only), the plate drivers and switches from their schematics with estimated wire loads, and the decoder as the netlist of kit cells of its routed block;
 - model: the Verilog-A model, fitted at that corner to block benches of the same netlists;
 - RTL and flow: the decoder's SystemVerilog in Icarus, and the decoder through the stock OpenROAD flow.
 
@@ -240,6 +244,27 @@ Mode changes
 
 Each change of mode, range or en switches transmission gates of 32 um by 1 um, whose gate charge couples into vin and vcm through the switch channels. The kick bench changes the pins every 5 us through kit buffers (low-pass, notch, high-pass, high range, then en low) with vin and vcm held by 1 kohm sources, and reads the largest excursion in the 2 us after each change. The decoder drives each complementary select from an inverter on the true select, so the two edges of a gate pair are about 1 ns apart and their charge does not cancel. With en low the output is read 4 us after en falls, and the muted_offset row holds it to vcm.
 
+Trim
+----
+
+Each VDBA's capacitor is a fixed part of 6.52 pF and six binary plates of 1 to 32 units of 0.105 pF, which transmission gates switch onto the driven plate. Both VDBAs take the same code, so the ratio of the two ranges does not move with it. f0 falls with the code as 1/C, so the steps are about 1.5% of f0 near code 0 and 0.8% near code 63. Code 32 is the untrimmed filter, and every other table of this datasheet is at code 32.
+
+A part is trimmed once at test, at 27 C and 1.2 V, to the code whose f0 lies nearest 2.3 MHz. The trim word is static and should be set before the channel is used, because the switches' gates take about 2 us to settle after a change, and vout moves while they do (kick_trim). With en low the decoder holds code 32 whatever the trim pins read, so each time en rises the code changes from 32 to the trimmed code.
+
+make trim ran the trim bench at the five corners, at the crossings and over 40 mismatch samples at ss_hot and ff_cold, with both VDBAs and the bias extracted (started on commit 3c3f0a5; the trim bench's later changes, which only leave out the figures of a failed search and share the run-folder check, were in place for its later runs). doc/trim.rst holds every row of that run, misses included, and the table below is its corners run.
+
+.. include:: trim_corners.rst
+
+- The code found leaves f0 within 0.41% of 2.3 MHz and 0.47% of 4.6 MHz at the five corners, within 0.63% at the crossings, and within 0.78% over the 80 mismatch samples, against the 1% row.
+- The two ranges want codes at most one step apart: 27 and 28 at tt, 11 and 12 at ss_cold, 8 and 8 at ss_hot, 51 and 52 at ff_cold and 44 and 44 at ff_hot (low and high range). A system that keeps one word for both ranges gives up to about one step, 1%, more error in the high range.
+- At code 0 f0 lies at least 11.9% above its target (ss_hot, low range), and at code 63 at least 8.3% below it (ff_cold, high range). Over the mismatch samples the least room is 8.1% at the top (ss_hot) and 5.4% at the bottom (ff_cold), against the 5% row.
+- The step from code 31 to 32 is 1.07 to 1.13 times the step of an ideal unit array between the measured ends, mismatch samples included.
+- In the field the code found at 27 C and 1.2 V leaves f0 within 4.9% of its target at the corners' own temperature and supply (ff_hot, high range), within 4.7% over the mismatch samples, and 5.4% (low range) and 5.6% (high range) at the ff crossing at 85 C and 1.08 V, which misses the 5% row and stands in signoff/pending. The goal of 2% holds only near 27 C: the error is the untrimmed filter's own drift with temperature, which a trim at one temperature does not remove.
+
+f0 against the code at the five corners, from the model fitted at each corner (make records on commit 459518b, both VDBAs and the bias extracted). The model's f0 lies within 0.27% of the transistors' at codes 0, 32 and 63 at every corner (model bench):
+
+.. image:: trim_f0.png
+
 Frequency response
 ------------------
 
@@ -254,7 +279,7 @@ The four modes at tt, low range (bandpass and modes benches, transistors):
 Linearity
 ---------
 
-THD at 100 mVpp at f0 is a row of the specification at every corner, and a project row holds it over 40 mismatch samples at ss_cold and ss_hot. It is dominated by HD2 from the second OTA, whose input common mode swings with the signal and moves its tail current, both through the tail's own output conductance and through vbn, the gate line of every tail, which the tail nodes reach through the tails' drain-gate capacitance. An 80 pF gate capacitor in the bias cell holds vbn down at f0, and the drawn VDBA keeps its tail node's wiring away from vbn. At ss_cold, the worst corner, the thd bench of the run of the tables reads HD2 of -44.9 dB and HD3 of -55.2 dB (THD -44.5 dB), and every one of the 80 mismatch samples is at or below -41.7 dB. THD against amplitude comes from the model (below), which carries the OTA's tanh limit and its gm against input common mode. At 100 mVpp the model reads lower THD than the transistors at the same corner (the crosses in the plot), so its 1% points are upper estimates. The curves are the records of make records (below), and the crosses the thd bench of the run of the tables.
+THD at 100 mVpp at f0 is a row of the specification at every corner, and a project row holds it over 40 mismatch samples at ss_cold and ss_hot. It is dominated by HD2 from the second OTA, whose input common mode swings with the signal and moves its tail current, both through the tail's own output conductance and through vbn, the gate line of every tail, which the tail nodes reach through the tails' drain-gate capacitance. A gate capacitor in the bias cell (80 pF of gate area, 55 to 59 pF at vbn's own level) holds vbn down at f0, and the drawn VDBA keeps its tail node's wiring away from vbn. At ss_cold, the worst corner, the thd bench of the run of the tables reads HD2 of -44.9 dB and HD3 of -55.2 dB (THD -44.5 dB), and every one of the 80 mismatch samples is at or below -41.7 dB. THD against amplitude comes from the model (below), which carries the OTA's tanh limit and its gm against input common mode. At 100 mVpp the model reads lower THD than the transistors at the same corner (the crosses in the plot), so its 1% points are upper estimates. The curves are the records of make records (below), and the crosses the thd bench of the run of the tables.
 
 .. image:: thd_amplitude.png
 
@@ -280,18 +305,18 @@ The records below are too long for CI. make records runs the model bench at the 
 Decoder
 -------
 
-The decoder (rtl/decoder.sv) is combinational. Its Icarus testbench checks all 16 input states against the mode table written out apart from the RTL, and a reset test powers up with unknown inputs and drives them known with en low. It goes through the kit's stock OpenROAD flow with a virtual clock of 20 ns, pin to pin, with 5% derates at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The transistor netlist that the filter simulates, circuits/decoder.sp, is written from the same synthesis by tools/decoder_spice.py, and signoff checks that it equals a fresh build. The logic and flow rows are in the tables above.
+The decoder (rtl/decoder.sv) is combinational. It passes the trim word to the plate switches with en high and holds code 32 with en low. Its Icarus testbench checks all 16 input states with eleven trim codes against the mode table written out apart from the RTL, and a reset test powers up with unknown inputs, the trim pins among them, and drives mode and range known with en low. It goes through the kit's stock OpenROAD flow with a virtual clock of 20 ns, pin to pin, with 5% derates at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The transistor netlist that the filter simulates, circuits/decoder.sp, is written from the routed block of the same flow by tools/decoder_spice.py, with the port buffers that the flow inserts, and signoff checks that it equals a fresh build. The logic and flow rows are in the tables above.
 
 Layout
 ------
 
-One VDBA with its 10 pF capacitor is drawn by layout/vdba.py and used for both VDBAs. The cell measures 218.5 um by 206.1 um (45,024 um2). It is clean in the kit's KLayout DRC deck and matched in LVS, and the project's own rule check measures the latch-up tie distance (LU.b) and wide-metal spacing on the GDS. The two OTAs sit in common-centroid rows with dummies at both ends, and the four 2.5 pF plates form a 2 by 2 square with z on the track farthest from the range lines. The extracted wiring on z is 87 fF besides the capacitor.
+One VDBA with its trimmed capacitor is drawn by layout/vdba.py and used for both VDBAs. The cell measures 220.1 um by 203.9 um (44,870 um2). It is clean in the kit's KLayout DRC deck and matched in LVS, and the project's own rule check measures the latch-up tie distance (LU.b) and wide-metal spacing on the GDS. The two OTAs sit in common-centroid rows with dummies at both ends. The fixed part of the capacitor forms a 2 by 2 square and the 63 trim units an 8 column array beside it, with the plate switches and keepers between them and the trim lines on the far side from z. The extracted capacitance on z is 166 fF besides the plates, of which 64 fF couples to the trim units' bottom plates and 12 fF to cb (signoff extract on commit 9abdae1).
 
 .. image:: vdba_layout.png
 
 The picture is drawn by layout/plot.py from the GDS that make layout writes.
 
-The bias cell is drawn by layout/bias.py and measures 36,054 um2, about half of it an 80 pF NMOS gate capacitor on vbn. The sixteen units and the unit diode form a two-row common centroid with dummies, the rppd resistor lies between dummy strips, and the core mirror and the two output legs are interleaved. It is clean in DRC and LVS in its own configuration, signoff/bias.toml, and both drawn cells are simulated extracted in every bench.
+The bias cell is drawn by layout/bias.py and measures 36,054 um2, about half of it the NMOS gate capacitor on vbn (80 pF of gate area, 55 to 59 pF at vbn's level). The sixteen units and the unit diode form a two-row common centroid with dummies, the rppd resistor lies between dummy strips, and the core mirror and the two output legs are interleaved. It is clean in DRC and LVS in its own configuration, signoff/bias.toml, and both drawn cells are simulated extracted in every bench.
 
 .. image:: bias_layout.png
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand (findings 1 to 7). The first whole filter was then simulated at the locked corners and at the crossings, and the revised plan was reviewed again against its figures (findings 8 to 15). The built design, with the drawn VDBA, the model and the decoder's flow, was then rerun and probed at the corners and crossings (findings 16 to 21). The table keeps each finding with the fix that was taken and the test or run that covers it. Unless a row says otherwise, figures are from the whole ``signoff run signoff/nosvdba.toml`` recorded in the README, with both VDBAs and the bias simulated from their extracted drawn cells and the other blocks from their schematics.
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand (findings 1 to 7). The first whole filter was then simulated at the locked corners and at the crossings, and the revised plan was reviewed again against its figures (findings 8 to 15). The built design, with the drawn VDBA, the model and the decoder's flow, was then rerun and probed at the corners and crossings (findings 16 to 21). Trials of the plan's next steps, a six-bit capacitor trim and a fourth-order cascade, and a review of the signed-off biquad found findings 22 to 34, of which those that bear on the trim and on the signed-off design are kept here (22 and 25 to 34). The table keeps each finding with the fix that was taken and the test or run that covers it. Unless a row says otherwise, the figures of findings 1 to 21 are from the whole runs that closed them (the last on commit 56bc78c) and those of findings 22 to 34 from the whole run of commit bda6a5b recorded in the README, with both VDBAs and the bias simulated from their extracted drawn cells and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,58 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - blocked the last locked row
      - The bias cell is drawn (layout/bias.py), checked on its own by signoff/bias.toml, and simulated extracted in every bench of nosvdba and vdba. gm_ratio is 1.992 to 2.006 over the five corners. Met.
      - gm_ratio in signoff/vdba.toml; tail_supply in signoff/bias.toml
+   * - 22
+     - Trim, ff_cold: a closed transmission gate of L = 1 um puts its channel capacitance on the driven bottom plate (1.94 pF for the largest plate's switch, about 3.8 pF at code 63), which took drive3 to 40.2 deg at code 32 and 36.1 deg at code 63 in a trial.
+     - broke the locked 45 deg rows at the default code
+     - The switches are L = 0.3 um, which gives the least Ron times channel capacitance on this kit, scaled with their plates (0.5 kohm against 3.35 pF at ss_cold). Their gates reach their level through keepers of about 1 Mohm and follow cb through the channel above a few hundred kHz, so the drivers carry only the junctions (0.21 to 0.27 pF on cb at code 63 at 100 MHz, cell alone at ss_cold and ff_hot, schematic). At code 32 every buffer keeps 49.3 deg or more (pm_w2, ff_cold), and at codes 0 and 63 48.6 deg or more (pm_w2, ff_cold, code 63). drive3 keeps 54.4 deg at code 32 and 52.1 deg at codes 0 and 63, its code-0 load on z included. Met.
+     - pm_w1, pm_w2, pm_drive2, pm_drive3 at code 32; pm_*_codes at codes 0 and 63, every corner
+   * - 25
+     - Trim at code 0: the open plates leave about 0.21 pF in series on z, so z would carry 0.38 to 0.39 pF against the 0.35 pF allowance, and the range would be thinner than the arithmetic gives.
+     - broke the Z-node budget; thin trim range
+     - Cu of 0.105 pF in equal units, no Metal5 routing of the bottom nodes, and the allowance at code 0 is 0.45 pF. The range is stated from simulated f0 at codes 0 and 63. At code 0 f0 lies at least 11.9% above its target and at code 63 at least 8.3% below it at the five corners, and at least 8.1% and 5.4% over 80 mismatch samples at ss_hot and ff_cold (make trim). From the drawn cell's terminals z carries 306 to 323 fF besides its capacitor at code 0 (row z_load_code0), so 373 fF at most with the 50 fF route, against 0.45 pF. Met.
+     - trim rows trim_range_top_*, trim_range_bottom_* (tt, ss_hot, ff_cold); make trim over 40 samples; pm_drive3_codes at code 0
+   * - 26
+     - An open bottom plate floats to 0.70 V (ss_cold) to 0.96 V (ff_hot) on leakage, so closing the largest plate would step z by about 0.1 V, past the 100 mV kick row.
+     - broke kick_vout on a code change
+     - Each bottom node has a weak-inversion PMOS keeper to cb, biased by a replica diode on cb from the tail line. The largest open plate sits within 19 mV of cb at ss_hot (schematic, code 0). A change from code 0 to 63 and back while a 40 mVpp tone runs moves vout by 21.8 mV at most, the tone included, and every switch gate is in the state of its code in the last 2 us of each code. Met.
+     - kick_trim, kick_trim_gates
+   * - 27
+     - The vbn decoupling device (w=640u l=10u NMOS) was described as about 80 pF, its gate area times Cox, while at vbn's operating point (0.20 to 0.31 V) it gives 56 to 57 pF.
+     - a size comment and documents that claimed more than the device gives
+     - The bias bench prints the copy's capacitance at vbn's own level, vbn_decoupling_pf: 55.3 to 58.5 pF over the five corners (signoff sim of the bias bench on commit 9abdae1). The comment in circuits/bias.sp, the README and the datasheet state it. The THD figures were measured with the device as drawn and stand. Met.
+     - bias bench, vbn_decoupling_pf
+   * - 28
+     - The ideal equations give Q = 1.00 at every corner, while the transistors give 1.05 to 1.08 and 1.13 to 1.19 and peaks of +0.22 to +1.29 dB from the excess phase of the mirror poles and buffers. One section meets its rows, but two in series would reach +1.73 to +2.59 dB in the high range.
+     - blocks the cascade's peak gain
+     - Not taken up here, because it bears on the cascade. The trim's closed switches give some phase lead on their own. The high-range peak is +1.16 dB worst (ff_cold) against +1.29 dB before the trim, and Q_high 1.175 against 1.185. Not met for the cascade's +-0.75 dB aim.
+     - gain_low, gain_high; the cascade's rows, once it is built
+   * - 29
+     - ss_hot, 0.53 V trough: the tail's top device stays 33.3 mV short of its saturation voltage (62.9 mV at the ss_bcs crossing), and five recorded attempts each break linearity, stability or the gain row.
+     - a budget row out of reach
+     - Accepted as out of reach with its records, and printed in every run. -33.3 mV at ss_hot. Not met.
+     - ota_tail_margin (out_of_reach); thd at the crossings
+   * - 30
+     - Bootstrapped switch gates with 100 Mohm keepers still sat near 0.6 V 12 us after a 10 ns supply ramp, so every plate was open (code 0) for 0.1 to 1 ms, and main would read -3.62 dB at ff_cold.
+     - broke the locked main row once the trim landed
+     - The gate keepers are about 1 Mohm, which gives a time constant of a fraction of a microsecond with the largest switch's gate. main and the kick bench read every switch gate inside their own windows. The main row reads -1.28 to +0.21 dB over the five corners, and no switch gate is off the state of code 32 from 8 to 12 us after the ramp at any corner (main_trim_gates). Met.
+     - main, main_tt, main_trim_gates; kick_trim_gates
+   * - 31
+     - Keepers at ten times the plate's reactance (206 kohm for the largest plate) put about 4.8 uS on z, which took Q_low from 1.064 to 0.944 at code 32 and broke the band-pass fit at code 0.
+     - broke the fit and the cascade's attenuation
+     - Keepers sized by their loss: all six together put 20 nS (ss_cold) to 425 nS (ff_cold) on each z at code 0, against 0.7 uS (schematic, z driven with cb held). The trim bench fits the band-pass at codes 0, 31, 32 and 63 and at the codes around the one it finds, and fails on any fit that it rejects. Every fit held in the whole run and in the 104 runs of make trim, where Q at the code found is 1.04 to 1.08 in the low range and 1.12 to 1.19 in the high range at the corners and crossings. Met.
+     - trim bench at every code it sweeps; q_low, q_high; trim_q_*
+   * - 32
+     - CI cost: about 150 CPU-minutes before the trim, to which the trim search and the stability runs at codes 0 and 63 add about 11, and a cascade with 40 tracking samples in CI about 55.
+     - broke the CI budget
+     - The trim runs at tt, ss_hot and ff_cold in CI and at every corner, crossing and 40 samples in make trim. The whole run on a clean clone took 43.5 minutes and 269 CPU-minutes on 8 cores, over the 30 minutes and 200 CPU-minutes aimed for, mostly in operating points of 6 to 8 s each, so CI would run past two hours on 2 cores. Not met.
+     - CI time and CPU on a clean clone (README)
+   * - 33
+     - The filter simulated the decoder as synthesised, while the routed block has the port buffers that the flow inserts (in a trial the kick on vout fell from 43.4 to 15.7 mV with the routed netlist).
+     - a block simulated as it is not built
+     - make decoder runs the flow to its end and tools/decoder_spice.py writes circuits/decoder.sp from the routed netlist, antenna diodes and tie cells included, with fill and decap left out and counted. signoff's rebuilt check holds the committed file to a fresh build. The routed block has 52 cells with signal pins, and 269 fill and decap cells are left out. The kick on vout after a mode, range or en change is 16.5 mV worst (ff_hot), against 64.4 mV with the synthesised netlist. Met.
+     - kick, modes and main on the routed decoder; rebuilt check
+   * - 34
+     - On a fresh clone with an empty HOME, the README's first command, make setup && make main, stopped with "there is no file build/gds/vdba.gds", because main did not build the drawn cells that its bench simulates, and CI ran only the test command.
+     - the project's main job failed for a new user
+     - main depends on the layout, and .ci/run runs make setup and make main on the clean clone before make test. The whole run in the README, on a fresh clone with an empty HOME, ran both commands and exited 0. Met.
+     - .ci/run on a clean clone

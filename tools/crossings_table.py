@@ -57,7 +57,7 @@ def main(argv=None):
     missed = [f"{cells[2]} ({cells[0]} bench, {cells[6]}, {cells[4]} {cells[5]} against {cells[3]})"
               for cells in body if cells[7].startswith("missed")]
     if missed:
-        out += ["Rows missed at a crossing:", ""] + [f"- {line}" for line in missed] + [""]
+        out += ["Rows missed in these runs:", ""] + [f"- {line}" for line in missed] + [""]
     out += [".. list-table::", "   :header-rows: 1", ""]
     for cells in [["Bench", "Corner"] + HEADER] + body:
         for position, cell in enumerate(cells):
