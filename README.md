@@ -59,7 +59,7 @@ One VDBA with its capacitor is drawn by layout/vdba.py, a klayout.db script that
 - In the upper tail rows the tail node's strap and tracks keep away from the tail gate line, and the tail gate takes the first via column. The extracted coupling from sa to vbn fell from 39.9 to 11.9 fF, and about 9 fF of what is left sits inside the devices. OTA A's n-side mirror tracks run beside quiet nets, so dna carries no more wiring than dpa.
 - The inner nets sa, mta1 and mta2 are labelled, so that the ota bench can read the tail's top device at its own terminals, and so are the trim's plate nodes b0 to b5, switch gates gn0 to gn5 and gp0 to gp5, and keeper gate vk.
 
-The extracted wiring (`signoff extract signoff/vdba.toml vdba` on commit ebf3daa, summed over every capacitor on the net) is:
+The extracted wiring (`signoff extract signoff/vdba.toml vdba` on commit 9abdae1, summed over every capacitor on the net) is:
 
 | net | wiring capacitance |
 |---|---|
@@ -70,9 +70,9 @@ The extracted wiring (`signoff extract signoff/vdba.toml vdba` on commit ebf3daa
 | b2 | 22 fF |
 | b1 | 14 fF |
 | b0 | 9 fF |
-| cb | 95 fF, most of it the fixed part's Metal5 to the substrate |
+| cb | 94 fF, most of it the fixed part's Metal5 to the substrate |
 
-At code 0 the z node's allowance is 0.45 pF besides its capacitor. The cell's own z wiring is 102 fF besides its coupling to the plate nodes, and circuits/nosvdba.sp estimates the route to the other VDBA's N input at 50 fF. The open plates add 162 fF: an ngspice AC run of the extracted cell at tt with z held at 0.6 V reads each plate node at 0.94 to 0.98 of z, and the plates times the remainder give 162 fF, Metal5 area and switch and keeper junctions together. That makes 314 fF. At code 32 the same run reads 0.18 pF more on z than on the schematic cell, so f0 at that code sits about 1.5% below the schematic's. Each unit is 1% of the capacitor.
+At code 0 the z node's allowance is 0.45 pF besides its capacitor, the route to the other VDBA's N input included, which circuits/nosvdba.sp estimates at 50 fF. The model bench measures the rest at the drawn cell's terminals, its wiring, devices and open plates together, and the row z_load_code0 holds it to 400 fF: 306 to 323 fF over the five corners in the whole run of the Results. On the first cut the unit plates' fringe and the open plates' bottom-node wiring put 0.14 pF more on z at code 32 than the schematic carries, and f0 sat 1.4% low. The fixed part is therefore 0.14 pF smaller, so that the extracted f0 at code 32 stays where the untrimmed filter had it (Design failures, f0 at code 32 on the extracted cell).
 
 ![The drawn vdba](doc/vdba_layout.png)
 
