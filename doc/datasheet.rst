@@ -242,7 +242,7 @@ The bias is a cascoded beta multiplier with a static start-up that senses the co
 Mode changes
 ~~~~~~~~~~~~
 
-Each change of mode, range or en switches transmission gates of 32 um by 1 um, whose gate charge couples into vin and vcm through the switch channels. The kick bench changes the pins every 5 us through kit buffers (low-pass, notch, high-pass, high range, then en low) with vin and vcm held by 1 kohm sources, and reads the largest excursion in the 2 us after each change. The decoder drives each complementary select from an inverter on the true select, so the two edges of a gate pair are about 1 ns apart and their charge does not cancel. With en low the output is read 4 us after en falls, and the muted_offset row holds it to vcm.
+Each change of mode, range or en switches transmission gates of 32 um by 1 um, whose gate charge couples into vin and vcm through the switch channels. The kick bench changes the pins every 5 us through kit buffers (low-pass, notch, high-pass, high range, then en low) with vin and vcm held by 1 kohm sources, and reads the largest excursion in the 2 us after each change. The decoder drives each complementary select from an inverter on the true select, so the two edges of a gate pair are about 1 ns apart and their charge does not cancel. With en low the output is read 4 us after en falls, and the muted_offset row holds it to vcm. A second run of the kick bench starts at code 0 with a 40 mVpp tone at 2.3 MHz, changes the code to 63 at 10 us and back to 0 at 20 us, and reads the largest excursion of vout in the 2 us after each change, the tone included (kick_trim), and the state of every switch gate in the last 2 us of each code (kick_trim_gates).
 
 Trim
 ----
@@ -329,4 +329,5 @@ The items below stand open in signoff/pending, with their figures:
 
 - The tail's top device is 33.3 mV short of its own saturation voltage at the 0.53 V common-mode trough at ss_hot, where the OTA's gm falls 1.9%. It is positive at the other four corners. Four attempts, each of which broke the buffers' phase margin, the OTA's HD2 or the linearity, are recorded with the row.
 - The bias cell's tail current under mismatch is 0.79% sigma over mean at tt against a budget of 0.7%, after four recorded attempts. The f0 rows under mismatch are met.
+- The trim's error in the field at the ff crossing at 85 C and 1.08 V (make trim): 5.4% (low range) and 5.6% (high range) against 5%, from the untrimmed filter's own drift with temperature.
 - Rows of the crossing runs outside CI: the tail margin at 85 C and 1.08 V (-62.9 mV with ss devices and bcs passives, -1.7 mV with ff devices), the OTA's HD3 0.1 dB short at ff with wcs passives at 0 C and 1.08 V, and the buffer's 60 deg budget at tt, which reads 58.2 deg at two crossings. THD and every buffer in the filter hold their rows at every crossing.

@@ -1,6 +1,6 @@
 # nosvdba
 
-nosvdba is a resistorless band-select biquad for the receive channel of a wearable ultrasound patch on IHP SG13G2. Two voltage differencing buffered amplifiers (VDBA) and two 10 pF MIM capacitors form a two-integrator loop with band-pass at 2.3 MHz, and a range pin doubles both transconductances for 4.6 MHz. Both gm values come from one constant-gm bias on an rppd resistor, so f0 follows 1/(R C) rather than the transistors. It runs from one supply of 1.08 to 1.32 V over 0 to 85 C, with a system mid-rail vcm of 0.6 V.
+nosvdba is a resistorless band-select biquad for the receive channel of a wearable ultrasound patch on IHP SG13G2. Two voltage differencing buffered amplifiers (VDBA) and two MIM capacitors, 10 pF each at the default code of a six-bit trim, form a two-integrator loop with band-pass at 2.3 MHz, and a range pin doubles both transconductances for 4.6 MHz. Both gm values come from one constant-gm bias on an rppd resistor, so f0 follows 1/(R C) rather than the transistors. It runs from one supply of 1.08 to 1.32 V over 0 to 85 C, with a system mid-rail vcm of 0.6 V.
 
 ```
  vin  ---+------------+------------+
@@ -18,7 +18,7 @@ nosvdba is a resistorless band-select biquad for the receive channel of a wearab
           +------------ z2 ---------+----|    vdba2     W---+--- vout
                                          +-N------------+   |
                                            +----------------+
- bias: vbn to every tail       decoder: mode0 mode1 range en -> sel1..3, rng
+ bias: vbn to every tail       decoder: mode0 mode1 range en trim[5:0] -> sel1..3, rng, t[5:0]
 ```
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
