@@ -2,7 +2,7 @@ comma := ,
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main logic test crossings trim layout decoder flow model records plots datasheet
+.PHONY: setup main logic test crossings trim layout folded decoder flow model records plots datasheet
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -14,6 +14,15 @@ layout:
 	@for cell in $(LAYOUTS); do \
 		echo "layout/$$cell.py build/gds/$$cell.gds"; \
 		$(or $(PYTHON_EXE),python3) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
+	done
+
+# The filter simulates Magic's extraction of each drawn cell, with the fingers and unit plates that are the
+# same device m times over folded into one instance each (tools/fold_fingers.py): the same circuit, whose
+# operating points take a third of the time. signoff extract writes Magic's netlist after matching the layout.
+folded: layout
+	signoff extract signoff/vdba.toml $(LAYOUTS)
+	@for cell in $(LAYOUTS); do \
+		$(PYTHON) tools/fold_fingers.py build/extracted/$$cell.spice -o build/folded/$$cell.spice || exit 1; \
 	done
 
 # DECODER
@@ -45,14 +54,14 @@ build/model/%.osdi: model/%.va
 	openvaf $< -o $@
 
 # The band-pass bench simulates the drawn cells, so main builds them first. The decoder's netlist is committed.
-main: layout
+main: folded
 	signoff sim signoff/nosvdba.toml bandpass --corner tt --samples 0
 
 logic:
 	sh tb/run.sh build/logic
 
 # The open items are printed whatever the verdict, and any failure fails the target.
-test: layout decoder model
+test: folded decoder model
 	@status=0; \
 	for cell in $(LAYOUTS); do $(PYTHON) tools/layout_rules.py build/gds/$$cell.gds || status=1; done; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests || status=1; \
@@ -80,7 +89,7 @@ TRIM_JOBS ?= 8
 TRIM_CORNER_ROWS := trim_error_low trim_error_high trim_q_low trim_q_high trim_gain_low trim_gain_high trim_range_top_low \
 	trim_range_bottom_low trim_range_top_high trim_range_bottom_high trim_step_low trim_step_high trim_field_low trim_field_high
 
-trim: layout
+trim: folded
 	@rm -rf build/trim && mkdir -p build/trim/tables
 	-$(subst RUN,corners,$(TRIM_SIM)) --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 > build/trim/corners.log 2>&1
 	-$(subst RUN,crossings,$(TRIM_SIM)) --corner ss_cold,ff_hot,ss_bcs,ff_wcs --at temp=0,85 --at vdd=1.08,1.32 --samples 0 \
@@ -101,7 +110,7 @@ RECORD_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 RECORD_TEMPS := 0 27 50 85
 MODEL_RUN := build/signoff/nosvdba.sim.model/spec/model
 
-records: model
+records: folded model
 	@rm -rf build/records && mkdir -p build/records/params
 	signoff sim -j 5 signoff/nosvdba.toml model --samples 0 > build/records/corners.log 2>&1 || { tail -n 20 build/records/corners.log; exit 1; }
 	@for corner in $(RECORD_CORNERS); do cp $(MODEL_RUN)/$$corner/model_params.sp build/records/params/$$corner.sp || exit 1; done

@@ -218,3 +218,13 @@ Every operating point of the filter with both extracted VDBAs, the routed decode
 f0 at code 32 on the extracted cell
 -----------------------------------
 With the fixed part at 6.67 pF (33.28 um plates) the extracted filter gave 2.154 MHz at tt, 1.4% under the untrimmed filter's 2.1845 MHz, from the fringe of the z sheet to the units' bottom plates and the wiring of the open plates' bottom nodes, about 0.14 pF on z that the schematic does not carry. The fixed part is now four 32.92 um plates (6.52 pF), and the extracted filter gives 2.1846 MHz at tt, 1.7284 at ss_hot and 2.7551 at ff_cold (bandpass bench), as before the trim.
+
+CI time of the whole filter
+---------------------------
+With the trim the whole run of commit bda6a5b took 43.5 minutes and 269 CPU-minutes on 8 cores, over the 30 minutes and 200 CPU-minutes that CI has, and about 2.2 hours on 2 cores. Every operating point of the whole filter took 6 to 8 s in dynamic gmin stepping, and a bandpass run with its three operating points 26.5 s at tt. Three cheaper operating points were tried on that run (bandpass bench at tt, ss_cold and four mismatch samples at each corner):
+
+- Source stepping alone (noopiter gminsteps=0): 471 iterations against 1151 at tt, but the operating point failed at ss_cold and at all four of its samples. gminsteps=10 had failed the THD bench's operating point at ss_cold before.
+- Nodesets of every node from the tt operating point: 5 iterations at tt, but dynamic gmin stepping again at ss_cold, with the digital nodes set to the corner's supply as well. The decoder's and the cells' inner nodes both had to be set.
+- A larger gmin step (gminfactor 100 and 1000): more iterations, not fewer.
+
+Magic writes every finger and every unit plate as a device of its own: 640 transistors and 68 unit plates in one extracted VDBA and the bias cell, where the schematics hold the same devices as 303 calls with their fingers in ng. The filter now simulates Magic's extraction with each set of identical parallel fingers (the same four nets, sizes, diffusion areas and perimeters) and of unit plates on the same nets folded into one instance with m (make folded, tools/fold_fingers.py): 173 transistors and 8 plates, and signoff matches the folded netlist against the schematic and Magic's wiring. Run by ngspice alone on the deck that signoff wrote at tt, the bandpass run fell from 26.5 to 10.5 s, with the same offset to 1 uV and f0, Q and peak gain within 0.01%. The kit draws a transistor's threshold and mobility mismatch with the sigma of its whole area, m included, so a folded set keeps the statistics of its fingers; its width and length errors (4 nm and 2 nm) are drawn once for the set instead of for each finger, which is pessimistic, most for the l=0.5u devices of the bias cell. The new draw gives bias_mismatch 0.84% where Magic's netlist gave 0.79%, and f0_ratio_mismatch 1.937 worst (ff_cold, sample 40) where its worst was 2.051 (ff_cold, sample 14); both rows of 40 samples keep their verdicts. signoff run of signoff/nosvdba.toml on the folded cells took 16.7 minutes and 108 CPU-minutes on 8 cores, against 41 minutes before.

@@ -51,7 +51,7 @@ tools/trim_bench.py is the `trim` bench. Its deck, benches/trim/bandpass.sp, run
 
 ## The drawn VDBA
 
-One VDBA with its capacitor is drawn by layout/vdba.py, a klayout.db script that places the kit's PCells and wires them (`make layout` writes build/gds/vdba.gds, which is not committed). Both VDBAs in every bench of signoff/nosvdba.toml are the netlist that signoff extracts from it, with capacitance only. The cell measures 220.1 by 203.9 um (44,870 um2) and is clean in the kit's KLayout DRC deck and matched in LVS by signoff/vdba.toml. tools/layout_rules.py measures the kit's LU.b and wide-metal spacing rules on the GDS as well, and CI fails on any violation.
+One VDBA with its capacitor is drawn by layout/vdba.py, a klayout.db script that places the kit's PCells and wires them (`make layout` writes build/gds/vdba.gds, which is not committed). Both VDBAs in every bench of signoff/nosvdba.toml are the netlist that signoff extracts from it, with capacitance only, in which `make folded` (tools/fold_fingers.py) writes each set of identical parallel fingers, and of unit plates on the same nets, as one instance with m; signoff matches that netlist against the schematic and Magic's wiring before any bench runs it (Design failures, CI time of the whole filter). The cell measures 220.1 by 203.9 um (44,870 um2) and is clean in the kit's KLayout DRC deck and matched in LVS by signoff/vdba.toml. tools/layout_rules.py measures the kit's LU.b and wide-metal spacing rules on the GDS as well, and CI fails on any violation.
 
 - OTA A and OTA B sit in common-centroid rows with dummies at both ends: the pairs as A B B A with each device in two halves, the mirrors and cascodes interleaved, and the eight tail devices in two 4 by 4 arrays.
 - The capacitor lies above the rows: the fixed part as a 2 by 2 square on the left, the 63 trim units in an 8 column array on the right (bit 5 in four rows, bit 4 in two, bit 3 in one, and bits 0, 1 and 2 in the top row with one slot empty), and the switches and keepers between them. The units of a bit abut in Metal5 and the bits keep 0.8 um apart. One TopMetal1 sheet covers each part, and a strip along their bottom joins both to the z spine, which rises between them. In the rows z keeps the track farthest from rng and rng_n.
@@ -78,7 +78,7 @@ At code 0 the z node's allowance is 0.45 pF besides its capacitor, the route to 
 
 ## The drawn bias cell
 
-The bias cell is drawn by layout/bias.py in the same manner, and both scripts take their rows, elements and kit set-up from layout/cells.py (`make layout` writes build/gds/bias.gds as well). The cell measures 36,054 um2, of which the vbn decoupling capacitor takes about half. signoff/bias.toml checks it in the kit's KLayout DRC deck, matches it in LVS, extracts it with capacitance only and judges one row on the extracted cell, and tools/layout_rules.py checks it as vdba. Every bench of signoff/nosvdba.toml and of signoff/vdba.toml simulates the extracted bias cell.
+The bias cell is drawn by layout/bias.py in the same manner, and both scripts take their rows, elements and kit set-up from layout/cells.py (`make layout` writes build/gds/bias.gds as well). The cell measures 36,054 um2, of which the vbn decoupling capacitor takes about half. signoff/bias.toml checks it in the kit's KLayout DRC deck, matches it in LVS, extracts it with capacitance only and judges one row on the extracted cell, and tools/layout_rules.py checks it as vdba. Every bench of signoff/nosvdba.toml and of signoff/vdba.toml simulates the extracted bias cell, folded in signoff/nosvdba.toml as the VDBA is.
 
 - The sixteen units and the two halves of the unit diode form a common centroid over two rows, with the diode halves in the centre column and a dummy finger at each end.
 - The rppd resistor lies between two dummy strips of the same size, which are tied to the substrate tie of their row.
@@ -331,9 +331,10 @@ On a fresh machine with the IHP SG13G2 kit under PDK_ROOT, ngspice, Icarus Veril
 
     make setup && make main     # installs the Python packages, then the band-pass response at typical
     make logic                  # the decoder's Icarus bench and reset test, into build/logic
-    make test                   # the layout and its rule check, the decoder netlist, the model, pytest, signoff run on every configuration, and the open items
+    make test                   # the layout, its rule check and its folded extraction, the decoder netlist, the model, pytest, signoff run on every configuration, and the open items
     make crossings              # each block's shortest bench at the crossings outside CI, into doc/crossings.rst
     make trim                   # the trim bench at every corner and crossing and over 40 mismatch samples, into doc/trim.rst
+    make folded                 # the drawn cells, Magic's extraction and its folded netlist, into build/folded
     make decoder                # the decoder's flow to the routed block and its SPICE netlist, into build/decoder
     make flow                   # the decoder's ORFS flow and its figures, into build/flow
     make records                # the model's records at the corners and temperatures, into doc/records.rst
