@@ -214,7 +214,7 @@ The tables are made by tools/datasheet_table.py from spec/values.csv of the whol
 
 The column From says what was simulated:
 
-- transistors: the whole filter or one block in ngspice, with both VDBAs and the bias as the netlists extracted from their drawn cells (capacitance only), the plate drivers and switches from their schematics with estimated wire loads, and the decoder as the netlist of kit cells of its routed block;
+- transistors: the whole filter or one block in ngspice, with both VDBAs and the bias as the netlists extracted from their drawn cells (capacitance only; from commit a6c4058 with identical parallel fingers folded into one instance with m, which leaves the nominal figures within 0.01% and draws mismatch anew), the plate drivers and switches from their schematics with estimated wire loads, and the decoder as the netlist of kit cells of its routed block;
 - model: the Verilog-A model, fitted at that corner to block benches of the same netlists;
 - RTL and flow: the decoder's SystemVerilog in Icarus, and the decoder through the stock OpenROAD flow.
 
@@ -328,6 +328,6 @@ Open items
 The items below stand open in signoff/pending, with their figures:
 
 - The tail's top device is 33.3 mV short of its own saturation voltage at the 0.53 V common-mode trough at ss_hot, where the OTA's gm falls 1.9%. It is positive at the other four corners. Four attempts, each of which broke the buffers' phase margin, the OTA's HD2 or the linearity, are recorded with the row.
-- The bias cell's tail current under mismatch is 0.79% sigma over mean at tt against a budget of 0.7%, after four recorded attempts. The f0 rows under mismatch are met.
+- The bias cell's tail current under mismatch is 0.84% sigma over mean at tt against a budget of 0.7%, after four recorded attempts (0.79% on Magic's unfolded netlist, whose fingers draw their width and length errors apart). The f0 rows under mismatch are met.
 - The trim's error in the field at the ff crossing at 85 C and 1.08 V (make trim): 5.4% (low range) and 5.6% (high range) against 5%, from the untrimmed filter's own drift with temperature.
 - Rows of the crossing runs outside CI: the tail margin at 85 C and 1.08 V (-62.9 mV with ss devices and bcs passives, -1.7 mV with ff devices), the OTA's HD3 0.1 dB short at ff with wcs passives at 0 C and 1.08 V, and the buffer's 60 deg budget at tt, which reads 58.2 deg at two crossings. THD and every buffer in the filter hold their rows at every crossing.

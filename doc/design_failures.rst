@@ -102,7 +102,7 @@ The bias cell's own share of the tail current's sigma was budgeted at 0.7% (row 
 - The unit at 8/9 of the pair with a 9:8 leg: 1.26%, but 44.6 uA at tt and the ff_hot core near 18.6 uA, so it was not kept.
 - The unit a copy of the final w=10u l=3u pair and the vbn diode a copy of one self-cascode tail: 0.88%, and 0.82% with the final tails (whole run).
 
-Rerun with the kit's per-device mismatch switch, the unit diode XM1 alone gave about 0.9% of the 1.1% core share in the second attempt. Its area is tied to the core current by the density rule, and that current is capped by the 20 uA window and the bias cell's power. The row stays pending at 0.82%. The f0 rows over 40 samples at ss_hot and ff_cold, which carry the whole mismatch budget, are met.
+Rerun with the kit's per-device mismatch switch, the unit diode XM1 alone gave about 0.9% of the 1.1% core share in the second attempt. Its area is tied to the core current by the density rule, and that current is capped by the 20 uA window and the bias cell's power. The row stays pending: 0.82% in that whole run, 0.79% with the drawn bias cell, and 0.84% since the filter simulates the extracted cells folded (CI time of the whole filter), whose fingers share one draw of their width and length errors. The f0 rows over 40 samples at ss_hot and ff_cold, which carry the whole mismatch budget, are met.
 
 The drawn pair's narrow fingers
 -------------------------------

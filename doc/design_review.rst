@@ -70,7 +70,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 12
      - f0 under mismatch: sigma 1.7% at tt and 2.2% at ss_cold, so at ss_hot one sigma leaves the window.
      - blocks f0 at the window's ends under mismatch
-     - K = 16 raises the core's I R drop to about 130 mV, the vbn diode is a copy of one tail, and f0 sits near the window's middle. Over 40 samples f0_low stays within 1.676 to 2.826 MHz at ss_hot and ff_cold. Met. The bias cell's own share of the tail current's sigma is 0.79% against a 0.7% budget, which is pending with its records.
+     - K = 16 raises the core's I R drop to about 130 mV, the vbn diode is a copy of one tail, and f0 sits near the window's middle. Over 40 samples f0_low stays within 1.676 to 2.826 MHz at ss_hot and ff_cold. Met. The bias cell's own share of the tail current's sigma is 0.84% on the folded netlist (0.79% on Magic's unfolded one) against a 0.7% budget, which is pending with its records.
      - bp_f0_low_mismatch, bp_f0_high_mismatch (40 samples at ss_hot and ff_cold); f0_ratio_mismatch; bias_mismatch
    * - 13
      - The budget's room left out rppd's own drift, and the power table counted two OTAs where four run in the high range.

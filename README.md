@@ -207,29 +207,29 @@ The planted fault that halves OTA A's PMOS output mirror moves the model's low-r
 
 ## Results
 
-The tables below are build/signoff/nosvdba/spec/table.md, build/signoff/vdba/spec/table.md and build/signoff/bias/spec/table.md of one whole run of .ci/run (make setup, make main, then make test) on a fresh clone of commit bda6a5b with an empty HOME and shared/ beside it, unchanged. The run exited 0 after 43.5 minutes of wall time and 269 CPU-minutes (user and system time of the whole run) on 8 cores, with 322 pytest cases passing. It ended SIGNOFF PASS for bias and vdba and SIGNOFF OPEN for nosvdba, open only on the two rows with recorded attempts in signoff/pending, and signoff's fault check caught all five planted faults. That is over the 30 minutes and 200 CPU-minutes that CI is meant to stay under (see Running it). Later commits change documents, the caption variable of the plots target and the heading that tools/crossings_table.py writes, none of which CI runs. In nosvdba both VDBAs, with their trim arrays, and the bias cell are the extracted drawn cells, the plate drivers' buffers and the switches are simulated from their schematics, and the decoder from the netlist of its routed block, which signoff reports as "met on the schematic" for every row of a configuration of kind models. Every row is at the default trim code 32 unless it names a code. The model rows compare the Verilog-A model with those transistors, and the logic and flow rows come from Icarus and the ORFS flow. Worst is taken over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends where a row sweeps them, at both codes where a row sweeps them, and over the mismatch samples of the rows that draw them. The trim rows run at tt, ss_hot and ff_cold in CI, and at every corner, crossing and 40 mismatch samples in make trim (doc/trim.rst).
+The tables below are build/signoff/nosvdba/spec/table.md, build/signoff/vdba/spec/table.md and build/signoff/bias/spec/table.md of one whole run of .ci/run (make setup, make main, then make test) on a fresh clone of commit a6c4058 with an empty HOME and shared/ beside it, unchanged. The run exited 0 after 19.6 minutes of wall time and 119 CPU-minutes (user and system time of the whole run) on 8 cores, with 330 pytest cases passing. It ended SIGNOFF PASS for bias and vdba and SIGNOFF OPEN for nosvdba, open only on the two rows with recorded attempts in signoff/pending, and signoff's fault check caught all five planted faults. Later commits change documents only. In nosvdba both VDBAs, with their trim arrays, and the bias cell are the extracted drawn cells, with identical parallel fingers folded (make folded), the plate drivers' buffers and the switches are simulated from their schematics, and the decoder from the netlist of its routed block, which signoff reports as "met on the schematic" for every row of a configuration of kind models. Every row is at the default trim code 32 unless it names a code. The model rows compare the Verilog-A model with those transistors, and the logic and flow rows come from Icarus and the ORFS flow. Worst is taken over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends where a row sweeps them, at both codes where a row sweeps them, and over the mismatch samples of the rows that draw them. The trim rows run at tt, ss_hot and ff_cold in CI, and at every corner, crossing and 40 mismatch samples in make trim (doc/trim.rst).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | band-pass f0, low range (2.3 MHz +-30%) | at least 1.61, at most 2.99 | 1.7284 | MHz | ss_hot | 1.7284 | 2.7551 | met on the schematic |
 | band-pass f0, high range (4.6 MHz +-30%) | at least 3.22, at most 5.98 | 3.4726 | MHz | ss_hot | 3.4726 | 5.5476 | met on the schematic |
 | f0 high range over f0 low range (2.00 +-5%) | at least 1.9, at most 2.1 | 2.0136 |  | ff_cold | 2.0091 | 2.0136 | met on the schematic |
-| f0 ratio over 40 mismatch samples, every sample | at least 1.9, at most 2.1 | 2.0514 |  | ff_cold sample 14 | 1.9699 | 2.0514 | met on the schematic |
+| f0 ratio over 40 mismatch samples, every sample | at least 1.9, at most 2.1 | 1.9367 |  | ff_cold sample 40 | 1.9367 | 2.0572 | met on the schematic |
 | band-pass Q, low range | at least 0.7, at most 1.4 | 1.0663 |  | ff_hot | 1.0424 | 1.0663 | met on the schematic |
 | band-pass Q, high range | at least 0.7, at most 1.4 | 1.1753 |  | ff_cold | 1.1159 | 1.1753 | met on the schematic |
 | band-pass peak gain, low range | at least -1.5, at most 1.5 | 0.33622 | dB | ff_cold | 0.093456 | 0.33622 | met on the schematic |
 | band-pass peak gain, high range | at least -1.5, at most 1.5 | 1.1631 | dB | ff_cold | 0.66412 | 1.1631 | met on the schematic |
 | THD at 100 mVpp input at f0, band-pass, low range | at most -40 | -44.377 | dB | ss_cold | -47.911 | -44.377 | met on the schematic |
 | supply power, high range, idle | at most 1.2 | 1.0914 | mW | tt | 1.0914 | 1.0914 | met on the schematic |
-| 2.3 MHz tone gain from a transient that starts at the supply ramp (typical) | at least -3, at most 1.5 | 0.20892 | dB | tt | 0.20892 | 0.20892 | met on the schematic |
-| 2.3 MHz tone gain from a transient that starts at the supply ramp | at least -3, at most 1.5 | 0.20892 | dB | tt | -1.2755 | 0.20892 | met on the schematic |
+| 2.3 MHz tone gain from a transient that starts at the supply ramp (typical) | at least -3, at most 1.5 | 0.21068 | dB | tt | 0.21068 | 0.21068 | met on the schematic |
+| 2.3 MHz tone gain from a transient that starts at the supply ramp | at least -3, at most 1.5 | 0.21068 | dB | tt | -1.2745 | 0.21068 | met on the schematic |
 | phase margin, buffer of the first VDBA | at least 45 | 70.89 | deg | ff_cold | 70.89 | 81.122 | met on the schematic |
 | phase margin, buffer of the second VDBA (filter output) | at least 45 | 49.298 | deg | ff_cold | 49.298 | 62.907 | met on the schematic |
 | phase margin, driver of the C1 plate (input V2) | at least 45 | 72.612 | deg | ff_cold | 72.612 | 82.401 | met on the schematic |
 | phase margin, driver of the C2 plate (input V3) | at least 45 | 54.447 | deg | ff_cold | 54.447 | 70.224 | met on the schematic |
 | current in the bias core's rppd branch 20 us after a 10 ns supply ramp | at least 2 | 9.3127 | uA | ss_cold vdd=1.08 | 9.3127 | 16.8 | met on the schematic |
 | current in the bias core's rppd branch 20 us after a 100 us supply ramp | at least 2 | 9.3127 | uA | ss_cold vdd=1.08 | 9.3127 | 16.8 | met on the schematic |
-| band-pass f0 of the Verilog-A model against the transistors, low range | at most 5 | 0.10703 | % | ss_cold | 0.0076186 | 0.10703 | met on the schematic |
+| band-pass f0 of the Verilog-A model against the transistors, low range | at most 5 | 0.10703 | % | ss_cold | 0.0076154 | 0.10703 | met on the schematic |
 | self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs in the reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -260,42 +260,42 @@ The tables below are build/signoff/nosvdba/spec/table.md, build/signoff/vdba/spe
 | OTA pair Vgs with body effect, 0.6 V common mode | at most 0.42 | 0.39285 | V | ss_cold | 0.39285 | 0.39285 | met on the schematic |
 | OTA gm change at 0.53 V common mode against 0.6 V | at least -5 | -1.9253 | % | ss_hot | -1.9253 | -1.0966 | met on the schematic |
 | OTA HD3 at 50 mV peak differential, 0.53 to 0.67 V common mode | at most -45 | -45.282 | dB | ss_cold | -54.264 | -45.282 | met on the schematic |
-| OTA HD2 at 50 mV peak differential, 0.53 to 0.67 V common mode | at most -50 | -67.014 | dB | ss_cold | -77.473 | -67.014 | met on the schematic |
+| OTA HD2 at 50 mV peak differential, 0.53 to 0.67 V common mode | at most -50 | -67.015 | dB | ss_cold | -77.475 | -67.015 | met on the schematic |
 | OTA tail top device's own Vds above its own saturation voltage at the 0.53 V trough | at least 0 | -33.338 | mV | ss_hot | -33.338 | 60.463 | missed on the schematic |
-| OTA gm change, own supply 1.08 to 1.32 V, bias cell on the corner's supply | at least -1, at most 1 | 0.78974 | % | ff_cold | 0.58254 | 0.78974 | met on the schematic |
-| OTA tail current change from 1.08 to 1.32 V, bias cell alone | at least -0.4, at most 0.4 | 0.036373 | % | ss_cold | 0.026466 | 0.036373 | met |
+| OTA gm change, own supply 1.08 to 1.32 V, bias cell on the corner's supply | at least -1, at most 1 | 0.78911 | % | ff_cold | 0.58254 | 0.78911 | met on the schematic |
+| OTA tail current change from 1.08 to 1.32 V, bias cell alone | at least -0.4, at most 0.4 | 0.03638 | % | ss_cold | 0.026469 | 0.03638 | met |
 | least Vds over its saturation voltage in the bias cell, 1.08 V | at least 20 | 71.716 | mV | ss_hot | 71.716 | 101.42 | met |
-| OTA tail current over 40 mismatch samples, sigma over mean, bias cell alone | at most 0.007 | 0.0079216 |  | tt, sigma/mean of 40 samples | 0.0079216 | 0.0079216 | missed |
+| OTA tail current over 40 mismatch samples, sigma over mean, bias cell alone | at most 0.007 | 0.0084399 |  | tt, sigma/mean of 40 samples | 0.0084399 | 0.0084399 | missed |
 | supply power, high range, idle, every corner | at most 2 | 1.7395 | mW | ff_hot | 0.76279 | 1.7395 | met on the schematic |
 | supply power, low range, idle | at most 2 | 1.5608 | mW | ff_hot | 0.68528 | 1.5608 | met on the schematic |
 | supply rejection at f0, band-pass, low range | at least 20 | 25.221 | dB | ff_hot | 25.221 | 25.973 | met on the schematic |
 | supply rejection at f0, band-pass, high range | at least 16 | 20.19 | dB | ff_cold | 20.19 | 20.924 | met on the schematic |
 | output DC level against vcm, band-pass, low range | at least -10, at most 10 | -5.7107 | mV | ff_hot | -5.7107 | -1.2057 | met on the schematic |
-| output DC level against vcm over 40 mismatch samples, every sample | at least -30, at most 30 | -19.106 | mV | ss_hot sample 7 | -19.106 | 11.058 | met on the schematic |
-| peak disturbance on vin (1 kohm source) after a mode, range or enable change | at most 250 | 166.36 | mV | ff_cold | 23.322 | 166.36 | met on the schematic |
-| peak disturbance on vout after a mode, range or enable change | at most 100 | 16.464 | mV | ff_hot | 5.7802 | 16.464 | met on the schematic |
+| output DC level against vcm over 40 mismatch samples, every sample | at least -30, at most 30 | -13.285 | mV | ss_hot sample 9 | -13.285 | 9.5913 | met on the schematic |
+| peak disturbance on vin (1 kohm source) after a mode, range or enable change | at most 250 | 166.23 | mV | ff_cold | 23.33 | 166.23 | met on the schematic |
+| peak disturbance on vout after a mode, range or enable change | at most 100 | 16.463 | mV | ff_hot | 5.7802 | 16.463 | met on the schematic |
 | vout against vcm 4 us after en falls | at least -10, at most 10 | -5.6946 | mV | ff_hot | -5.6946 | -1.2025 | met on the schematic |
-| band-pass f0 of the Verilog-A model against the transistors, high range | at most 5 | 0.089396 | % | ss_cold | 0.011315 | 0.089396 | met on the schematic |
+| band-pass f0 of the Verilog-A model against the transistors, high range | at most 5 | 0.089395 | % | ss_cold | 0.011316 | 0.089395 | met on the schematic |
 | band-pass f0 of the Verilog-A model, low range | at least 1.61, at most 2.99 | 1.7287 | MHz | ss_hot | 1.7287 | 2.7553 | met on the schematic |
-| band-pass f0 of the Verilog-A model against the transistors at trim code 0, low range | at most 5 | 0.1065 | % | ff_cold | 0.0019616 | 0.1065 | met on the schematic |
-| band-pass f0 of the Verilog-A model against the transistors at trim code 63, low range | at most 5 | 0.11426 | % | ss_cold | 0.0085586 | 0.11426 | met on the schematic |
-| band-pass f0 of the Verilog-A model against the transistors at trim code 0, high range | at most 5 | 0.27078 | % | ff_cold | 0.016157 | 0.27078 | met on the schematic |
-| band-pass f0 of the Verilog-A model against the transistors at trim code 63, high range | at most 5 | 0.1123 | % | ss_cold | 0.011203 | 0.1123 | met on the schematic |
+| band-pass f0 of the Verilog-A model against the transistors at trim code 0, low range | at most 5 | 0.1065 | % | ff_cold | 0.0019596 | 0.1065 | met on the schematic |
+| band-pass f0 of the Verilog-A model against the transistors at trim code 63, low range | at most 5 | 0.11426 | % | ss_cold | 0.0085643 | 0.11426 | met on the schematic |
+| band-pass f0 of the Verilog-A model against the transistors at trim code 0, high range | at most 5 | 0.27078 | % | ff_cold | 0.016158 | 0.27078 | met on the schematic |
+| band-pass f0 of the Verilog-A model against the transistors at trim code 63, high range | at most 5 | 0.11229 | % | ss_cold | 0.011208 | 0.11229 | met on the schematic |
 | z-node capacitance besides its capacitor at code 0 (the drawn cell's wiring, devices and open plates), against the 0.45 pF allowance less the 50 fF route estimate | at most 400 | 323.07 | fF | ss_hot | 305.77 | 323.07 | met on the schematic |
 | band-pass f0 shift from 1.08 to 1.32 V, low range | at most 2 | 0.95174 | % | ss_cold | 0.68135 | 0.95174 | met on the schematic |
 | band-pass f0 shift from 1.08 to 1.32 V, high range | at most 2 | 1.1098 | % | ss_cold | 0.77339 | 1.1098 | met on the schematic |
-| band-pass f0, low range, over 40 mismatch samples, every sample | at least 1.61, at most 2.99 | 1.6709 | MHz | ss_hot sample 14 | 1.6709 | 2.8596 | met on the schematic |
-| band-pass f0, high range, over 40 mismatch samples, every sample | at least 3.22, at most 5.98 | 3.4035 | MHz | ss_hot sample 22 | 3.4035 | 5.6889 | met on the schematic |
-| THD at 100 mVpp at f0, low range, over 40 mismatch samples, every sample | at most -40 | -41.454 | dB | ss_cold sample 32 | -49.356 | -41.454 | met on the schematic |
-| f0 error against 2.3 MHz at the code found at the corner, low range | at most 1 | 0.40991 | % | ss_hot | 0.081128 | 0.40991 | met on the schematic |
+| band-pass f0, low range, over 40 mismatch samples, every sample | at least 1.61, at most 2.99 | 1.6861 | MHz | ss_hot sample 10 | 1.6861 | 2.9107 | met on the schematic |
+| band-pass f0, high range, over 40 mismatch samples, every sample | at least 3.22, at most 5.98 | 3.3807 | MHz | ss_hot sample 10 | 3.3807 | 5.6656 | met on the schematic |
+| THD at 100 mVpp at f0, low range, over 40 mismatch samples, every sample | at most -40 | -42.401 | dB | ss_cold sample 7 | -49.17 | -42.401 | met on the schematic |
+| f0 error against 2.3 MHz at the code found at the corner, low range | at most 1 | 0.4099 | % | ss_hot | 0.081129 | 0.4099 | met on the schematic |
 | band-pass Q at the code found at the corner, low range | at least 0.7, at most 1.4 | 1.0697 |  | ss_hot | 1.0557 | 1.0697 | met on the schematic |
 | band-pass peak gain at the code found at the corner, low range | at least -1.5, at most 1.5 | 0.29942 | dB | ff_cold | 0.21915 | 0.29942 | met on the schematic |
 | f0 at code 0 above 2.3 MHz, low range | at least 5 | 11.868 | % | ss_hot | 11.868 | 77.684 | met on the schematic |
 | f0 at code 63 below 2.3 MHz, low range | at least 5 | 8.8396 | % | ff_cold | 8.8396 | 42.889 | met on the schematic |
 | f0 step from code 31 to 32 over the unit array's step, low range | at least 0.5, at most 1.5 | 1.1056 |  | tt | 1.1002 | 1.1056 | met on the schematic |
-| f0 error at the code found at 27 C and 1.2 V, run at the corner's temperature and supply, low range | at most 5 | 3.0377 | % | ss_hot | 0.081128 | 3.0377 | met on the schematic |
-| f0 error in the field against the 2% goal, low range | at most 2 | 3.0377 | % | ss_hot | 0.081128 | 3.0377 | missed on the schematic (stretch) |
-| f0 error against 4.6 MHz at the code found at the corner, high range | at most 1 | 0.34393 | % | tt | 0.10129 | 0.34393 | met on the schematic |
+| f0 error at the code found at 27 C and 1.2 V, run at the corner's temperature and supply, low range | at most 5 | 3.0377 | % | ss_hot | 0.081129 | 3.0377 | met on the schematic |
+| f0 error in the field against the 2% goal, low range | at most 2 | 3.0377 | % | ss_hot | 0.081129 | 3.0377 | missed on the schematic (stretch) |
+| f0 error against 4.6 MHz at the code found at the corner, high range | at most 1 | 0.34393 | % | tt | 0.1013 | 0.34393 | met on the schematic |
 | band-pass Q at the code found at the corner, high range | at least 0.7, at most 1.4 | 1.1856 |  | ss_hot | 1.1372 | 1.1856 | met on the schematic |
 | band-pass peak gain at the code found at the corner, high range | at least -1.5, at most 1.5 | 1.0836 | dB | ss_hot | 0.94098 | 1.0836 | met on the schematic |
 | f0 at code 0 above 4.6 MHz, high range | at least 5 | 12.658 | % | ss_hot | 12.658 | 79.139 | met on the schematic |
@@ -308,7 +308,7 @@ The tables below are build/signoff/nosvdba/spec/table.md, build/signoff/vdba/spe
 | phase margin, driver of the C1 plate (input V2), trim codes 0 and 63 | at least 45 | 70.062 | deg | ff_cold code=63 | 70.062 | 83.391 | met on the schematic |
 | phase margin, driver of the C2 plate (input V3), trim codes 0 and 63 | at least 45 | 52.085 | deg | ff_cold code=63 | 52.085 | 71.519 | met on the schematic |
 | trim switch gates off the state of code 32, 8 to 12 us after the supply ramp | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| peak excursion of vout within 2 us of a code change from 0 to 63 and back, 40 mVpp tone included | at most 100 | 21.773 | mV | ff_cold | 19.037 | 21.773 | met on the schematic |
+| peak excursion of vout within 2 us of a code change from 0 to 63 and back, 40 mVpp tone included | at most 100 | 21.774 | mV | ff_cold | 19.043 | 21.774 | met on the schematic |
 | trim switch gates off the state of their code in the last 2 us of codes 0, 63 and 0 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 The drawn VDBA alone, extracted, in benches/vdba.sp, with vbn and vbb from the extracted bias cell:
@@ -323,7 +323,7 @@ The drawn bias cell alone, extracted, in benches/bias_supply.sp:
 |---|---|---|---|---|---|---|---|
 | OTA tail current change from 1.08 to 1.32 V, drawn bias cell alone, extracted | at least -0.4, at most 0.4 | 0.036399 | % | ss_cold | 0.026197 | 0.036399 | met |
 
-Two rows stay open in signoff/pending with the records of their attempts (doc/attempts): the tail's top device is 33.3 mV short of its own saturation voltage at the 0.53 V trough at ss_hot (Design failures, Tail margin at the hot corners), and the bias cell's share of the tail current's mismatch is 0.79% against 0.7% (Design failures, Bias cell mismatch). The crossing rows of make crossings and make trim stand there too.
+Two rows stay open in signoff/pending with the records of their attempts (doc/attempts): the tail's top device is 33.3 mV short of its own saturation voltage at the 0.53 V trough at ss_hot (Design failures, Tail margin at the hot corners), and the bias cell's share of the tail current's mismatch is 0.84% against 0.7% (Design failures, Bias cell mismatch; 0.79% on Magic's unfolded netlist in the run of bda6a5b). The crossing rows of make crossings and make trim stand there too.
 
 ## Running it
 
@@ -342,6 +342,6 @@ On a fresh machine with the IHP SG13G2 kit under PDK_ROOT, ngspice, Icarus Veril
 
 The project needs the sign-off command `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While items in signoff/pending are open, the verdict is SIGNOFF OPEN.
 
-.ci/run runs `make setup`, `make main` and `make test` on the clean clone, so both of the first two commands are proved on every landing. The whole run of commit bda6a5b took 43.5 minutes and 269 CPU-minutes on 8 cores, which is over the 30 minutes and 200 CPU-minutes that CI is meant to stay under, and would take about 2.2 hours on 2 cores. Most of the time goes to operating points: every operating point of the whole filter, with both extracted VDBAs, the trim arrays and the routed decoder, takes 6 to 8 s in dynamic gmin stepping, while a 200-point AC sweep adds under a second. By the wall time of each run added up (about its CPU time, because each run takes one core), the biggest items of that run are thd (74 minutes, 85 runs), bandpass (72, 125 runs), kick (26, 5 runs), stability (17, 15 runs), the planted faults (44, of which the crossed trim bits take 15 and the model's halved mirror 14), trim (9, 3 runs) and model (8, 5 runs).
+.ci/run runs `make setup`, `make main` and `make test` on the clean clone, so both of the first two commands are proved on every landing. The whole run of commit a6c4058 took 19.6 minutes and 119 CPU-minutes on 8 cores, under the 30 minutes and 200 CPU-minutes that CI has; by its CPU time, 2 cores would take about an hour (not run). Of its 19.6 minutes, signoff run of signoff/nosvdba.toml took 13.5 minutes for the rows (809 s) and 4.0 minutes for the planted faults (239 s). The run of commit bda6a5b, before the filter simulated the folded cells, took 43.5 minutes and 269 CPU-minutes: every operating point of the whole filter took 6 to 8 s in dynamic gmin stepping, on 640 transistors where the folded cells hold 173 (Design failures, CI time of the whole filter).
 
-`make trim` at every corner, crossing and 40 mismatch samples took 77 minutes on 6 cores (431 CPU-minutes).
+`make trim` at every corner, crossing and 40 mismatch samples took 77 minutes on 6 cores (431 CPU-minutes), before the filter simulated the folded cells.
