@@ -74,7 +74,7 @@ CROSSING_BENCHES := ota switch buffer decoder startup bandpass thd stability
 CROSSING_CORNERS := ss_cold ff_hot ss_bcs ff_wcs
 CROSSING_SIM = signoff sim -j 1 signoff/crossings/nosvdba.toml BENCH --corner CORNER --at temp=0,85 --at vdd=1.08,1.32 --samples 0
 
-crossings:
+crossings: folded
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do ( for corner in $(CROSSING_CORNERS); do \
 		$(subst CORNER,$$corner,$(subst BENCH,$$bench,$(CROSSING_SIM))) > build/crossings/$$bench.$$corner.log 2>&1; \
