@@ -207,7 +207,7 @@ The planted fault that halves OTA A's PMOS output mirror moves the model's low-r
 
 ## Results
 
-The tables below are build/signoff/nosvdba/spec/table.md, build/signoff/vdba/spec/table.md and build/signoff/bias/spec/table.md of one whole run of .ci/run (make setup, make main, then make test) on a fresh clone of commit a6c4058 with an empty HOME and shared/ beside it, unchanged. The run exited 0 after 19.6 minutes of wall time and 119 CPU-minutes (user and system time of the whole run) on 8 cores, with 330 pytest cases passing. It ended SIGNOFF PASS for bias and vdba and SIGNOFF OPEN for nosvdba, open only on the two rows with recorded attempts in signoff/pending, and signoff's fault check caught all five planted faults. Later commits change documents only. In nosvdba both VDBAs, with their trim arrays, and the bias cell are the extracted drawn cells, with identical parallel fingers folded (make folded), the plate drivers' buffers and the switches are simulated from their schematics, and the decoder from the netlist of its routed block, which signoff reports as "met on the schematic" for every row of a configuration of kind models. Every row is at the default trim code 32 unless it names a code. The model rows compare the Verilog-A model with those transistors, and the logic and flow rows come from Icarus and the ORFS flow. Worst is taken over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends where a row sweeps them, at both codes where a row sweeps them, and over the mismatch samples of the rows that draw them. The trim rows run at tt, ss_hot and ff_cold in CI, and at every corner, crossing and 40 mismatch samples in make trim (doc/trim.rst).
+The tables below are build/signoff/nosvdba/spec/table.md, build/signoff/vdba/spec/table.md and build/signoff/bias/spec/table.md of one whole run of .ci/run (make setup, make main, then make test) on a fresh clone of commit a6c4058 with an empty HOME and shared/ beside it, unchanged. The run exited 0 after 19.6 minutes of wall time and 119 CPU-minutes (user and system time of the whole run) on 8 cores, with 330 pytest cases passing. It ended SIGNOFF PASS for bias and vdba and SIGNOFF OPEN for nosvdba, open only on the two rows with recorded attempts in signoff/pending, and signoff's fault check caught all five planted faults. Later commits change documents and make crossings's dependency on the folded cells, which CI does not run. In nosvdba both VDBAs, with their trim arrays, and the bias cell are the extracted drawn cells, with identical parallel fingers folded (make folded), the plate drivers' buffers and the switches are simulated from their schematics, and the decoder from the netlist of its routed block, which signoff reports as "met on the schematic" for every row of a configuration of kind models. Every row is at the default trim code 32 unless it names a code. The model rows compare the Verilog-A model with those transistors, and the logic and flow rows come from Icarus and the ORFS flow. Worst is taken over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends where a row sweeps them, at both codes where a row sweeps them, and over the mismatch samples of the rows that draw them. The trim rows run at tt, ss_hot and ff_cold in CI, and at every corner, crossing and 40 mismatch samples in make trim (doc/trim.rst).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
