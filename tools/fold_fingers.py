@@ -5,9 +5,10 @@ its own. Fingers that share all four nets, the same model and the same sizes, di
 perimeters (source and drain taken either way round) are the same device m times over, and so are
 unit plates on the same two nets. Each such set becomes its first member with m set to the count.
 Fingers that differ in any value, such as the outer fingers with their wider diffusion, stay apart,
-so the circuit is unchanged: the kit's transistor multiplies its current and charges by m, and its
-mismatch draw takes the area of all m, as the average of m independent fingers does. Wiring
-capacitors and every other element are copied as they are.
+so the circuit is unchanged: the kit's transistor multiplies its current and charges by m. Its
+threshold and mobility mismatch take the sigma of all m fingers' area, as the average of m
+independent fingers does; its width and length errors are drawn once for the set rather than once a
+finger, which is pessimistic. Wiring capacitors and every other element are copied as they are.
 
     python3 tools/fold_fingers.py build/extracted/vdba.spice -o build/folded/vdba.spice
 """
