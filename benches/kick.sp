@@ -80,7 +80,7 @@ print kick_vin_mv kick_vcm_mv kick_vout_mv muted_offset_mv
 alterparam trimrun=1
 alterparam tone=20m
 reset
-save v(vdd) v(vout) v(xdut.xcore.xvdba1.gn0) v(xdut.xcore.xvdba1.gp0) v(xdut.xcore.xvdba1.gn1) v(xdut.xcore.xvdba1.gp1) v(xdut.xcore.xvdba1.gn2) v(xdut.xcore.xvdba1.gp2) v(xdut.xcore.xvdba1.gn3) v(xdut.xcore.xvdba1.gp3) v(xdut.xcore.xvdba1.gn4) v(xdut.xcore.xvdba1.gp4) v(xdut.xcore.xvdba1.gn5) v(xdut.xcore.xvdba1.gp5) v(xdut.xcore.xvdba2.gn0) v(xdut.xcore.xvdba2.gp0) v(xdut.xcore.xvdba2.gn1) v(xdut.xcore.xvdba2.gp1) v(xdut.xcore.xvdba2.gn2) v(xdut.xcore.xvdba2.gp2) v(xdut.xcore.xvdba2.gn3) v(xdut.xcore.xvdba2.gp3) v(xdut.xcore.xvdba2.gn4) v(xdut.xcore.xvdba2.gp4) v(xdut.xcore.xvdba2.gn5) v(xdut.xcore.xvdba2.gp5)
+save v(vdd) v(vout) v(xdut.xcore.xsection.xvdba1.gn0) v(xdut.xcore.xsection.xvdba1.gp0) v(xdut.xcore.xsection.xvdba1.gn1) v(xdut.xcore.xsection.xvdba1.gp1) v(xdut.xcore.xsection.xvdba1.gn2) v(xdut.xcore.xsection.xvdba1.gp2) v(xdut.xcore.xsection.xvdba1.gn3) v(xdut.xcore.xsection.xvdba1.gp3) v(xdut.xcore.xsection.xvdba1.gn4) v(xdut.xcore.xsection.xvdba1.gp4) v(xdut.xcore.xsection.xvdba1.gn5) v(xdut.xcore.xsection.xvdba1.gp5) v(xdut.xcore.xsection.xvdba2.gn0) v(xdut.xcore.xsection.xvdba2.gp0) v(xdut.xcore.xsection.xvdba2.gn1) v(xdut.xcore.xsection.xvdba2.gp1) v(xdut.xcore.xsection.xvdba2.gn2) v(xdut.xcore.xsection.xvdba2.gp2) v(xdut.xcore.xsection.xvdba2.gn3) v(xdut.xcore.xsection.xvdba2.gp3) v(xdut.xcore.xsection.xvdba2.gn4) v(xdut.xcore.xsection.xvdba2.gp4) v(xdut.xcore.xsection.xvdba2.gn5) v(xdut.xcore.xsection.xvdba2.gp5)
 tran 2n 30u 0 5n
 
 * The excursion counts the tone itself, about 15 mV at either code.
@@ -108,14 +108,14 @@ while window < 3
   let t1 = 10u + 10u*window
   let t0 = t1 - 2u
   foreach bit 0 1 2 3 4 5
-    meas tran gn1_min min v(xdut.xcore.xvdba1.gn$bit) from=$&t0 to=$&t1
-    meas tran gn1_max max v(xdut.xcore.xvdba1.gn$bit) from=$&t0 to=$&t1
-    meas tran gp1_min min v(xdut.xcore.xvdba1.gp$bit) from=$&t0 to=$&t1
-    meas tran gp1_max max v(xdut.xcore.xvdba1.gp$bit) from=$&t0 to=$&t1
-    meas tran gn2_min min v(xdut.xcore.xvdba2.gn$bit) from=$&t0 to=$&t1
-    meas tran gn2_max max v(xdut.xcore.xvdba2.gn$bit) from=$&t0 to=$&t1
-    meas tran gp2_min min v(xdut.xcore.xvdba2.gp$bit) from=$&t0 to=$&t1
-    meas tran gp2_max max v(xdut.xcore.xvdba2.gp$bit) from=$&t0 to=$&t1
+    meas tran gn1_min min v(xdut.xcore.xsection.xvdba1.gn$bit) from=$&t0 to=$&t1
+    meas tran gn1_max max v(xdut.xcore.xsection.xvdba1.gn$bit) from=$&t0 to=$&t1
+    meas tran gp1_min min v(xdut.xcore.xsection.xvdba1.gp$bit) from=$&t0 to=$&t1
+    meas tran gp1_max max v(xdut.xcore.xsection.xvdba1.gp$bit) from=$&t0 to=$&t1
+    meas tran gn2_min min v(xdut.xcore.xsection.xvdba2.gn$bit) from=$&t0 to=$&t1
+    meas tran gn2_max max v(xdut.xcore.xsection.xvdba2.gn$bit) from=$&t0 to=$&t1
+    meas tran gp2_min min v(xdut.xcore.xsection.xvdba2.gp$bit) from=$&t0 to=$&t1
+    meas tran gp2_max max v(xdut.xcore.xsection.xvdba2.gp$bit) from=$&t0 to=$&t1
     if window eq 1
       let trim_gate_errors = trim_gate_errors + (gn1_min lt supply - 0.1) + (gp1_max gt 0.1) + (gn2_min lt supply - 0.1) + (gp2_max gt 0.1)
     else

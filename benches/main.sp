@@ -33,7 +33,7 @@ Xdut vin vout vcm mode0 mode1 range en trim5 trim4 trim3 trim2 trim1 trim0 vdd 0
 Cload vout 0 1p
 
 .control
-save v(vdd) v(vin) v(vout) v(xdut.xcore.xvdba1.gn0) v(xdut.xcore.xvdba1.gp0) v(xdut.xcore.xvdba1.gn1) v(xdut.xcore.xvdba1.gp1) v(xdut.xcore.xvdba1.gn2) v(xdut.xcore.xvdba1.gp2) v(xdut.xcore.xvdba1.gn3) v(xdut.xcore.xvdba1.gp3) v(xdut.xcore.xvdba1.gn4) v(xdut.xcore.xvdba1.gp4) v(xdut.xcore.xvdba1.gn5) v(xdut.xcore.xvdba1.gp5) v(xdut.xcore.xvdba2.gn0) v(xdut.xcore.xvdba2.gp0) v(xdut.xcore.xvdba2.gn1) v(xdut.xcore.xvdba2.gp1) v(xdut.xcore.xvdba2.gn2) v(xdut.xcore.xvdba2.gp2) v(xdut.xcore.xvdba2.gn3) v(xdut.xcore.xvdba2.gp3) v(xdut.xcore.xvdba2.gn4) v(xdut.xcore.xvdba2.gp4) v(xdut.xcore.xvdba2.gn5) v(xdut.xcore.xvdba2.gp5)
+save v(vdd) v(vin) v(vout) v(xdut.xcore.xsection.xvdba1.gn0) v(xdut.xcore.xsection.xvdba1.gp0) v(xdut.xcore.xsection.xvdba1.gn1) v(xdut.xcore.xsection.xvdba1.gp1) v(xdut.xcore.xsection.xvdba1.gn2) v(xdut.xcore.xsection.xvdba1.gp2) v(xdut.xcore.xsection.xvdba1.gn3) v(xdut.xcore.xsection.xvdba1.gp3) v(xdut.xcore.xsection.xvdba1.gn4) v(xdut.xcore.xsection.xvdba1.gp4) v(xdut.xcore.xsection.xvdba1.gn5) v(xdut.xcore.xsection.xvdba1.gp5) v(xdut.xcore.xsection.xvdba2.gn0) v(xdut.xcore.xsection.xvdba2.gp0) v(xdut.xcore.xsection.xvdba2.gn1) v(xdut.xcore.xsection.xvdba2.gp1) v(xdut.xcore.xsection.xvdba2.gn2) v(xdut.xcore.xsection.xvdba2.gp2) v(xdut.xcore.xsection.xvdba2.gn3) v(xdut.xcore.xsection.xvdba2.gp3) v(xdut.xcore.xsection.xvdba2.gn4) v(xdut.xcore.xsection.xvdba2.gp4) v(xdut.xcore.xsection.xvdba2.gn5) v(xdut.xcore.xsection.xvdba2.gp5)
 tran 2n 12u 0 5n
 meas tran vin_pp pp v(vin) from=8u to=12u
 meas tran vout_pp pp v(vout) from=8u to=12u
@@ -46,14 +46,14 @@ let gain_db = 20*log10(vout_pp/vin_pp)
 let supply = v(vdd)[length(v(vdd)) - 1]
 let gate_errors = 0
 foreach bit 0 1 2 3 4 5
-  meas tran gn_min min v(xdut.xcore.xvdba1.gn$bit) from=8u to=12u
-  meas tran gn_max max v(xdut.xcore.xvdba1.gn$bit) from=8u to=12u
-  meas tran gp_min min v(xdut.xcore.xvdba1.gp$bit) from=8u to=12u
-  meas tran gp_max max v(xdut.xcore.xvdba1.gp$bit) from=8u to=12u
-  meas tran gn2_min min v(xdut.xcore.xvdba2.gn$bit) from=8u to=12u
-  meas tran gn2_max max v(xdut.xcore.xvdba2.gn$bit) from=8u to=12u
-  meas tran gp2_min min v(xdut.xcore.xvdba2.gp$bit) from=8u to=12u
-  meas tran gp2_max max v(xdut.xcore.xvdba2.gp$bit) from=8u to=12u
+  meas tran gn_min min v(xdut.xcore.xsection.xvdba1.gn$bit) from=8u to=12u
+  meas tran gn_max max v(xdut.xcore.xsection.xvdba1.gn$bit) from=8u to=12u
+  meas tran gp_min min v(xdut.xcore.xsection.xvdba1.gp$bit) from=8u to=12u
+  meas tran gp_max max v(xdut.xcore.xsection.xvdba1.gp$bit) from=8u to=12u
+  meas tran gn2_min min v(xdut.xcore.xsection.xvdba2.gn$bit) from=8u to=12u
+  meas tran gn2_max max v(xdut.xcore.xsection.xvdba2.gn$bit) from=8u to=12u
+  meas tran gp2_min min v(xdut.xcore.xsection.xvdba2.gp$bit) from=8u to=12u
+  meas tran gp2_max max v(xdut.xcore.xsection.xvdba2.gp$bit) from=8u to=12u
   if $bit = 5
     let gate_errors = gate_errors + (gn_min lt supply - 0.1) + (gp_max gt 0.1) + (gn2_min lt supply - 0.1) + (gp2_max gt 0.1)
   else

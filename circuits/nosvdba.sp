@@ -1,3 +1,5 @@
+.include section.sp
+
 .subckt nosvdba vin vout vcm mode0 mode1 range en trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 * Every buffer loop closes here, so that a testbench can open it at its sense input.
 Xcore vin vout vcm mode0 mode1 range en trim5 trim4 trim3 trim2 trim1 trim0 w1 w1 vout v2 v2 v3 v3 vdd vss nosvdba_core
@@ -9,40 +11,11 @@ Xcore vin vout vcm mode0 mode1 range en trim5 trim4 trim3 trim2 trim1 trim0 w1 w
 Xdecoder mode0 mode1 range en trim5 trim4 trim3 trim2 trim1 trim0 sel1 sel1_n sel2 sel2_n sel3 sel3_n rng rng_n
 + t5 t4 t3 t2 t1 t0 t5_n t4_n t3_n t2_n t1_n t0_n vdd vss decoder
 
-* INPUT STEERING
-* Each node x1..x3 is a gate load only, so vin and vcm never see a capacitor plate.
-Xsw1i vin x1 sel1 sel1_n vdd vss tgate
-Xsw1c vcm x1 sel1_n sel1 vdd vss tgate
-Xsw2i vin x2 sel2 sel2_n vdd vss tgate
-Xsw2c vcm x2 sel2_n sel2 vdd vss tgate
-Xsw3i vin x3 sel3 sel3_n vdd vss tgate
-Xsw3c vcm x3 sel3_n sel3 vdd vss tgate
-
-* PLATE DRIVERS
-Xdrive2 x2 v2 sense3 vbb vdd vss buffer
-Xdrive3 x3 v3 sense4 vbb vdd vss buffer
-
-* INTEGRATORS
-Xvdba1 x1 z2 z1 w1 sense1 v2 rng rng_n t5 t4 t3 t2 t1 t0 t5_n t4_n t3_n t2_n t1_n t0_n vbn vbb vdd vss vdba
-Xvdba2 w1 vout z2 vout sense2 v3 rng rng_n t5 t4 t3 t2 t1 t0 t5_n t4_n t3_n t2_n t1_n t0_n vbn vbb vdd vss vdba
+* THE BIQUAD SECTION
+Xsection vin vout vcm sel1 sel1_n sel2 sel2_n sel3 sel3_n rng rng_n t5 t4 t3 t2 t1 t0 t5_n t4_n t3_n t2_n t1_n t0_n
++ vbn vbb w1 sense1 sense2 v2 sense3 v3 sense4 vdd vss section
 
 * BIAS
 Xbias vbn vbb vdd vss bias
-
-* ESTIMATED WIRE LOADS
-* The drawn vdba carries its own wiring and its plates' Metal5 area, so what is left here are the
-* routes between cells. The VDBAs sit side by side, about 250 um of Metal3 apart (about 0.2 fF/um).
-XCw_x1 x1 vss cparasitic c=20f $ switches to the first VDBA's P input
-XCw_x2 x2 vss cparasitic c=20f
-XCw_x3 x3 vss cparasitic c=20f
-XCw_z2 z2 vss cparasitic c=50f $ second VDBA's Z to the first VDBA's N input
-XCw_w1 w1 vss cparasitic c=50f $ first VDBA's W to the second VDBA's P input
-XCw_vout vout vss cparasitic c=60f $ to the output pin
-XCw_v2 v2 vss cparasitic c=20f $ plate driver to the cell's bottom plate
-XCw_v3 v3 vss cparasitic c=20f
-XCw_vbn vbn vss cparasitic c=80f $ bias lines across both cells and the drivers
-XCw_vbb vbb vss cparasitic c=80f
-XCw_vin vin vss cparasitic c=30f
-XCw_vcm vcm vss cparasitic c=30f
 
 .ends nosvdba_core

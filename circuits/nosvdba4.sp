@@ -1,0 +1,29 @@
+.include section.sp
+
+.subckt nosvdba4 vin vout vcm mode0 mode1 range en trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
+* Every buffer loop closes here; the core opens only the first section's output buffer, the one
+* whose load the cascade changes, so that a testbench can measure it at its sense input.
+Xcore vin vout vcm mode0 mode1 range en trim5 trim4 trim3 trim2 trim1 trim0 mid mid vdd vss nosvdba4_core
+.ends nosvdba4
+
+.subckt nosvdba4_core vin vout vcm mode0 mode1 range en trim5 trim4 trim3 trim2 trim1 trim0 mid sense_mid vdd vss
+
+* MODE DECODE
+* One decoder drives both sections, so that they take the same mode, range and trim code.
+Xdecoder mode0 mode1 range en trim5 trim4 trim3 trim2 trim1 trim0 sel1 sel1_n sel2 sel2_n sel3 sel3_n rng rng_n
++ t5 t4 t3 t2 t1 t0 t5_n t4_n t3_n t2_n t1_n t0_n vdd vss decoder
+
+* FIRST SECTION
+* Its output mid drives the second section's closed input gates and, in every mode, its first VDBA's input.
+Xsection1 vin mid vcm sel1 sel1_n sel2 sel2_n sel3 sel3_n rng rng_n t5 t4 t3 t2 t1 t0 t5_n t4_n t3_n t2_n t1_n t0_n
++ vbn vbb w1a w1a sense_mid v2a v2a v3a v3a vdd vss section
+
+* SECOND SECTION
+Xsection2 mid vout vcm sel1 sel1_n sel2 sel2_n sel3 sel3_n rng rng_n t5 t4 t3 t2 t1 t0 t5_n t4_n t3_n t2_n t1_n t0_n
++ vbn vbb w1b w1b vout v2b v2b v3b v3b vdd vss section
+
+* BIAS
+* One bias serves both sections, so that their f0 track.
+Xbias vbn vbb vdd vss bias
+
+.ends nosvdba4_core
