@@ -512,3 +512,48 @@ def test_ngspice_tempco(tmp_path):
     result = run_tool("--drift", paths[27], paths[0], paths[85])
     assert result.returncode == 0, result.stderr
     assert relative_error(dict(parse_figures(result.stdout))["f0_drift_pct"], expected) < 0.005
+
+
+# ECHO PULSE
+
+def burst(time, sigma, centre=3e-6, carrier=2.3e6, peak=0.05):
+    return peak * np.exp(-((time - centre) ** 2) / (2 * sigma**2)) * np.cos(2 * np.pi * carrier * (time - centre))
+
+
+def write_pulse(path, time, vin, vout, vcm=0.6):
+    lines = [f"{t:.9e} {a + vcm:.9e} {b + vcm:.9e} {vcm:.9e}" for t, a, b in zip(time, vin, vout)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("sigma", [0.2e-6, 0.272e-6, 0.4e-6])
+def test_gaussian_burst_half_width(sigma):
+    time = np.arange(0, 8e-6, 2e-9)
+    width = biquad_fit.half_width(time, burst(time, sigma))
+    assert width == pytest.approx(2 * sigma * math.sqrt(2 * math.log(2)), rel=1e-3)
+
+
+def test_command_pulse(tmp_path):
+    time = np.arange(0, 8e-6, 2e-9)
+    path = tmp_path / "pulse.dat"
+    write_pulse(path, time, burst(time, 0.25e-6), 0.002 + burst(time, 0.3e-6, centre=3.5e-6))
+    result = subprocess.run([sys.executable, str(TOOL), "--pulse", str(path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["pulse_ratio"]) == pytest.approx(1.2, rel=1e-3)
+
+
+def test_pulse_cut_by_the_record_fails(tmp_path):
+    time = np.arange(0, 4e-6, 2e-9)
+    path = tmp_path / "pulse.dat"
+    write_pulse(path, time, burst(time, 0.25e-6), burst(time, 0.25e-6, centre=3.9e-6))
+    result = subprocess.run([sys.executable, str(TOOL), "--pulse", str(path)], capture_output=True, text=True)
+    assert result.returncode == 1 and result.stdout == ""
+    assert "at an end of the record" in result.stderr
+
+
+def test_pulse_on_an_uneven_grid_fails(tmp_path):
+    time = np.sort(np.random.default_rng(1).uniform(0, 8e-6, 2000))
+    path = tmp_path / "pulse.dat"
+    write_pulse(path, time, burst(time, 0.25e-6), burst(time, 0.25e-6))
+    result = subprocess.run([sys.executable, str(TOOL), "--pulse", str(path)], capture_output=True, text=True)
+    assert result.returncode == 1 and "uniform grid" in result.stderr

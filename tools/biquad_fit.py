@@ -194,6 +194,78 @@ def fit_file(path):
         raise FitError(f"{path}: {error}") from None
 
 
+# ECHO PULSE
+
+def read_waveforms(path, count):
+    """Read COUNT real vectors written by wrdata under wr_singlescale on a uniform time grid."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise FitError(f"{path}: file is empty")
+    if not text.endswith("\n"):
+        raise FitError(f"{path}: truncated last line (no line end)")
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 1 + count:
+            raise FitError(f"{path}: line {number}: expected {1 + count} columns, found {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise FitError(f"{path}: line {number}: not a number: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise FitError(f"{path}: line {number}: NaN or infinite value")
+        rows.append(values)
+    if len(rows) < MIN_POINTS:
+        raise FitError(f"{path}: only {len(rows)} points, at least {MIN_POINTS} needed")
+    data = np.array(rows)
+    steps = np.diff(data[:, 0])
+    if np.any(steps <= 0) or np.ptp(steps) > 1e-6 * steps.mean():
+        raise FitError(f"{path}: time is not on a uniform grid")
+    return data[:, 0], [data[:, 1 + k] for k in range(count)]
+
+
+def envelope(signal):
+    """Magnitude of the analytic signal, by the FFT's Hilbert transform."""
+    spectrum = np.fft.fft(signal)
+    weight = np.zeros(signal.size)
+    weight[0] = 1
+    weight[1:(signal.size + 1) // 2] = 2
+    if signal.size % 2 == 0:
+        weight[signal.size // 2] = 1
+    return np.abs(np.fft.ifft(spectrum * weight))
+
+
+def half_width(time, signal):
+    """Time between the first and last crossing of half the envelope's peak (its -6 dB width)."""
+    env = envelope(signal)
+    peak = int(np.argmax(env))
+    half = env[peak] / 2
+    above = np.nonzero(env >= half)[0]
+    first, last = int(above[0]), int(above[-1])
+    if first == 0 or last == env.size - 1:
+        raise FitError("the pulse's envelope is above half its peak at an end of the record")
+    if np.any(env[first:last + 1] < half):
+        raise FitError("the envelope falls below half its peak between its first and last crossing")
+
+    def crossing(below, above):
+        return time[below] + (half - env[below]) / (env[above] - env[below]) * (time[above] - time[below])
+
+    return crossing(last + 1, last) - crossing(first - 1, first)
+
+
+def pulse_figures(path):
+    """Envelope widths at the input and output, each about its own level before the pulse."""
+    time, (vin, vout, vcm) = read_waveforms(path, 3)
+    quiet = time < time[0] + 0.1 * (time[-1] - time[0])
+    widths = [half_width(time, wave - vcm - np.median((wave - vcm)[quiet])) for wave in (vin, vout)]
+    return [("pulse_in_us", widths[0] * 1e6), ("pulse_out_us", widths[1] * 1e6), ("pulse_ratio", widths[1] / widths[0])]
+
+
 # COMMAND LINE
 
 # The gain figure is the sampled peak, because K misses any peaking that a biquad cannot follow.
@@ -214,7 +286,20 @@ def main(argv=None):
     parser.add_argument("--high", help="AC file of the high range")
     parser.add_argument("--drift", nargs="+", metavar=("REF", "FILE"),
                         help="reference AC file, then the files whose f0 is compared with it")
+    parser.add_argument("--pulse", help="transient file of vin, vout and vcm: the -6 dB envelope widths")
     args = parser.parse_args(argv)
+
+    if args.pulse is not None:
+        if any(value is not None for value in (args.file, args.name, args.low, args.high, args.drift)):
+            parser.error("give --pulse alone")
+        try:
+            lines = pulse_figures(args.pulse)
+        except FitError as error:
+            print(f"biquad_fit: {error}", file=sys.stderr)
+            return 1
+        for name, value in lines:
+            print(f"{name} = {value:.6g}")
+        return 0
 
     pair = args.low is not None or args.high is not None
     drift = args.drift is not None

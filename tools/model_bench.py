@@ -418,10 +418,32 @@ def figures(params, model, transistors):
     ] + trim
 
 
+def centre(path):
+    """f0 of a band-pass of any order, the geometric mean of its -3 dB edges."""
+    freq, h = biquad_fit.read_ac(path)
+    try:
+        return biquad_fit.initial_estimate(freq, h)[1]
+    except biquad_fit.FitError as error:
+        raise ModelError(f"{path}: {error}") from None
+
+
+def cascade_figures(folder):
+    """Two model sections in series against the transistors' cascade, at code 32."""
+    lines = []
+    for name in RANGES:
+        model = centre(folder / f"model_cascade_{name}.dat")
+        transistors = centre(folder / f"cascade_bp_{name}.dat")
+        lines += [(f"cascade_f0_{name}_error_pct", 100 * abs(model / transistors - 1)),
+                  (f"cascade_f0_{name}_mhz", model / 1e6), (f"transistor_cascade_f0_{name}_mhz", transistors / 1e6)]
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit the Verilog-A model to block decks and compare its band-pass "
                                                  "with the transistors' at one corner.")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--cascade", action="store_true",
+                        help="compare two model sections in series with the transistors' cascade instead")
     args = parser.parse_args(argv)
 
     try:
@@ -437,11 +459,17 @@ def main(argv=None):
         write_params(params_path, params, os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_VDD"],
                      os.environ["SIGNOFF_VCM"])
 
-        ngspice(DECKS / "filter.sp", folder, dict(os.environ, MODEL_PARAMS=str(params_path)))
-        ngspice(DECKS / "bandpass.sp", folder)
-        model = {name: biquad_fit.fit_file(folder / f"model_{name}.dat") for name in curves()}
-        transistors = {name: biquad_fit.fit_file(folder / f"bp_{name}.dat") for name in curves()}
-        lines = figures(params, model, transistors)
+        model_environment = dict(os.environ, MODEL_PARAMS=str(params_path))
+        if args.cascade:
+            ngspice(DECKS / "cascade.sp", folder, model_environment)
+            ngspice(DECKS / "cascade_bandpass.sp", folder)
+            lines = cascade_figures(folder)
+        else:
+            ngspice(DECKS / "filter.sp", folder, model_environment)
+            ngspice(DECKS / "bandpass.sp", folder)
+            model = {name: biquad_fit.fit_file(folder / f"model_{name}.dat") for name in curves()}
+            transistors = {name: biquad_fit.fit_file(folder / f"bp_{name}.dat") for name in curves()}
+            lines = figures(params, model, transistors)
     except (ModelError, biquad_fit.FitError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

@@ -1,20 +1,7 @@
 * nosvdba Verilog-A model filter with selectable inputs, range and trim code, band-pass, low range and
 * code 32 unless altered
 .param high=0 s1=0 s2=1 s3=0 code=32
-
-* MODELS
-* The range pin is not modelled. Each range takes the parameters that the block decks found in it.
-* The trim array is the same in both ranges, and both cells take the same code.
-.model ota1 vdba gm={high ? gm_high : gm_low} imax={high ? imax_high : imax_low} fg={high ? fg_high : fg_low}
-+ gz={high ? gz_high : gz_low} cz={high ? cz_high : cz_low} cin_p={high ? cin_high : cin_low} cin_n={high ? cin_high : cin_low}
-+ kcm={kcm} a={a} fb={high ? fb_w1_high : fb_w1_low} qb={high ? qb_w1_high : qb_w1_low} vref={vcm}
-+ code={code} cfix={cfix} cu={cu} tsw={tsw} cbu={cbu} cbg={cbg} gk={gk}
-.model ota2 vdba gm={high ? gm_high : gm_low} imax={high ? imax_high : imax_low} fg={high ? fg_high : fg_low}
-+ gz={high ? gz_high : gz_low} cz={high ? cz_high : cz_low} cin_p={high ? cin_high : cin_low} cin_n={high ? cin_high : cin_low}
-+ kcm={kcm} a={a} fb={high ? fb_vout_high : fb_vout_low} qb={high ? qb_vout_high : qb_vout_low} vref={vcm}
-+ code={code} cfix={cfix} cu={cu} tsw={tsw} cbu={cbu} cbg={cbg} gk={gk}
-.model plate driver gain={drive_gain} rout={drive_rout} lout={drive_lout}
-.model gate tgate ron={ron} vth={vdd/2}
+.include section_model.sp
 
 * SUPPLY AND MID-RAIL
 Vdd vdd 0 {vdd}
@@ -30,28 +17,7 @@ Vs2 s2 0 {s2*vdd}
 Vs2n s2n 0 {(1-s2)*vdd}
 Vs3 s3 0 {s3*vdd}
 Vs3n s3n 0 {(1-s3)*vdd}
-Nsw1i vin x1 s1 gate
-Nsw1c vcm x1 s1n gate
-Nsw2i vin x2 s2 gate
-Nsw2c vcm x2 s2n gate
-Nsw3i vin x3 s3 gate
-Nsw3c vcm x3 s3n gate
 
-* PLATE DRIVERS AND INTEGRATORS
-Ndrive2 x2 v2 plate
-Ndrive3 x3 v3 plate
-Nvdba1 x1 z2 z1 w1 v2 ota1
-Nvdba2 w1 vout z2 vout v3 ota2
-
-* WIRE LOADS OF THE TOP AND THE CONVERTER LOAD
-Cw_x1 x1 0 20f
-Cw_x2 x2 0 20f
-Cw_x3 x3 0 20f
-Cw_z2 z2 0 50f
-Cw_w1 w1 0 50f
-Cw_vout vout 0 60f
-Cw_v2 v2 0 20f
-Cw_v3 v3 0 20f
-Cw_vin vin 0 30f
-Cw_vcm vcm 0 30f
+* FILTER AND CONVERTER LOAD
+Xsection vin vout vcm s1 s1n s2 s2n s3 s3n model_section
 Cload vout 0 1p
