@@ -14,12 +14,20 @@ Xdecoder mode0 mode1 range en trim5 trim4 trim3 trim2 trim1 trim0 sel1 sel1_n se
 + t5 t4 t3 t2 t1 t0 t5_n t4_n t3_n t2_n t1_n t0_n vdd vss decoder
 
 * FIRST SECTION
-* Its output mid drives the second section's closed input gates and, in every mode, its first VDBA's input.
+* Its output mid drives, through the isolation gate, the second section's closed input gates.
 Xsection1 vin mid vcm sel1 sel1_n sel2 sel2_n sel3 sel3_n rng rng_n t5 t4 t3 t2 t1 t0 t5_n t4_n t3_n t2_n t1_n t0_n
 + vbn vbb w1a w1a sense_mid v2a v2a v3a v3a vdd vss section
 
+* INTER-STAGE ISOLATION
+* The first section's output buffer sees the second section's closed gates and their inputs as a
+* load that cost it 6 deg in notch (39.6 deg at ff_cold). A narrow always-on gate, a few kohm, hides
+* that load above the buffer's unity-gain frequency. Its pole, near 30 MHz at ss_cold, sits outside
+* the second section's loops, so it leaves the peak alone.
+XNI mid vdd mid2 vss sg13_lv_nmos w=4u l=1u ng=1 $ same length as the input gates, an eighth of their width
+XPI mid vss mid2 vdd sg13_lv_pmos w=4u l=1u ng=1
+
 * SECOND SECTION
-Xsection2 mid vout vcm sel1 sel1_n sel2 sel2_n sel3 sel3_n rng rng_n t5 t4 t3 t2 t1 t0 t5_n t4_n t3_n t2_n t1_n t0_n
+Xsection2 mid2 vout vcm sel1 sel1_n sel2 sel2_n sel3 sel3_n rng rng_n t5 t4 t3 t2 t1 t0 t5_n t4_n t3_n t2_n t1_n t0_n
 + vbn vbb w1b w1b vout v2b v2b v3b v3b vdd vss section
 
 * BIAS
