@@ -15,12 +15,14 @@ set_output_delay -max $io_delay -clock vclk [all_outputs]
 set_output_delay -min 0 -clock vclk [all_outputs]
 
 # LOADS
-# Each select line drives the gates of two transmission gates (2 x 32 um x 1 um, about 0.37 pF) and its wire.
-# The range lines drive the small range switches of both VDBAs.
-set_load 0.4 [get_ports {sel1 sel1_n sel2 sel2_n sel3 sel3_n}]
-set_load 0.05 [get_ports {rng rng_n}]
-# Each trim line drives the plate-switch keepers of both VDBAs (a few fF each) and a route across both cells.
-set_load 0.05 [get_ports {t[*] t_n[*]}]
+# One netlist serves the biquad and the cascade, so the ports carry the cascade's two sections.
+# Each select line drives four 32 um x 1 um gates, one of them inverted in each section (about 0.37 pF each), and its route.
+set_load 0.8 [get_ports {sel1 sel1_n sel2 sel2_n sel3 sel3_n}]
+# The range lines drive the range switches of four VDBAs, about 60 fF of gates, and their route.
+set_load 0.1 [get_ports {rng rng_n}]
+# Each trim line drives the switch-gate keepers of four VDBAs and a route across both sections.
+# A t_n line takes about 0.1 pF on an edge, from the channels of the 40 um keepers.
+set_load 0.15 [get_ports {t[*] t_n[*]}]
 
 # DERATE
 set_timing_derate -early 0.95

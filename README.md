@@ -107,21 +107,21 @@ doc/bias_layout.png is made by layout/plot.py from the GDS as well.
 The decoder is combinational logic in rtl/decoder.sv. Besides the mode and range selects it takes the six-bit capacitor trim word trim[5:0] from six static pins and drives the true and complement lines t[5:0] and t_n[5:0] to the plate switches of both VDBAs. With en high t follows trim, and with en low t holds the default code 32 (100000), so that a muted part with unknown trim pins still has a known code; t_n is the complement of t. The decoder goes through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) by flow/run.sh, with flow/config.mk and flow/constraint.sdc, and the transistor netlist that the filter simulates is written from the routed block of the same flow, with the port buffers that the flow inserts.
 
 - A virtual clock of 20 ns times it pin to pin. Each input and output has a late budget of 4 ns and an early budget of 0, each input (the trim pins among them) is driven by sg13g2_buf_1, and the derate is 5% (0.95 early, 1.05 late).
-- Each select line carries 0.4 pF (the gates of two transmission gates and a wire), each range line 0.05 pF, and each trim line t and t_n 0.05 pF (the gate keepers of both VDBAs, a few fF each, and a route across both cells).
+- The ports carry the cascade's load, because one decoder netlist serves both tops. Each select line carries 0.8 pF (four 32 um x 1 um gates, one of them inverted in each section at about 0.37 pF, and a route), each range line 0.1 pF (the range switches of four VDBAs and a route), and each trim line t and t_n 0.15 pF (the gate keepers of four VDBAs, up to 0.1 pF on a t_n line, and a route across both sections).
 - The flow repairs at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a hold margin of 0.1 ns. It runs in build/flow on two cores with a fixed detailed-route seed and takes under a minute.
 - flow/run.sh prints the routing violations after detailed route from the flow's metrics, and the worst setup and hold slack from OpenSTA on the routed netlist and its parasitics, with one corner loaded at a time and the same SDC (tools/flow_figures.py, flow/timing.tcl). The flow's own make lvs is not run, because it fails as installed.
 - The Icarus bench tb/decoder_tb.sv checks every output against a written-out table, over all 16 mode, range and en states with each of eleven trim codes (0, 63, 32, 31, 21, 42 and the other one-hot codes), 3,520 checks. The power-up test tb/decoder_reset_tb.sv starts with every input unknown, the trim pins included, and then holds en low with known mode and range while the trim pins stay unknown: every output must be known and muted, t at 100000 and t_n at 011111.
 
 `make decoder` runs the flow to its end in build/decoder and writes build/decoder/decoder.sp with tools/decoder_spice.py from the routed netlist. The flow's 6_final.v leaves out every physical-only cell, antenna diodes among them, so the tool reads 6_final.odb.v, which the flow's own target writes from the final database with every instance. It instances each kit cell in the pin order of the kit's SPICE, antenna diodes and tie cells included, and leaves out only the cells whose pins are all supplies (fill and decap), which a comment line of the netlist counts by cell name. It stops on any cell, port or line that it does not know, and on a cell with a signal pin that the kit's SPICE does not hold. The bus bits trim[0], t[5] and t_n[5] (or the escaped `\trim[0] ` and so on) become trim0, t5 and t5_n. The committed circuits/decoder.sp is that file, and signoff checks that the two are equal.
 
-The routed decoder of the commit that adds the trim outputs has 52 cells with signal pins: the logic, a buffer on each input, an sg13g2_buf_2 on each select line and an sg13g2_buf_1 on each range and trim line, and one buffer that the flow adds on en at placement. It has no antenna diodes or tie cells, and 269 fill and decap cells are left out. The decoder testbench loads each select line with its transmission gates, and each trim line with 10 fF, steps through the 16 mode states twice with four trim codes (21, 42, 49 and 7, so that each bit is at 0 and at 1 and no two bits move alike), and checks all 20 outputs at each step, 320 checks. It prints the slowest 10 to 90% edge of the select lines (edge_ns). `signoff sim signoff/nosvdba.toml decoder --samples 0` at tt, ss_cold and ff_hot gave 0 failures and an edge of 0.77, 0.86 and 0.69 ns, well inside the 50 ns between its input steps.
+The routed decoder has 52 cells with signal pins: the logic, a buffer on each input, an sg13g2_buf_4 on each select line and an sg13g2_buf_1 on each range and trim line, and one buffer that the flow adds on en at placement. It has no antenna diodes or tie cells, and 262 fill and decap cells are left out. The decoder testbench loads each select line with its transmission gates, and each trim line with 10 fF, steps through the 16 mode states twice with four trim codes (21, 42, 49 and 7, so that each bit is at 0 and at 1 and no two bits move alike), and checks all 20 outputs at each step, 320 checks. It prints the slowest 10 to 90% edge of the select lines (edge_ns). `signoff sim signoff/nosvdba.toml decoder --samples 0` at tt, ss_cold and ff_hot gave 0 failures and an edge of 0.39, 0.44 and 0.35 ns, well inside the 50 ns between its input steps.
 
-flow/run.sh on the same commit gave:
+flow/run.sh gave:
 
 | figure | slow | fast |
 |---|---|---|
-| setup slack | 10.48 ns | 11.37 ns |
-| hold slack | 0.48 ns | 0.20 ns |
+| setup slack | 10.41 ns | 11.34 ns |
+| hold slack | 0.68 ns | 0.28 ns |
 | routing violations | 0 | |
 
 ## Verilog-A model
