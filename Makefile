@@ -110,6 +110,10 @@ RECORD_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 RECORD_TEMPS := 0 27 50 85
 MODEL_RUN := build/signoff/nosvdba.sim.model/spec/model
 
+# The cascade's band-pass and THD under mismatch, which CI runs without it. A run that misses a row is recorded too.
+CASCADE_SIM = signoff sim -j $(RECORD_JOBS) --out build/records/RUN signoff/records/nosvdba4.toml
+RECORD_JOBS ?= 8
+
 records: folded model
 	@rm -rf build/records && mkdir -p build/records/params
 	signoff sim -j 5 signoff/nosvdba.toml model --samples 0 > build/records/corners.log 2>&1 || { tail -n 20 build/records/corners.log; exit 1; }
@@ -119,6 +123,14 @@ records: folded model
 	@for temp in $(RECORD_TEMPS); do cp $(MODEL_RUN)/tt_temp_$$temp.0/model_params.sp build/records/params/temp_$$temp.sp || exit 1; done
 	$(PYTHON) tools/model_records.py build/records/params build/records > build/records/records.rst
 	cp build/records/records.rst doc/records.rst
+	-$(subst RUN,cascade_bandpass,$(CASCADE_SIM)) bandpass --corner tt,ss_hot,ff_cold --samples 40 > build/records/cascade_bandpass.log 2>&1
+	-$(subst RUN,cascade_thd,$(CASCADE_SIM)) thd --corner ss_cold --samples 40 > build/records/cascade_thd.log 2>&1
+	@mkdir -p build/records/cascade
+	@for bench in bandpass thd; do cp build/records/cascade_$$bench/spec/table.md build/records/cascade/$$bench.mismatch.md || exit 1; done
+	$(PYTHON) tools/crossings_table.py build/records/cascade --title "Cascade under mismatch" \
+		--intro "The cascade's band-pass bench ran over 40 mismatch samples at tt, ss_hot and ff_cold, and its THD bench over 40 samples at ss_cold." \
+		--command '$(subst RUN,cascade_bandpass,$(CASCADE_SIM)) bandpass --corner tt,ss_hot,ff_cold --samples 40; $(subst RUN,cascade_thd,$(CASCADE_SIM)) thd --corner ss_cold --samples 40' \
+		> doc/records_cascade.rst
 
 # The datasheet's plots, from the whole run that make test leaves and from the model's records.
 RUN_SPEC ?= build/signoff/nosvdba/spec

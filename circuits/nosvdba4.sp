@@ -20,11 +20,11 @@ Xsection1 vin mid vcm sel1 sel1_n sel2 sel2_n sel3 sel3_n rng rng_n t5 t4 t3 t2 
 
 * INTER-STAGE ISOLATION
 * The first section's output buffer sees the second section's closed gates and their inputs as a
-* load that cost it 6 deg in notch (39.6 deg at ff_cold). A narrow always-on gate, a few kohm, hides
-* that load above the buffer's unity-gain frequency. Its pole, near 30 MHz at ss_cold, sits outside
-* the second section's loops, so it leaves the peak alone.
-XNI mid vdd mid2 vss sg13_lv_nmos w=4u l=1u ng=1 $ same length as the input gates, an eighth of their width
-XPI mid vss mid2 vdd sg13_lv_pmos w=4u l=1u ng=1
+* load that cost it 6 deg in notch (39.6 deg at ff_cold). About 1 kohm in series hides that load
+* above the buffer's unity-gain frequency, outside the second section's loops, so the peak holds.
+* A poly resistor, because a MOS gate this narrow reaches several kohm at ss_cold and takes 0.5 dB
+* off the high-pass band at ten times f0.
+XRI mid mid2 vss rppd w=2u l=8u b=0 $ about 1 kohm: 64 deg or more in every mode, high-pass band within 0.93 dB
 
 * SECOND SECTION
 Xsection2 mid2 vout vcm sel1 sel1_n sel2 sel2_n sel3 sel3_n rng rng_n t5 t4 t3 t2 t1 t0 t5_n t4_n t3_n t2_n t1_n t0_n

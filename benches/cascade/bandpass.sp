@@ -42,7 +42,8 @@ print offset_mv
 * RESPONSE IN BOTH RANGES
 * f0 is the geometric mean of the -3 dB edges, the bandwidth their distance over f0, and the
 * attenuation at f0/4 and 4 f0 is read against the peak. The first section's peak is read at its
-* own output, loaded by the second section.
+* own output, loaded by the second section, and the sections' tracking is the second section's f0,
+* from vout over mid, against the first's.
 * After the low range, the range is switched by its source and not by alterparam, because a reset re-reads the
 * netlist and costs as much as the operating point.
 let supply = @vdd[dc]
@@ -53,11 +54,21 @@ foreach range low high
   meas ac peak max vm(vout)
   meas ac first_peak max vm(xdut.mid)
   let edge = peak/sqrt(2)
+  let first_edge = first_peak/sqrt(2)
   meas ac f_lower when vm(vout)=edge rise=1
   meas ac f_upper when vm(vout)=edge fall=1
   let f0 = sqrt(f_lower*f_upper)
   let f_quarter = f0/4
   let f_four = 4*f0
+  meas ac first_lower when vm(xdut.mid)=first_edge rise=1
+  meas ac first_upper when vm(xdut.mid)=first_edge fall=1
+  let second = vm(vout)/vm(xdut.mid)
+  meas ac second_peak max second
+  let second_edge = second_peak/sqrt(2)
+  meas ac second_lower when second=second_edge rise=1
+  meas ac second_upper when second=second_edge fall=1
+  let value = 100*(sqrt(second_lower*second_upper)/sqrt(first_lower*first_upper) - 1)
+  set tracking_$range = "$&value"
   meas ac g_quarter find vm(vout) at=$&f_quarter
   meas ac g_four find vm(vout) at=$&f_four
   set f0_$range = "$&f0"
@@ -83,9 +94,11 @@ let first_gain_low_db = $first_gain_low
 let first_gain_high_db = $first_gain_high
 let bw_low_pct = $bw_low
 let bw_high_pct = $bw_high
+let tracking_low_pct = $tracking_low
+let tracking_high_pct = $tracking_high
 let att_quarter_low_db = $att_quarter_low
 let att_four_low_db = $att_four_low
 print f0_low_mhz f0_high_mhz f0_ratio gain_low_db gain_high_db first_gain_low_db first_gain_high_db
-print bw_low_pct bw_high_pct att_quarter_low_db att_four_low_db
+print bw_low_pct bw_high_pct tracking_low_pct tracking_high_pct att_quarter_low_db att_four_low_db
 .endc
 .end
