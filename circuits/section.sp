@@ -21,6 +21,13 @@ Xdrive3 x3 v3 sense4 vbb vdd vss buffer
 Xvdba1 x1 z2 z1 w1 sense1 v2 rng rng_n t5 t4 t3 t2 t1 t0 t5_n t4_n t3_n t2_n t1_n t0_n vbn vbb vdd vss vdba
 Xvdba2 w1 vout z2 vout sense2 v3 rng rng_n t5 t4 t3 t2 t1 t0 t5_n t4_n t3_n t2_n t1_n t0_n vbn vbb vdd vss vdba
 
+* VBN DECOUPLING
+* The second VDBA's tail node follows its inputs' common-mode swing and couples it into vbn through the
+* tails' drain-gate capacitance. Each section brings its own gate capacitor, as large as the bias cell's
+* (55 to 59 pF at vbn's level), so that the capacitance on vbn grows with the number of tails that
+* couple into it.
+XCD vss vbn vss vss sg13_lv_nmos w=640u l=10u ng=64
+
 * ESTIMATED WIRE LOADS
 * The drawn vdba carries its own wiring and its plates' Metal5 area, so what is left here are the
 * routes between cells. The VDBAs sit side by side, about 250 um of Metal3 apart (about 0.2 fF/um).
