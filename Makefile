@@ -134,12 +134,13 @@ records: folded model
 
 # The datasheet's plots, from the whole run that make test leaves and from the model's records.
 RUN_SPEC ?= build/signoff/nosvdba/spec
+CASCADE_SPEC ?= build/signoff/nosvdba4/spec
 RUN_LABEL ?= the whole run of make test on commit $(shell git rev-parse --short HEAD)
 
 RECORDS_RUN ?= make records on commit $(shell git rev-parse --short HEAD)
 
 plots:
-	$(PYTHON) tools/datasheet_plots.py $(RUN_SPEC) build/records doc --records-run "$(RECORDS_RUN)"
+	$(PYTHON) tools/datasheet_plots.py $(RUN_SPEC) build/records doc --records-run "$(RECORDS_RUN)" --cascade $(CASCADE_SPEC)
 	for cell in $(LAYOUTS); do $(or $(PYTHON_EXE),python3) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png $$cell || exit 1; done
 
 # The datasheet's tables and plots from the whole run that make test leaves, after make records.

@@ -10,7 +10,7 @@ import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from biquad_fit import read_ac  # noqa: E402
+from biquad_fit import envelope, read_ac, read_waveforms  # noqa: E402
 from datasheet_table import CORNERS, TableError, read_values  # noqa: E402
 
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:purple", "ff_cold": "tab:green", "ff_hot": "tab:red"}
@@ -19,7 +19,7 @@ DPI = 100
 TRIM_CODES = 64
 TRIM_TARGETS_MHZ = (2.3, 4.6)
 RECORDS_RUN = "the model's records of make records"
-PLOTS = ("bandpass", "modes", "startup", "thd", "trim")
+PLOTS = ("bandpass", "modes", "startup", "thd", "trim", "cascade", "pulse")
 
 
 class PlotError(Exception):
@@ -175,6 +175,41 @@ def trim_plot(records, out, run):
     plt.close(figure)
 
 
+def cascade_plot(spec, out):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        for name, style in (("cascade_low.dat", "-"), ("cascade_high.dat", "--")):
+            freq, h = read_ac(need(spec / "bandpass" / corner / name))
+            axis.semilogx(freq / 1e6, decibels(h), style, color=COLOURS[corner],
+                          label=corner if name == "cascade_low.dat" else None, linewidth=1)
+    axis.set_xlim(0.3, 30)
+    axis.set_ylim(-50, 5)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("vout / vin (dB)")
+    axis.set_title("nosvdba4 band-pass, low range (solid) and high range (dashed)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8, loc="lower center", ncol=5)
+    save(figure, out / "cascade_bandpass.png")
+
+
+def pulse_plot(spec, out):
+    time, (vin, vout, vcm) = read_waveforms(need(spec / "pulse" / "tt" / "pulse.dat"), 3)
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    quiet = time < time[0] + 0.1 * (time[-1] - time[0])
+    for axis, wave, title in ((axes[0], vin, "input, vin"), (axes[1], vout, "output, vout")):
+        signal = 1e3 * (wave - vcm - np.median((wave - vcm)[quiet]))
+        axis.plot(time * 1e6, signal, color="black", linewidth=0.8)
+        axis.plot(time * 1e6, envelope(signal), color="tab:red", linewidth=1)
+        axis.axhline(envelope(signal).max() / 2, color="grey", linewidth=0.8, linestyle=":")
+        axis.set_xlim(1, 6)
+        axis.set_xlabel("time (us)")
+        axis.set_title(title, fontsize=10)
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("signal about its rest level (mV)")
+    figure.suptitle("Echo pulse at tt: 2.3 MHz Gaussian burst, 60% bandwidth (red: envelope)", fontsize=10)
+    save(figure, out / "cascade_pulse.png")
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
@@ -188,8 +223,11 @@ def main(argv=None):
     parser.add_argument("out", type=Path, help="folder for the PNG files")
     parser.add_argument("--records-run", default=RECORDS_RUN,
                         help="words that name the run of the records, for the trim plot's caption")
+    parser.add_argument("--cascade", type=Path, help="the cascade's spec folder, such as build/signoff/nosvdba4/spec")
     parser.add_argument("--only", nargs="+", choices=PLOTS, default=PLOTS, help="these plots alone")
     args = parser.parse_args(argv)
+    if args.cascade is None and {"cascade", "pulse"} & set(args.only):
+        parser.error("the cascade and pulse plots need --cascade")
     try:
         if "bandpass" in args.only:
             bandpass_plot(args.spec, args.out)
@@ -201,6 +239,10 @@ def main(argv=None):
             thd_plot(args.spec, args.records, args.out)
         if "trim" in args.only:
             trim_plot(args.records, args.out, args.records_run)
+        if "cascade" in args.only:
+            cascade_plot(args.cascade, args.out)
+        if "pulse" in args.only:
+            pulse_plot(args.cascade, args.out)
     except (PlotError, TableError, OSError, ValueError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
