@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # copy in a bench, and the device of a cell that it stands for
 COPIES = [
+    ("benches/model/driver.sp", "XML2", "circuits/section.sp", "XML2"),
     ("benches/bias.sp", "Xcm1", "circuits/bias.sp", "XM1"),
     ("benches/bias.sp", "Xcm2", "circuits/bias.sp", "XM2A"),
     ("benches/bias.sp", "Xcm7", "circuits/bias.sp", "XM7"),

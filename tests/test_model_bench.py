@@ -267,7 +267,7 @@ def test_error_either_side(ratio):
     params = {"gm_low": GM, "gm_high": 2 * GM, "imax_low": 24e-6, "imax_high": 48e-6, "fg_low": MIRROR_POLE,
               "a": 0.9988, "gz_low": GZ, "gz_high": 2 * GZ, "cz_low": CZ, "c": CAPACITOR, "cin_low": CIN,
               "fb_w1_low": 300e6, "qb_w1_low": 0.3, "fb_vout_low": 150e6, "qb_vout_low": 0.7,
-              "drive_gain": 0.998, "drive_zout": 33.0, "ron": 250.0, "kcm": 0.18,
+              "drive_gain": 0.998, "drive_zout": 33.0, "rlead": 360.0, "ron": 250.0, "kcm": 0.18,
               **TRIM, "open_cz": 30e-15, "open_cz_all": 56e-15}
     model = {"low": fit(2.2e6 * ratio), "high": fit(4.4e6 / ratio),
              "low_code0": fit(3.3e6 * ratio ** 2), "high_code0": fit(6.6e6),
@@ -385,6 +385,7 @@ def block_output(folder, codes=(0, 63), garble=None):
     write_vectors(folder / "vdba_cm.dat", SWEEP[:2], [np.full(2, 0.98 * GM, dtype=complex), np.zeros(2, dtype=complex)])
     write_vectors(folder / "driver_gain.dat", SWEEP, [np.full(SWEEP.size, 0.998 + 0j)])
     write_vectors(folder / "driver_zout.dat", SWEEP, [25 + 1j * OMEGA * 0.75e-6])
+    write_vectors(folder / "driver_lead.dat", SWEEP, [np.full(SWEEP.size, -1 / 360 + 0j)])
     (folder / "switch.log").write_text("ron = 250\n")
     if garble:
         garble(folder)

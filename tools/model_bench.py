@@ -342,6 +342,12 @@ def extract(folder, vcm):
     params["drive_gain"], params["drive_rout"], params["drive_lout"], params["drive_zout"] = \
         driver(freq_gain, gain, freq_zout, zout)
 
+    freq_lead, (lead,) = read_vectors(folder / "driver_lead.dat", 1)
+    conductance = abs(dc_point(freq_lead, lead))
+    if conductance <= 0:
+        raise ModelError("C1's plate lead carries no current")
+    params["rlead"] = 1 / conductance
+
     params["ron"] = read_printed(folder / "switch.log", ["ron"])["ron"]
     if params["ron"] <= 0:
         raise ModelError(f"switch on-resistance of {params['ron']:.3g} ohm is not positive")
@@ -414,6 +420,7 @@ def figures(params, model, transistors):
         ("buffer_vout_q", params["qb_vout_low"]),
         ("drive_gain", params["drive_gain"]),
         ("zout_ohm", params["drive_zout"]),
+        ("lead_ohm", params["rlead"]),
         ("ron_ohm", params["ron"]),
     ] + trim
 

@@ -23,10 +23,11 @@ Nsw2c vcm x2 s2n gate
 Nsw3i vin x3 s3 gate
 Nsw3c vcm x3 s3n gate
 
-* PLATE DRIVERS AND INTEGRATORS
+* PLATE DRIVERS, C1'S PLATE LEAD AND INTEGRATORS
 Ndrive2 x2 v2 plate
 Ndrive3 x3 v3 plate
-Nvdba1 x1 z2 z1 w1 v2 ota1
+Rlead v2 cb1 {rlead}
+Nvdba1 x1 z2 z1 w1 cb1 ota1
 Nvdba2 w1 vout z2 vout v3 ota2
 
 * WIRE LOADS

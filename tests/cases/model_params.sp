@@ -8,4 +8,4 @@
 .param cfix=6.64p cu=0.105p tsw=0 cbu=1f cbg=2f gk=1e-12
 .param fb_w1_low=1e12 qb_w1_low=0.5 fb_w1_high=1e12 qb_w1_high=0.5
 .param fb_vout_low=1e12 qb_vout_low=0.5 fb_vout_high=1e12 qb_vout_high=0.5
-.param drive_gain=1 drive_rout=1m drive_lout=0 drive_zout=1m ron=100
+.param drive_gain=1 drive_rout=1m drive_lout=0 drive_zout=1m rlead=1m ron=100
