@@ -144,9 +144,12 @@ plots:
 	for cell in $(LAYOUTS); do $(or $(PYTHON_EXE),python3) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png $$cell || exit 1; done
 
 # The datasheet's tables and plots from the whole run that make test leaves, after make records.
+CASCADE_CORNER_ROWS := bp_f0_low bp_f0_high gain_low gain_high bandwidth_low thd_low pm_mid_notch
 DATASHEET_CORNER_ROWS := power_high_corners power_low psrr_low psrr_high offset kick_vin kick_vout muted_offset model_f0 model_f0_high
 
 datasheet: plots
 	$(PYTHON) tools/datasheet_table.py $(RUN_SPEC)/values.csv \
 		--locked signoff/nosvdba.limits.toml --project signoff/nosvdba.toml --run "$(RUN_LABEL)" \
 		--by-corner $(DATASHEET_CORNER_ROWS) > doc/datasheet_tables.rst
+	$(PYTHON) tools/datasheet_table.py $(CASCADE_SPEC)/values.csv --project signoff/nosvdba4.toml --run "$(RUN_LABEL)" \
+		--project-title "Rows of the cascade" --by-corner $(CASCADE_CORNER_ROWS) > doc/datasheet_cascade.rst

@@ -106,3 +106,13 @@ def test_corners_only_without_rows_fails(tmp_path):
     values = write(tmp_path, "values.csv", "row,where,value,unit,netlist\nf0,tt,2.2,MHz,schematic\n")
     code = table.main([str(values), "--locked", str(limits), "--project", str(limits), "--run", "x", "--corners-only"])
     assert code == 1
+
+
+def test_project_rows_alone_take_their_own_title(tmp_path, capsys):
+    limits = write(tmp_path, "limits.toml", LIMITS)
+    values = write(tmp_path, "values.csv", "row,where,value,unit,netlist\nf0,tt,2.2,MHz,schematic\n")
+    code = table.main([str(values), "--project", str(limits), "--run", "x", "--project-title", "Rows of the cascade"])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert "Rows of the cascade" in out and "Rows of the specification" not in out
+    assert "     - 2.2" in out
