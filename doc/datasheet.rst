@@ -8,7 +8,7 @@ Description
 
 nosvdba is a resistorless second-order filter for the receive channel of a wearable ultrasound patch. Two voltage differencing buffered amplifiers (VDBA) and two trimmed MIM capacitors of 10 pF at the default code form a two-integrator loop. Band-pass at 2.3 MHz is the main function, and the range pin doubles both transconductances for 4.6 MHz. Low-pass, high-pass and notch come from the same loop by steering the input to a different node.
 
-Both transconductances are set by one constant-gm bias on an rppd resistor, so f0 follows 1/(R C) of two kit passives and not the transistors. The high range switches in a second input pair and tail in each VDBA at the same current density, which keeps the ratio of the two centre frequencies at 2.00 over process, supply, temperature and mismatch. With equal capacitors and equal transconductances Q is 1/a2, close to 1, and the lag of the mirrors and buffers raises it a little, more in the high range.
+Both transconductances are set by one constant-gm bias on an rppd resistor, so f0 follows 1/(R C) of two kit passives and not the transistors. The high range switches in a second input pair and tail in each VDBA at the same current density, which keeps the ratio of the two centre frequencies at 2.00 over process, supply, temperature and mismatch. With equal capacitors and equal transconductances Q is 1/a2, close to 1. The lag of the mirrors and buffers would raise it, more in the high range, and a triode PMOS in series with C1's driven plate gives back about as much lead, so Q stays at 0.99 to 1.07 and the band-pass peak within 0.4 dB over the corners.
 
 - One supply of 1.08 V to 1.32 V, 0 C to 85 C
 - Band-pass f0 at 2.3 MHz and 4.6 MHz within the specification's 30% window at every corner, untrimmed
@@ -29,7 +29,8 @@ Block diagram
              x1           x2           x3
              |         [drive2]     [drive3]   unity buffers
              |            | v2         | v3
-             |           ==C1         ==C2     bottom plate on v2, v3
+             |          [lead]         |       triode PMOS on C1's plate
+             |           ==C1         ==C2     bottom plates on the drivers
              |            | z1         | z2
            +-P-----------Z+            |
            |    vdba1     W---- w1 ----|------+
@@ -282,6 +283,56 @@ Linearity
 THD at 100 mVpp at f0 is a row of the specification at every corner, and a project row holds it over 40 mismatch samples at ss_cold and ss_hot. It is dominated by HD2 from the second OTA, whose input common mode swings with the signal and moves its tail current, both through the tail's own output conductance and through vbn, the gate line of every tail, which the tail nodes reach through the tails' drain-gate capacitance. A gate capacitor in the bias cell (80 pF of gate area, 55 to 59 pF at vbn's own level) holds vbn down at f0, and the drawn VDBA keeps its tail node's wiring away from vbn. At ss_cold, the worst corner, the thd bench of the run of the tables reads HD2 of -44.9 dB and HD3 of -55.2 dB (THD -44.5 dB), and every one of the 80 mismatch samples is at or below -41.7 dB. THD against amplitude comes from the model (below), which carries the OTA's tanh limit and its gm against input common mode. At 100 mVpp the model reads lower THD than the transistors at the same corner (the crosses in the plot), so its 1% points are upper estimates. The curves are the records of make records (below), and the crosses the thd bench of the run of the tables.
 
 .. image:: thd_amplitude.png
+
+Fourth-order cascade
+--------------------
+
+nosvdba4 is two biquad sections in series, on one bias and one decoder, for a steeper band-select. Both sections take the same mode, range and trim code, and their f0 track through the shared bias. The band-pass is fourth order, with its -3 dB bandwidth at 61 to 65% of f0, attenuation of 23 dB or more at f0/4 and 4 f0, and 40 dB a decade skirts. Each section's C1 plate is driven through a triode PMOS of about 360 ohm at tt, whose lead cancels the excess phase of the mirror poles and buffers, so that one section peaks within 0.4 dB and the cascade within 0.75 dB. A 1 kohm rppd resistor between the sections keeps the first section's output buffer stable with the second section's gates as its load. Each section carries its own vbn capacitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vin
+     - input
+     - signal into the first section, 0.6 V common mode, gate load only
+   * - vout
+     - output
+     - output of the second section, drives 1 pF
+   * - vcm
+     - input
+     - 0.6 V mid-rail from the system to both sections, gate load only
+   * - mode0, mode1
+     - input
+     - filter function of both sections, see the mode table
+   * - range
+     - input
+     - 0 for 2.3 MHz, 1 for 4.6 MHz
+   * - en
+     - input
+     - low mutes both sections: all inputs at vcm, low range, trim code 32
+   * - trim5 to trim0
+     - input
+     - capacitor trim code of both sections, static, as for the biquad
+   * - vdd, vss
+     - supply
+     - 1.08 V to 1.32 V
+
+The cascade is judged by signoff/nosvdba4.toml at the five corners at code 32, without mismatch. Band-pass in both ranges at the five corners, from the cascade's bandpass bench of the run named in the table below:
+
+.. image:: cascade_bandpass.png
+
+The echo pulse at tt is a 2.3 MHz Gaussian burst of 60% fractional bandwidth and 100 mVpp from a 1 kohm source. The -6 dB width of the output's envelope is 1.21 times the input's, against 1.3 at most (pulse bench of the same run):
+
+.. image:: cascade_pulse.png
+
+.. include:: datasheet_cascade.rst
+
+The cascade under mismatch is recorded by make records, outside CI:
+
+.. include:: records_cascade.rst
 
 Verilog-A model
 ---------------

@@ -228,3 +228,43 @@ With the trim the whole run of commit bda6a5b took 43.5 minutes and 269 CPU-minu
 - A larger gmin step (gminfactor 100 and 1000): more iterations, not fewer.
 
 Magic writes every finger and every unit plate as a device of its own: 640 transistors and 68 unit plates in one extracted VDBA and the bias cell, where the schematics hold the same devices as 303 calls with their fingers in ng. The filter now simulates Magic's extraction with each set of identical parallel fingers (the same four nets, sizes, diffusion areas and perimeters) and of unit plates on the same nets folded into one instance with m (make folded, tools/fold_fingers.py): 173 transistors and 8 plates, and signoff matches the folded netlist against the schematic and Magic's wiring. Run by ngspice alone on the deck that signoff wrote at tt, the bandpass run fell from 26.5 to 10.5 s, with the same offset to 1 uV and f0, Q and peak gain within 0.01%. The kit draws a transistor's threshold and mobility mismatch with the sigma of its whole area, m included, so a folded set keeps the statistics of its fingers; its width and length errors (4 nm and 2 nm) are drawn once for the set instead of for each finger, which is pessimistic, most for the l=0.5u devices of the bias cell. The new draw gives bias_mismatch 0.84% where Magic's netlist gave 0.79%, and f0_ratio_mismatch 1.937 worst (ff_cold, sample 40) where its worst was 2.051 (ff_cold, sample 14); both rows of 40 samples keep their verdicts. signoff run of signoff/nosvdba.toml on the folded cells took 16.7 minutes and 108 CPU-minutes on 8 cores, against 41 minutes before.
+
+The cascade
+===========
+
+The failures below were met while the biquad was split into a section and the fourth-order cascade was built from two sections on one bias and one decoder. Figures are from ``signoff sim`` runs of the bench named at the five locked corners without mismatch, with both VDBAs and the bias extracted, on the commits named.
+
+Peak gain of a section in series
+--------------------------------
+Two sections of the signed-off biquad in series (cascade bandpass bench on commit ddfc21e) peaked at +0.19 to +0.68 dB in the low range and +1.34 to +2.33 dB in the high range (ff_cold), over the cascade's 1.5 dB, because each section's Q was 1.04 to 1.07 and 1.12 to 1.18 from the lag of the mirror poles and buffers. The cure is lead in the damping loop, a resistance in series with a driven plate. The attempts, each recorded under doc/attempts with its figures:
+
+- Ideal resistors of 150 and 300 ohm on both plates: either plate lowers the peak by the same amount per ohm, and 100 to 300 ohm a plate keeps both ranges within 0.55 dB at every corner.
+- A resistance on C2's plate lets vout reach z2 through the second OTA's N input above f0, and costs the second VDBA's buffer 3.6 deg at 138 ohm, where pm_w2 has 4.3 deg of margin at ff_cold.
+- An always-on transmission gate on each plate: its resistance near threshold at the slow corners took their peak to -1.9 dB and THD 3 dB worse.
+- A triode PMOS on each plate (gate at vss, well on the driven plate): peaks within 0.40 dB, but pm_w2 44.84 deg at ff_cold and 44.15 deg at code 63. A split between the plates missed in the same way (44.77 deg at code 63).
+
+One PMOS of w=46u l=0.3u on C1's plate alone (XML2 in circuits/section.sp, 276 to 485 ohm over the corners) is in the design. Each section's peak is -0.37 to +0.36 dB in both ranges at every corner, Q is 0.99 to 1.07, pm_w2 is 48.6 deg worst (ff_cold, code 63) and THD at ss_cold improved from -44.4 to -46.0 dB (bandpass, stability and thd benches on commit 60af5e6). The range ratio rose by about 0.01, to 2.018 to 2.024.
+
+The first section's buffer in notch
+-----------------------------------
+In the cascade the first section's output buffer drives the second section's closed input gates, two of them in notch, and its first VDBA's input. The cascade stability bench on commit 06c994f gave 39.6 deg at ff_cold and 41.3 deg at ff_hot in notch, against 45 deg, and 47.1 to 66.4 deg in the other modes. An always-on gate of w=4u l=1u between the sections took every mode to 65 deg or more at every corner, but it reaches several kohm at ss_cold, where its pole with the second section's input took the high-pass band at ten times f0 to -2.33 dB against the 1.5 dB row (modes bench on commit 49d0c21). Shorter gates were worse (-4.53 dB at w=2u l=0.3u), because their threshold is higher. A 1 kohm rppd resistor (XRI in circuits/nosvdba4.sp) is in the design: the buffer keeps 64.4 deg or more in every mode at every corner and the high-pass band is -0.82 to -0.93 dB (commit 3033e8c). Its pole lies outside the second section's loops, so the cascade's peak did not move.
+
+Linearity of a section
+----------------------
+The cascade adds the first section's HD2, passed by the second section's band-pass at 2 f0, to the second section's own, so each section aims for -46 dB THD nominal at every corner. The signed-off biquad gave -44.4 dB at ss_cold and the cascade -40.9 dB there (thd benches on commit ddfc21e). The attempts on vbn and vbb, recorded under doc/attempts:
+
+- More gate capacitance on vbn gives less and less: an ideal 1 uF there gives -45.4 dB for the biquad and -42.5 dB for the cascade.
+- At equal area a gate of l=10u gives the most capacitance at vbn's level.
+- A filtered vbn of its own for each section is worse than one shared vbn with the same capacitance, because both sections couple into it in the same phase.
+- vbb carries no measurable part of the HD2.
+- Feeding the second OTA's input common mode forward into vbn reached -49.2 to -54.9 dB for the biquad, but it adds about 15 uA, 180 fF on w1 and vout and a new path from the supply into vbn, so it was not taken up.
+
+Each section now carries its own copy of the bias cell's vbn capacitor (XCD in circuits/section.sp), and with C1's plate lead (above) the biquad gives -45.93 dB at ss_cold and -48.9 to -49.8 dB at the other corners, the first section in the cascade -46.03 dB at ss_cold, and the cascade -43.59 dB at ss_cold (thd benches on commit 6d75ac7). The biquad stays 0.07 dB short of the aim at ss_cold, which signoff/pending lists. Over 40 samples at ss_cold and ss_hot the biquad's worst is -43.69 dB.
+
+Faster select edges
+-------------------
+With the decoder timed for the cascade's 0.8 pF a select line, the flow put sg13g2_buf_4 on each select output, and the select edges at ss_cold fell from 0.77 to 0.39 ns. The biquad's kick into vin rose with them, from 166.2 to 218.1 mV at ff_cold against the 250 mV row (kick bench, commit 7821206), because each gate pair's two edges still come one inverter apart and the faster edges couple more charge into vin. The row is met, and no change was made.
+
+A drawn cell inside a library cell
+----------------------------------
+With circuits/section.sp listed as a library cell, signoff wrote the section's schematic with the VDBA's schematic inside it, and the bandpass bench at tt simulated the schematic VDBA (gain_high 0.73 dB against 0.96 dB extracted). signoff substitutes an extracted cell only where a deck instances it, and it walks the decks' own files for that, not the library's. The section is therefore not a library cell: both tops include circuits/section.sp, so the deck holds the section and every VDBA inside it is the extracted cell.

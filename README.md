@@ -9,7 +9,8 @@ nosvdba is a resistorless band-select biquad for the receive channel of a wearab
           x1           x2           x3
           |         [drive2]     [drive3]   unity buffers
           |            | v2         | v3
-          |           ==C1         ==C2     bottom plate on v2, v3
+          |          [lead]         |       triode PMOS on C1's plate
+          |           ==C1         ==C2     bottom plates on the drivers
           |            | z1         | z2
         +-P-----------Z+            |
         |    vdba1     W---- w1 ----|------+
@@ -20,6 +21,8 @@ nosvdba is a resistorless band-select biquad for the receive channel of a wearab
                                            +----------------+
  bias: vbn to every tail       decoder: mode0 mode1 range en trim[5:0] -> sel1..3, rng, t[5:0]
 ```
+
+Beside the biquad stands nosvdba4, a fourth-order band-select of two such sections in series on one bias and one decoder, with the same pins (see The fourth-order cascade). The biquad stays the product that the specification judges.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -36,7 +39,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 | trim5 to trim0 | input | six-bit capacitor trim, code 32 (100000) by default, higher codes lower f0 |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-Each analog block is a hand-written SPICE subcircuit in circuits/ (vdba, buffer, bias, tgate), and the top is circuits/nosvdba.sp. The decoder's subcircuit, circuits/decoder.sp, is generated from the routed block of its flow (see below). Each VDBA holds two identical OTAs (the second switched in by the range pin) with wide-swing cascoded mirrors into z and self-cascode tails, its buffer from z to w, and its trimmed capacitor (see below). The bias cell is a cascoded beta multiplier with K = 16 on one rppd resistor, whose vbn line feeds the OTA tails and whose vbb line feeds the buffers. The benches in benches/ are plain ngspice decks, and tools/biquad_fit.py fits f0 and Q to their AC data and reads the peak gain from the sampled response. The decoder is also written in SystemVerilog (rtl/decoder.sv), and tb/ holds its Icarus testbench against the mode table and a power-up test from unknown inputs. doc/design_review.rst keeps the design review's findings with the tests that cover them, doc/design_failures.rst the failures met on the way, and doc/crossings.rst the crossing runs outside CI.
+Each analog block is a hand-written SPICE subcircuit in circuits/ (vdba, buffer, bias, tgate). circuits/section.sp holds one biquad section (both VDBAs, both plate drivers with C1's plate lead, the six input gates, a vbn capacitor and the routes between them), and the two tops include it: circuits/nosvdba.sp (the decoder, the bias and one section) and circuits/nosvdba4.sp (the decoder, the bias and two sections). The decoder's subcircuit, circuits/decoder.sp, is generated from the routed block of its flow (see below). Each VDBA holds two identical OTAs (the second switched in by the range pin) with wide-swing cascoded mirrors into z and self-cascode tails, its buffer from z to w, and its trimmed capacitor (see below). The bias cell is a cascoded beta multiplier with K = 16 on one rppd resistor, whose vbn line feeds the OTA tails and whose vbb line feeds the buffers. The benches in benches/ are plain ngspice decks, and tools/biquad_fit.py fits f0 and Q to their AC data and reads the peak gain from the sampled response. The decoder is also written in SystemVerilog (rtl/decoder.sv), and tb/ holds its Icarus testbench against the mode table and a power-up test from unknown inputs. doc/design_review.rst keeps the design review's findings with the tests that cover them, doc/design_failures.rst the failures met on the way, and doc/crossings.rst the crossing runs outside CI.
 
 ## The digitally tuned range
 
@@ -47,7 +50,30 @@ The untrimmed f0 spans 1.73 to 2.76 MHz over the locked corners, almost all of i
 - An open plate would float to 0.7 to 0.96 V on junction leakage. Each bottom node has a small PMOS keeper to cb in weak inversion, biased by a replica diode that carries tens of nA from the tail line, so its conductance is a scaled replica current over UT. All six keepers together put 20 to 430 nS on each z over the corners (0.7 uS allowed), and the largest open plate sits within 19 mV of cb at ss_hot (schematic, code 0).
 - The decoder passes trim[5:0] with en high and forces code 32 with en low, so a muted part with unknown trim inputs has a known code.
 
-tools/trim_bench.py is the `trim` bench. Its deck, benches/trim/bandpass.sp, runs through signoff's header and netlist, reads f0 at codes 0 and 63 from the -3 dB points, takes the code where 1/f0, which is linear in the code for equal units, meets the target, and fits the band-pass at that code and the codes on either side, which must bracket the target. It prints the code, the f0 error against 2.3 and 4.6 MHz, Q and the sampled peak at that code, f0 at codes 0 and 63, the step from code 31 to 32 over the step of an ideal unit array between the measured ends, and the error in the field, which is the f0 error at the corner's temperature and supply of the code found at 27 C and 1.2 V on the corner's own process and passives. CI runs it at tt, ss_hot and ff_cold, and `make trim` runs it at every corner and crossing and over 40 mismatch samples at ss_hot and ff_cold (doc/trim.rst). A planted fault crosses the two highest trim lines in circuits/nosvdba.sp and is caught by the step row.
+tools/trim_bench.py is the `trim` bench. Its deck, benches/trim/bandpass.sp, runs through signoff's header and netlist, reads f0 at codes 0 and 63 from the -3 dB points, takes the code where 1/f0, which is linear in the code for equal units, meets the target, and fits the band-pass at that code and the codes on either side, which must bracket the target. It prints the code, the f0 error against 2.3 and 4.6 MHz, Q and the sampled peak at that code, f0 at codes 0 and 63, the step from code 31 to 32 over the step of an ideal unit array between the measured ends, and the error in the field, which is the f0 error at the corner's temperature and supply of the code found at 27 C and 1.2 V on the corner's own process and passives. CI runs it at tt, ss_hot and ff_cold, and `make trim` runs it at every corner and crossing and over 40 mismatch samples at ss_hot and ff_cold (doc/trim.rst). A planted fault crosses the two highest trim lines in circuits/section.sp and is caught by the step row.
+
+## The fourth-order cascade
+
+```
+              +-----------+  mid           mid2  +-----------+
+ vin ---------| section 1 |------+--/\/\/--------| section 2 |-------- vout (1 pF)
+ vcm ----+----|           |         1 kohm   +---|           |
+         |    +-----------+                  |   +-----------+
+         +-----------------------------------+
+   bias:    vbn, vbb to both sections
+   decoder: mode0 mode1 range en trim[5:0] -> sel1..3, rng, t[5:0] to both sections
+```
+
+nosvdba4 is two biquad sections in series, both on one bias and one decoder, so their f0 track and they take the same mode, range and trim code. Two band-pass sections at one f0 give a fourth-order band-pass whose -3 dB bandwidth is 61 to 65% of f0, for a probe of about 60% fractional bandwidth, with 40 dB a decade skirts. Its pins are the biquad's, and only the second section drives the 1 pF load.
+
+- Peak gain. The excess phase of the mirror poles and buffers raised each section's Q to 1.04 to 1.18, and two sections in series peaked at up to +2.33 dB (high range, ff_cold). A triode PMOS of w=46u l=0.3u between drive2 and C1's bottom plate, gate at vss and well on the driven side, gives back about as much lead as the lag (276 to 485 ohm over the corners). C2's plate stays direct, because a resistance there costs the output buffer its phase margin. Each section's peak is now -0.37 to +0.36 dB in both ranges at every corner (rows section_peak_low and section_peak_high, +-0.75 dB), and the cascade's -0.74 to +0.72 dB (Design failures, Peak gain of a section in series).
+- The shared bias line. Each section brings its own copy of the bias cell's vbn gate capacitor (55 to 59 pF at vbn's level), because each section's tails couple their common-mode swing into vbn. With C1's plate lead, the biquad's THD at ss_cold is -45.93 dB and the cascade's -43.59 dB, the worst of the five corners (Design failures, Linearity of a section).
+- The inter-stage load. The first section's output buffer drives the second section's closed gates, and in notch two of them, which took it to 39.6 deg at ff_cold. A 1 kohm rppd resistor between the sections hides that load above the buffer's unity-gain frequency, and the buffer keeps 64 deg or more in every mode (Design failures, The first section's buffer in notch).
+- The decoder. Each select line drives four gates in the cascade, so the flow times the decoder with the cascade's loads, and one decoder netlist serves both tops (see The decoder).
+
+signoff/nosvdba4.toml (kind models, the locked corners) judges the cascade at the five corners without mismatch, at code 32, with both sections' VDBAs and the bias extracted, on benches of their own in benches/cascade: f0 in both ranges in the specification's windows and their ratio, the peak within 1.5 dB, the -3 dB bandwidth (45 to 75% of f0) and the attenuation at f0/4 and 4 f0 (22 dB or more, low range), THD at 100 mVpp at f0 (-40 dB or less), the first section's output buffer in its four modes (45 deg), start-up from both ramps at both supply ends, the main function and power (2.4 mW, high range) at tt, the low-pass, high-pass and notch rows, and the echo pulse at tt. The echo is a 2.3 MHz Gaussian burst of 60% fractional bandwidth and 100 mVpp, and tools/biquad_fit.py reads the -6 dB width of each envelope from the analytic signal; the output's must stay within 1.3 times the input's. The model bench with --cascade fits the model from the biquad's block decks and runs two model sections in series against the transistors' cascade, within 5% on f0 in both ranges. A planted fault crosses sel1 and sel3 at the second section in circuits/nosvdba4.sp, and the low-pass gain row catches it.
+
+make records runs the cascade's band-pass over 40 mismatch samples at tt, ss_hot and ff_cold, with the sections' tracking (the second section's f0, read as vout over mid, against the first's), and its THD over 40 samples at ss_cold, through signoff/records/nosvdba4.toml, and writes doc/records_cascade.rst with every miss. CI runs the cascade without mismatch.
 
 ## The drawn VDBA
 
@@ -72,7 +98,7 @@ The extracted wiring (`signoff extract signoff/vdba.toml vdba` on commit 9abdae1
 | b0 | 9 fF |
 | cb | 94 fF, most of it the fixed part's Metal5 to the substrate |
 
-At code 0 the z node's allowance is 0.45 pF besides its capacitor, the route to the other VDBA's N input included, which circuits/nosvdba.sp estimates at 50 fF. The model bench measures the rest at the drawn cell's terminals, its wiring, devices and open plates together, and the row z_load_code0 holds it to 400 fF: 306 to 323 fF over the five corners in the whole run of the Results. On the first cut the unit plates' fringe and the open plates' bottom-node wiring put 0.14 pF more on z at code 32 than the schematic carries, and f0 sat 1.4% low. The fixed part is therefore 0.14 pF smaller, so that the extracted f0 at code 32 stays where the untrimmed filter had it (Design failures, f0 at code 32 on the extracted cell).
+At code 0 the z node's allowance is 0.45 pF besides its capacitor, the route to the other VDBA's N input included, which circuits/section.sp estimates at 50 fF. The model bench measures the rest at the drawn cell's terminals, its wiring, devices and open plates together, and the row z_load_code0 holds it to 400 fF: 306 to 323 fF over the five corners in the whole run of the Results. On the first cut the unit plates' fringe and the open plates' bottom-node wiring put 0.14 pF more on z at code 32 than the schematic carries, and f0 sat 1.4% low. The fixed part is therefore 0.14 pF smaller, so that the extracted f0 at code 32 stays where the untrimmed filter had it (Design failures, f0 at code 32 on the extracted cell).
 
 ![The drawn vdba](doc/vdba_layout.png)
 
@@ -337,7 +363,7 @@ On a fresh machine with the IHP SG13G2 kit under PDK_ROOT, ngspice, Icarus Veril
     make folded                 # the drawn cells, Magic's extraction and its folded netlist, into build/folded
     make decoder                # the decoder's flow to the routed block and its SPICE netlist, into build/decoder
     make flow                   # the decoder's ORFS flow and its figures, into build/flow
-    make records                # the model's records at the corners and temperatures, into doc/records.rst
+    make records                # the model's records at the corners and temperatures, into doc/records.rst, and the cascade under mismatch, into doc/records_cascade.rst
     make datasheet              # after make test and make records: the datasheet's tables and plots in doc/
 
 The project needs the sign-off command `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While items in signoff/pending are open, the verdict is SIGNOFF OPEN.
