@@ -243,7 +243,7 @@ The bias is a cascoded beta multiplier with a static start-up that senses the co
 Mode changes
 ~~~~~~~~~~~~
 
-Each change of mode, range or en switches transmission gates of 32 um by 1 um, whose gate charge couples into vin and vcm through the switch channels. The kick bench changes the pins every 5 us through kit buffers (low-pass, notch, high-pass, high range, then en low) with vin and vcm held by 1 kohm sources, and reads the largest excursion in the 2 us after each change. The decoder drives each complementary select from an inverter on the true select, so the two edges of a gate pair are about 1 ns apart and their charge does not cancel. With en low the output is read 4 us after en falls, and the muted_offset row holds it to vcm. A second run of the kick bench starts at code 0 with a 40 mVpp tone at 2.3 MHz, changes the code to 63 at 10 us and back to 0 at 20 us, and reads the largest excursion of vout in the 2 us after each change, the tone included (kick_trim), and the state of every switch gate in the last 2 us of each code (kick_trim_gates).
+Each change of mode, range or en switches transmission gates of 32 um by 1 um, whose gate charge couples into vin and vcm through the switch channels. The kick bench changes the pins every 5 us through kit buffers (low-pass, notch, high-pass, high range, then en low) with vin and vcm held by 1 kohm sources, and reads the largest excursion in the 2 us after each change. The decoder drives each complementary select from an inverter on the true select, so the two edges of a gate pair are one inverter apart and their charge does not cancel. The decoder is timed for the cascade's load, and in the biquad its faster select edges couple more charge into vin (218 mV worst at ff_cold, against 250 mV). With en low the output is read 4 us after en falls, and the muted_offset row holds it to vcm. A second run of the kick bench starts at code 0 with a 40 mVpp tone at 2.3 MHz, changes the code to 63 at 10 us and back to 0 at 20 us, and reads the largest excursion of vout in the 2 us after each change, the tone included (kick_trim), and the state of every switch gate in the last 2 us of each code (kick_trim_gates).
 
 Trim
 ----
@@ -280,7 +280,7 @@ The four modes at tt, low range (bandpass and modes benches, transistors):
 Linearity
 ---------
 
-THD at 100 mVpp at f0 is a row of the specification at every corner, and a project row holds it over 40 mismatch samples at ss_cold and ss_hot. It is dominated by HD2 from the second OTA, whose input common mode swings with the signal and moves its tail current, both through the tail's own output conductance and through vbn, the gate line of every tail, which the tail nodes reach through the tails' drain-gate capacitance. A gate capacitor in the bias cell (80 pF of gate area, 55 to 59 pF at vbn's own level) holds vbn down at f0, and the drawn VDBA keeps its tail node's wiring away from vbn. At ss_cold, the worst corner, the thd bench of the run of the tables reads HD2 of -44.9 dB and HD3 of -55.2 dB (THD -44.5 dB), and every one of the 80 mismatch samples is at or below -41.7 dB. THD against amplitude comes from the model (below), which carries the OTA's tanh limit and its gm against input common mode. At 100 mVpp the model reads lower THD than the transistors at the same corner (the crosses in the plot), so its 1% points are upper estimates. The curves are the records of make records (below), and the crosses the thd bench of the run of the tables.
+THD at 100 mVpp at f0 is a row of the specification at every corner, and a project row holds it over 40 mismatch samples at ss_cold and ss_hot. It is dominated by HD2 from the second OTA, whose input common mode swings with the signal and moves its tail current, both through the tail's own output conductance and through vbn, the gate line of every tail, which the tail nodes reach through the tails' drain-gate capacitance. A gate capacitor in the bias cell and a copy of it in each section (80 pF of gate area each, 55 to 59 pF at vbn's own level) hold vbn down at f0, and the drawn VDBA keeps its tail node's wiring away from vbn. C1's plate lead, which brings Q near its ideal value, lowers THD by a further 1.5 to 3.5 dB. At ss_cold, the worst corner, the thd bench of the run of the tables reads HD2 of -46.3 dB and HD3 of -56.4 dB (THD -45.9 dB), and every one of the 80 mismatch samples is at or below -43.7 dB. THD against amplitude comes from the model (below), which carries the OTA's tanh limit and its gm against input common mode. At 100 mVpp the model reads lower THD than the transistors at the same corner (the crosses in the plot), so its 1% points are upper estimates. The curves are the records of make records (below), and the crosses the thd bench of the run of the tables.
 
 .. image:: thd_amplitude.png
 
@@ -381,4 +381,5 @@ The items below stand open in signoff/pending, with their figures:
 - The tail's top device is 33.3 mV short of its own saturation voltage at the 0.53 V common-mode trough at ss_hot, where the OTA's gm falls 1.9%. It is positive at the other four corners. Four attempts, each of which broke the buffers' phase margin, the OTA's HD2 or the linearity, are recorded with the row.
 - The bias cell's tail current under mismatch is 0.84% sigma over mean at tt against a budget of 0.7%, after four recorded attempts (0.79% on Magic's unfolded netlist, whose fingers draw their width and length errors apart). The f0 rows under mismatch are met.
 - The trim's error in the field at the ff crossing at 85 C and 1.08 V (make trim): 5.4% (low range) and 5.6% (high range) against 5%, from the untrimmed filter's own drift with temperature.
+- Each section aims for -46 dB THD nominal at every corner, so that the cascade keeps 2 dB at its -40 dB row. The biquad reads -45.93 dB at ss_cold and -48.9 dB or lower at the other corners, and the cascade's row is met at -43.59 dB worst.
 - Rows of the crossing runs outside CI: the tail margin at 85 C and 1.08 V (-62.9 mV with ss devices and bcs passives, -1.7 mV with ff devices), the OTA's HD3 0.1 dB short at ff with wcs passives at 0 C and 1.08 V, and the buffer's 60 deg budget at tt, which reads 58.2 deg at two crossings. THD and every buffer in the filter hold their rows at every crossing.

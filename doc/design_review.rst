@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand (findings 1 to 7). The first whole filter was then simulated at the locked corners and at the crossings, and the revised plan was reviewed again against its figures (findings 8 to 15). The built design, with the drawn VDBA, the model and the decoder's flow, was then rerun and probed at the corners and crossings (findings 16 to 21). Trials of the plan's next steps, a six-bit capacitor trim and a fourth-order cascade, and a review of the signed-off biquad found findings 22 to 34, of which those that bear on the trim and on the signed-off design are kept here (22 and 25 to 34). The table keeps each finding with the fix that was taken and the test or run that covers it. Unless a row says otherwise, the figures of findings 1 to 21 are from the whole runs that closed them (the last on commit 56bc78c) and those of findings 22 to 34 from the whole run of commit bda6a5b recorded in the README, with both VDBAs and the bias simulated from their extracted drawn cells and the other blocks from their schematics.
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand (findings 1 to 7). The first whole filter was then simulated at the locked corners and at the crossings, and the revised plan was reviewed again against its figures (findings 8 to 15). The built design, with the drawn VDBA, the model and the decoder's flow, was then rerun and probed at the corners and crossings (findings 16 to 21). Trials of the plan's next steps, a six-bit capacitor trim and a fourth-order cascade, and a review of the signed-off biquad found findings 22 to 34, of which those that bear on the trim, the cascade and the signed-off design are kept here (22, 23 and 25 to 34). The table keeps each finding with the fix that was taken and the test or run that covers it. Unless a row says otherwise, the figures of findings 1 to 21 are from the whole runs that closed them (the last on commit 56bc78c) and those of findings 22 to 34 from the whole run of commit bda6a5b recorded in the README, with both VDBAs and the bias simulated from their extracted drawn cells and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -120,8 +120,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 22
      - Trim, ff_cold: a closed transmission gate of L = 1 um puts its channel capacitance on the driven bottom plate (1.94 pF for the largest plate's switch, about 3.8 pF at code 63), which took drive3 to 40.2 deg at code 32 and 36.1 deg at code 63 in a trial.
      - broke the locked 45 deg rows at the default code
-     - The switches are L = 0.3 um, which gives the least Ron times channel capacitance on this kit, scaled with their plates (0.5 kohm against 3.35 pF at ss_cold). Their gates reach their level through keepers of about 1 Mohm and follow cb through the channel above a few hundred kHz, so the drivers carry only the junctions (0.21 to 0.27 pF on cb at code 63 at 100 MHz, cell alone at ss_cold and ff_hot, schematic). At code 32 every buffer keeps 49.3 deg or more (pm_w2, ff_cold), and at codes 0 and 63 48.6 deg or more (pm_w2, ff_cold, code 63). drive3 keeps 54.4 deg at code 32 and 52.1 deg at codes 0 and 63, its code-0 load on z included. Met.
+     - The switches are L = 0.3 um, which gives the least Ron times channel capacitance on this kit, scaled with their plates (0.5 kohm against 3.35 pF at ss_cold). Their gates reach their level through keepers of about 1 Mohm and follow cb through the channel above a few hundred kHz, so the drivers carry only the junctions (0.21 to 0.27 pF on cb at code 63 at 100 MHz, cell alone at ss_cold and ff_hot, schematic). At code 32 every buffer keeps 49.3 deg or more (pm_w2, ff_cold), and at codes 0 and 63 48.6 deg or more (pm_w2, ff_cold, code 63). drive3 keeps 54.8 deg at code 32 and 52.5 deg at codes 0 and 63, its code-0 load on z included, with C1's plate lead in place (finding 28). Met.
      - pm_w1, pm_w2, pm_drive2, pm_drive3 at code 32; pm_*_codes at codes 0 and 63, every corner
+   * - 23
+     - Cascade, notch mode: the first section's output drives two closed input gates of the second section besides vdba1's input, and its buffer fell to 43.8 deg in a trial (39.6 deg at ff_cold on the built cascade, cascade stability bench on commit 06c994f).
+     - broke the 45 deg row in the cascade
+     - A 1 kohm rppd resistor between the sections (XRI in circuits/nosvdba4.sp) hides the second section's load above the buffer's unity-gain frequency. A narrow always-on gate did the same but took the high-pass band to -2.33 dB at ss_cold (Design failures, The first section's buffer in notch). The buffer keeps 64.3 deg or more in all four modes at every corner, and the high-pass band is -0.78 to -0.90 dB. Met.
+     - pm_mid_bp, pm_mid_lp, pm_mid_hp, pm_mid_notch and hp_gain in signoff/nosvdba4.toml
    * - 25
      - Trim at code 0: the open plates leave about 0.21 pF in series on z, so z would carry 0.38 to 0.39 pF against the 0.35 pF allowance, and the range would be thinner than the arithmetic gives.
      - broke the Z-node budget; thin trim range
@@ -135,13 +140,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 27
      - The vbn decoupling device (w=640u l=10u NMOS) was described as about 80 pF, its gate area times Cox, while at vbn's operating point (0.20 to 0.31 V) it gives 56 to 57 pF.
      - a size comment and documents that claimed more than the device gives
-     - The bias bench prints the copy's capacitance at vbn's own level, vbn_decoupling_pf: 55.3 to 58.5 pF over the five corners (signoff sim of the bias bench on commit 9abdae1). The comment in circuits/bias.sp, the README and the datasheet state it. The THD figures were measured with the device as drawn and stand. Met.
+     - The bias bench prints the copy's capacitance at vbn's own level, vbn_decoupling_pf: 55.3 to 58.5 pF over the five corners (signoff sim of the bias bench on commit 9abdae1). The comment in circuits/bias.sp, the README and the datasheet state it. The THD figures were measured with the device as drawn and stand. Each section now carries a copy of the device as well (XCD in circuits/section.sp), so that the biquad's vbn holds two and the cascade's three (Design failures, Linearity of a section). Met.
      - bias bench, vbn_decoupling_pf
    * - 28
      - The ideal equations give Q = 1.00 at every corner, while the transistors give 1.05 to 1.08 and 1.13 to 1.19 and peaks of +0.22 to +1.29 dB from the excess phase of the mirror poles and buffers. One section meets its rows, but two in series would reach +1.73 to +2.59 dB in the high range.
      - blocks the cascade's peak gain
-     - Not taken up here, because it bears on the cascade. The trim's closed switches give some phase lead on their own. The high-range peak is +1.16 dB worst (ff_cold) against +1.29 dB before the trim, and Q_high 1.175 against 1.185. Not met for the cascade's +-0.75 dB aim.
-     - gain_low, gain_high; the cascade's rows, once it is built
+     - A triode PMOS of w=46u l=0.3u between drive2 and C1's bottom plate (XML2 in circuits/section.sp, gate at vss, well on the driven side, 276 to 485 ohm over the corners) gives the lead. A resistance on C2's plate costs the output buffer its margin, and a transmission gate is too resistive at the slow corners (Design failures, Peak gain of a section in series, with five recorded attempts). One section peaks at -0.37 to +0.36 dB in both ranges at every corner, with Q 0.99 to 1.07, and the cascade at -0.74 to +0.72 dB. Met.
+     - section_peak_low, section_peak_high, gain_low, gain_high in signoff/nosvdba.toml; gain_low, gain_high in signoff/nosvdba4.toml
    * - 29
      - ss_hot, 0.53 V trough: the tail's top device stays 33.3 mV short of its saturation voltage (62.9 mV at the ss_bcs crossing), and five recorded attempts each break linearity, stability or the gain row.
      - a budget row out of reach
@@ -165,7 +170,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 33
      - The filter simulated the decoder as synthesised, while the routed block has the port buffers that the flow inserts (in a trial the kick on vout fell from 43.4 to 15.7 mV with the routed netlist).
      - a block simulated as it is not built
-     - make decoder runs the flow to its end and tools/decoder_spice.py writes circuits/decoder.sp from the routed netlist, antenna diodes and tie cells included, with fill and decap left out and counted. signoff's rebuilt check holds the committed file to a fresh build. The routed block has 52 cells with signal pins, and 269 fill and decap cells are left out. The kick on vout after a mode, range or en change is 16.5 mV worst (ff_hot), against 64.4 mV with the synthesised netlist. Met.
+     - make decoder runs the flow to its end and tools/decoder_spice.py writes circuits/decoder.sp from the routed netlist, antenna diodes and tie cells included, with fill and decap left out and counted. signoff's rebuilt check holds the committed file to a fresh build. The decoder is timed with the cascade's loads (0.8 pF a select line), for which the flow puts sg13g2_buf_4 on each select output, and its routed block has 52 cells with signal pins and 262 fill and decap cells left out. The kick on vout after a mode, range or en change is 16.8 mV worst (ff_hot), against 64.4 mV with the synthesised netlist, and the faster select edges raise the kick on vin to 218.0 mV worst (ff_cold) against the 250 mV row (Design failures, Faster select edges). Met.
      - kick, modes and main on the routed decoder; rebuilt check
    * - 34
      - On a fresh clone with an empty HOME, the README's first command, make setup && make main, stopped with "there is no file build/gds/vdba.gds", because main did not build the drawn cells that its bench simulates, and CI ran only the test command.

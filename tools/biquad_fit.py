@@ -34,6 +34,26 @@ class BandpassFit:
 
 # READING WRDATA FILES
 
+def read_text(path):
+    if not path.is_file():
+        raise FitError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise FitError(f"{path}: file is empty")
+    return text
+
+
+def numbers(path, number, line):
+    """The numbers of one line, all finite."""
+    try:
+        values = [float(field) for field in line.split()]
+    except ValueError:
+        raise FitError(f"{path}: line {number}: not a number: {line.strip()!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise FitError(f"{path}: line {number}: NaN or infinite value")
+    return values
+
+
 def read_ac(path):
     """Read one complex AC vector as written by ngspice wrdata.
 
@@ -41,11 +61,7 @@ def read_ac(path):
     starting with "frequency" (written under wr_vecnames) is skipped.
     """
     path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: no such file")
-    text = path.read_text(errors="replace")
-    if not text.strip():
-        raise FitError(f"{path}: file is empty")
+    text = read_text(path)
 
     lines = text.splitlines()
     rows = []
@@ -59,13 +75,7 @@ def read_ac(path):
         if len(fields) != 3:
             fault = "truncated last line" if last and len(fields) < 3 else "expected 3 columns"
             raise FitError(f"{path}: line {number}: {fault} (frequency, real, imaginary), found {len(fields)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise FitError(f"{path}: line {number}: not a number: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise FitError(f"{path}: line {number}: NaN or infinite value")
-        rows.append(values)
+        rows.append(numbers(path, number, line))
 
     # A file cut inside its last number still parses. wrdata ends every line with a newline,
     # so a missing one is taken as truncation.
@@ -199,11 +209,7 @@ def fit_file(path):
 def read_waveforms(path, count):
     """Read COUNT real vectors written by wrdata under wr_singlescale on a uniform time grid."""
     path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: no such file")
-    text = path.read_text(errors="replace")
-    if not text.strip():
-        raise FitError(f"{path}: file is empty")
+    text = read_text(path)
     if not text.endswith("\n"):
         raise FitError(f"{path}: truncated last line (no line end)")
     rows = []
@@ -213,13 +219,7 @@ def read_waveforms(path, count):
             continue
         if len(fields) != 1 + count:
             raise FitError(f"{path}: line {number}: expected {1 + count} columns, found {len(fields)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise FitError(f"{path}: line {number}: not a number: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise FitError(f"{path}: line {number}: NaN or infinite value")
-        rows.append(values)
+        rows.append(numbers(path, number, line))
     if len(rows) < MIN_POINTS:
         raise FitError(f"{path}: only {len(rows)} points, at least {MIN_POINTS} needed")
     data = np.array(rows)
@@ -289,34 +289,27 @@ def main(argv=None):
     parser.add_argument("--pulse", help="transient file of vin, vout and vcm: the -6 dB envelope widths")
     args = parser.parse_args(argv)
 
-    if args.pulse is not None:
-        if any(value is not None for value in (args.file, args.name, args.low, args.high, args.drift)):
-            parser.error("give --pulse alone")
-        try:
-            lines = pulse_figures(args.pulse)
-        except FitError as error:
-            print(f"biquad_fit: {error}", file=sys.stderr)
-            return 1
-        for name, value in lines:
-            print(f"{name} = {value:.6g}")
-        return 0
-
+    pulse = args.pulse is not None
     pair = args.low is not None or args.high is not None
     drift = args.drift is not None
+    if pulse and any(value is not None for value in (args.file, args.name, args.low, args.high, args.drift)):
+        parser.error("give --pulse alone")
     if drift and (pair or args.file):
         parser.error("give --drift without FILE, --low or --high")
     if drift and len(args.drift) < 2:
         parser.error("give --drift a reference file and at least one file to compare")
     if pair and (args.low is None or args.high is None or args.file or args.name):
         parser.error("give --low and --high together, without FILE or --name")
-    if not pair and not drift and (args.file is None or args.name is None):
+    if not pulse and not pair and not drift and (args.file is None or args.name is None):
         parser.error("give FILE with --name, or --low and --high")
     if args.name is not None and not re.fullmatch(r"\w+", args.name):
         parser.error("--name must be letters, digits and underscores")
 
     # Fit everything before printing so that a failure leaves no figures behind.
     try:
-        if pair:
+        if pulse:
+            lines = pulse_figures(args.pulse)
+        elif pair:
             low = fit_file(args.low)
             high = fit_file(args.high)
             low_figures = figures("low", low)

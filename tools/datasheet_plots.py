@@ -45,21 +45,27 @@ def decibels(h):
     return 20 * np.log10(np.abs(h))
 
 
-def bandpass_plot(spec, out):
+def response_plot(spec, names, title, bottom, path):
+    """Both ranges at the five corners: the low range solid and the high range dashed."""
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        for name, style in (("bp_low.dat", "-"), ("bp_high.dat", "--")):
+        for name, style in zip(names, ("-", "--")):
             freq, h = read_ac(need(spec / "bandpass" / corner / name))
             axis.semilogx(freq / 1e6, decibels(h), style, color=COLOURS[corner],
-                          label=corner if name == "bp_low.dat" else None, linewidth=1)
+                          label=corner if style == "-" else None, linewidth=1)
     axis.set_xlim(0.3, 30)
-    axis.set_ylim(-30, 5)
+    axis.set_ylim(bottom, 5)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("vout / vin (dB)")
-    axis.set_title("Band-pass, low range (solid) and high range (dashed)")
+    axis.set_title(title)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8, loc="lower center", ncol=5)
-    save(figure, out / "bandpass.png")
+    save(figure, path)
+
+
+def bandpass_plot(spec, out):
+    response_plot(spec, ("bp_low.dat", "bp_high.dat"), "Band-pass, low range (solid) and high range (dashed)", -30,
+                  out / "bandpass.png")
 
 
 def modes_plot(spec, out):
@@ -176,20 +182,8 @@ def trim_plot(records, out, run):
 
 
 def cascade_plot(spec, out):
-    figure, axis = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        for name, style in (("cascade_low.dat", "-"), ("cascade_high.dat", "--")):
-            freq, h = read_ac(need(spec / "bandpass" / corner / name))
-            axis.semilogx(freq / 1e6, decibels(h), style, color=COLOURS[corner],
-                          label=corner if name == "cascade_low.dat" else None, linewidth=1)
-    axis.set_xlim(0.3, 30)
-    axis.set_ylim(-50, 5)
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("vout / vin (dB)")
-    axis.set_title("nosvdba4 band-pass, low range (solid) and high range (dashed)")
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=8, loc="lower center", ncol=5)
-    save(figure, out / "cascade_bandpass.png")
+    response_plot(spec, ("cascade_low.dat", "cascade_high.dat"),
+                  "nosvdba4 band-pass, low range (solid) and high range (dashed)", -50, out / "cascade_bandpass.png")
 
 
 def pulse_plot(spec, out):
