@@ -73,7 +73,7 @@ nosvdba4 is two biquad sections in series, both on one bias and one decoder, so 
 
 signoff/nosvdba4.toml (kind models, the locked corners) judges the cascade at the five corners without mismatch, at code 32, with both sections' VDBAs and the bias extracted, on benches of their own in benches/cascade: f0 in both ranges in the specification's windows and their ratio, the peak within 1.5 dB, the -3 dB bandwidth (45 to 75% of f0) and the attenuation at f0/4 and 4 f0 (22 dB or more, low range), THD at 100 mVpp at f0 (-40 dB or less), the first section's output buffer in its four modes (45 deg), start-up from both ramps at both supply ends, the main function and power (2.4 mW, high range) at tt, the low-pass, high-pass and notch rows, and the echo pulse at tt. The echo is a 2.3 MHz Gaussian burst of 60% fractional bandwidth and 100 mVpp, and tools/biquad_fit.py reads the -6 dB width of each envelope from the analytic signal; the output's must stay within 1.3 times the input's. The model bench with --cascade fits the model from the biquad's block decks and runs two model sections in series against the transistors' cascade, within 5% on f0 in both ranges. A planted fault crosses sel1 and sel3 at the second section in circuits/nosvdba4.sp, and the low-pass gain row catches it.
 
-make records runs the cascade's band-pass over 40 mismatch samples at tt, ss_hot and ff_cold, with the sections' tracking (the second section's f0, read as vout over mid, against the first's), and its THD over 40 samples at ss_cold, through signoff/records/nosvdba4.toml, and writes doc/records_cascade.rst with every miss. CI runs the cascade without mismatch.
+make records runs the cascade's band-pass over 40 mismatch samples at tt, ss_hot and ff_cold, with the sections' tracking (the second section's f0, read as vout over mid, against the first's), and its THD over 40 samples at ss_cold, through signoff/records/nosvdba4.toml, and writes doc/records_cascade.rst with every miss. CI runs the cascade without mismatch. In make records on commit efd5f10 every cascade row held over its samples: the peak at -0.78 to +0.77 dB, the bandwidth at 61.6 to 66.7% of f0, the attenuation at f0/4 and 4 f0 at 22.9 dB or more, the range ratio at 1.995 to 2.056, and THD at -42.08 dB or lower at ss_cold. The sections' tracking missed its bound of 3%, which was set from the biquad's range-ratio spread: the second section's f0 lies -6.96 to +2.75% from the first's in the low range and -4.05 to +1.45% in the high range, with 11 and 5 of 120 samples outside (ff_cold sample 20 worst), and signoff/pending lists both. Two sections that draw their mismatch apart detune by 1.7 to 2.1% (one sigma over 40 samples at each corner) in the low range and 1.1 to 1.5% in the high range, more than one section's two ranges, which share their mirrors, and the cascade's rows above take that detuning.
 
 ## The drawn VDBA
 
