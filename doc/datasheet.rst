@@ -330,7 +330,7 @@ The echo pulse at tt is a 2.3 MHz Gaussian burst of 60% fractional bandwidth and
 
 .. include:: datasheet_cascade.rst
 
-The cascade under mismatch is recorded by make records, outside CI:
+The cascade under mismatch is recorded by make records, outside CI. Over 40 samples at tt, ss_hot and ff_cold its peak stays within -0.78 to +0.77 dB, its bandwidth within 61.6 to 66.7% of f0 and its attenuation at 22.9 dB or more, and over 40 samples at ss_cold its THD at -42.08 dB or lower. The two sections detune by up to 6.96% (ff_cold sample 20), wider than the 3% bound that the records set, because they draw their mismatch apart:
 
 .. include:: records_cascade.rst
 

@@ -268,3 +268,7 @@ With the decoder timed for the cascade's 0.8 pF a select line, the flow put sg13
 A drawn cell inside a library cell
 ----------------------------------
 With circuits/section.sp listed as a library cell, signoff wrote the section's schematic with the VDBA's schematic inside it, and the bandpass bench at tt simulated the schematic VDBA (gain_high 0.73 dB against 0.96 dB extracted). signoff substitutes an extracted cell only where a deck instances it, and it walks the decks' own files for that, not the library's. The section is therefore not a library cell: both tops include circuits/section.sp, so the deck holds the section and every VDBA inside it is the extracted cell.
+
+The sections' tracking under mismatch
+-------------------------------------
+make records on commit efd5f10 reads the second section's f0 from vout over mid against the first section's, over 40 samples at tt, ss_hot and ff_cold, with a bound of 3% taken from the biquad's range-ratio spread. The spread is 1.7 to 2.1% (one sigma) in the low range and 1.1 to 1.5% in the high range, and 11 and 5 of 120 samples miss (-6.96% worst, ff_cold sample 20). The two ranges of one section share their mirrors, and two sections do not, so their detuning is wider than the range ratio's. The cascade's peak, bandwidth and attenuation held over the same samples (-0.78 to +0.77 dB, 61.6 to 66.7%, 22.9 dB or more), so no change was made, and the miss stands in signoff/pending.
