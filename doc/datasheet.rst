@@ -341,10 +341,10 @@ model/vdba.va, model/driver.va and model/tgate.va are compiled by OpenVAF at bui
 
 - Iz = imax tanh(gm Vd / imax) (1 + kcm (Vcm,in - vcm)), with Vd the input difference behind one mirror pole, a z-node conductance and capacitance, and input capacitance at P and N;
 - Vw = a Vz through a pole pair;
-- the plate driver as its gain and an output impedance of R plus L;
+- the plate driver as its gain and an output impedance of R plus L, and C1's plate lead as a resistor;
 - the switch as its on-resistance, and the capacitors as capacitors.
 
-The model bench takes gm in both ranges, imax, kcm, a, the z-node resistance and capacitance, the buffer poles, the plate driver's output impedance and the switch's on-resistance from block decks of the extracted vdba and bias and the schematic blocks at each corner. It then simulates the model's band-pass and the transistors' band-pass in its own decks and fits both. The model_f0 row holds the low-range error to 5% at every corner, and a project row does the same for the high range. The planted fault that halves one PMOS output mirror in the vdba moves the model's f0 out of the specification's window, and a fault entry of its own checks that.
+The model bench takes gm in both ranges, imax, kcm, a, the z-node resistance and capacitance, the buffer poles, the plate driver's output impedance, the plate lead's resistance and the switch's on-resistance from block decks of the extracted vdba and bias and the schematic blocks at each corner. It then simulates the model's band-pass and the transistors' band-pass in its own decks and fits both. The model_f0 row holds the low-range error to 5% at every corner, and a project row does the same for the high range. The planted fault that halves one PMOS output mirror in the vdba moves the model's f0 out of the specification's window, and a fault entry of its own checks that.
 
 Records
 ~~~~~~~
@@ -371,7 +371,7 @@ The bias cell is drawn by layout/bias.py and measures 36,054 um2, about half of 
 
 .. image:: bias_layout.png
 
-The plate drivers, switches and decoder are not drawn.
+The plate drivers, the plate lead, the switches, the decoder and the cascade's isolation resistor are not drawn.
 
 Open items
 ----------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand (findings 1 to 7). The first whole filter was then simulated at the locked corners and at the crossings, and the revised plan was reviewed again against its figures (findings 8 to 15). The built design, with the drawn VDBA, the model and the decoder's flow, was then rerun and probed at the corners and crossings (findings 16 to 21). Trials of the plan's next steps, a six-bit capacitor trim and a fourth-order cascade, and a review of the signed-off biquad found findings 22 to 34, of which those that bear on the trim, the cascade and the signed-off design are kept here (22, 23 and 25 to 34). The table keeps each finding with the fix that was taken and the test or run that covers it. Unless a row says otherwise, the figures of findings 1 to 21 are from the whole runs that closed them (the last on commit 56bc78c) and those of findings 22 to 34 from the whole run of commit bda6a5b recorded in the README, with both VDBAs and the bias simulated from their extracted drawn cells and the other blocks from their schematics.
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand (findings 1 to 7). The first whole filter was then simulated at the locked corners and at the crossings, and the revised plan was reviewed again against its figures (findings 8 to 15). The built design, with the drawn VDBA, the model and the decoder's flow, was then rerun and probed at the corners and crossings (findings 16 to 21). Trials of the plan's next steps, a six-bit capacitor trim and a fourth-order cascade, and a review of the signed-off biquad found findings 22 to 34, of which those that bear on the trim, the cascade and the signed-off design are kept here (22, 23 and 25 to 34). The table keeps each finding with the fix that was taken and the test or run that covers it. Unless a row says otherwise, the figures of findings 1 to 21 are from the whole runs that closed them (the last on commit 56bc78c) and those of findings 22 to 34 from the whole run of commit bda6a5b, except that the buffer margins of finding 22 and the figures of findings 23, 28, 32 and 33 are from the whole run of commit ed64e4d recorded in the README, with the cascade's section, with both VDBAs and the bias simulated from their extracted drawn cells and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +165,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 32
      - CI cost: about 150 CPU-minutes before the trim, to which the trim search and the stability runs at codes 0 and 63 add about 11, and a cascade with 40 tracking samples in CI about 55.
      - broke the CI budget
-     - The trim runs at tt, ss_hot and ff_cold in CI and at every corner, crossing and 40 samples in make trim. The whole run on a clean clone took 43.5 minutes and 269 CPU-minutes on 8 cores, over the 30 minutes and 200 CPU-minutes aimed for, mostly in operating points of 6 to 8 s each, so CI would run past two hours on 2 cores. Not met.
+     - The trim runs at tt, ss_hot and ff_cold in CI and at every corner, crossing and 40 samples in make trim. The filter simulates the extracted cells with their identical fingers folded (Design failures, CI time of the whole filter), the cascade runs in CI at the five corners without mismatch, and its tracking and THD under mismatch run in make records. The cascade's stability bench measures only the first section's output buffer. The whole run of commit ed64e4d on a clean clone, the cascade included, took 21.5 minutes and 134 CPU-minutes on 8 cores, against 43.5 minutes and 269 CPU-minutes for commit bda6a5b. Met.
      - CI time and CPU on a clean clone (README)
    * - 33
      - The filter simulated the decoder as synthesised, while the routed block has the port buffers that the flow inserts (in a trial the kick on vout fell from 43.4 to 15.7 mV with the routed netlist).

@@ -166,6 +166,7 @@ The `model` bench of signoff/nosvdba.toml fits the model at each corner. tools/m
 
 - vdba.sp holds both cells as they are wired in the filter, with z1 and z2 held by sources, so each buffer is measured in its real load. The trim lines come from a kit buffer and inverter on each of the sources Vcode5..Vcode0, at code 32 unless altered. A DC sweep at x1 gives the tail current (imax). An AC run driven at x1 gives gm, the mirror pole and cin, and one driven at both z nodes gives gz, cz, a and the two buffers' pole pairs. In the low range two more runs driven at z at codes 0 and 63 give, with the one at 32, the trim array from the cell's own terminals: the capacitance into cb at codes 0 and 63 gives cfix and cu; the real part of cb's current, fitted as G + K w^2 from 1 to 10 MHz, gives the keepers (G at codes 0 and 32, with six and five groups open) and tsw (K at codes 32 and 63); and z's shunt beyond its code-63 value gives the open groups' series parasitic at codes 0 and 32, from which cbu and cbg follow. gz is z's shunt conductance at 10 kHz, without the keepers, which reach cb, and cz its shunt capacitance without the open groups, which the model adds at its own code. A last AC run with both inputs of the first cell at 0.53 V gives gm at the common-mode trough, and kcm from it.
 - driver.sp reads the plate driver's gain and its output impedance at 4.6 MHz, as rout plus the inductance lout.
+- driver.sp also reads a copy of C1's plate lead, held at vcm on both sides, as the resistance rlead, which the model puts between the driver and C1's plate.
 - switch.sp reads the transmission gate's on-resistance at vcm.
 - bandpass.sp sets the code as benches/trim/bandpass.sp does, through kit buffers from sources that alter changes without a reset; filter.sp changes it with altermod on both model cards.
 
@@ -233,38 +234,40 @@ The planted fault that halves OTA A's PMOS output mirror moves the model's low-r
 
 ## Results
 
-The tables below are build/signoff/nosvdba/spec/table.md, build/signoff/vdba/spec/table.md and build/signoff/bias/spec/table.md of one whole run of .ci/run (make setup, make main, then make test) on a fresh clone of commit a6c4058 with an empty HOME and shared/ beside it, unchanged. The run exited 0 after 19.6 minutes of wall time and 119 CPU-minutes (user and system time of the whole run) on 8 cores, with 330 pytest cases passing. It ended SIGNOFF PASS for bias and vdba and SIGNOFF OPEN for nosvdba, open only on the two rows with recorded attempts in signoff/pending, and signoff's fault check caught all five planted faults. Later commits change documents and make crossings's dependency on the folded cells, which CI does not run. In nosvdba both VDBAs, with their trim arrays, and the bias cell are the extracted drawn cells, with identical parallel fingers folded (make folded), the plate drivers' buffers and the switches are simulated from their schematics, and the decoder from the netlist of its routed block, which signoff reports as "met on the schematic" for every row of a configuration of kind models. Every row is at the default trim code 32 unless it names a code. The model rows compare the Verilog-A model with those transistors, and the logic and flow rows come from Icarus and the ORFS flow. Worst is taken over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends where a row sweeps them, at both codes where a row sweeps them, and over the mismatch samples of the rows that draw them. The trim rows run at tt, ss_hot and ff_cold in CI, and at every corner, crossing and 40 mismatch samples in make trim (doc/trim.rst).
+The tables below are build/signoff/nosvdba/spec/table.md, build/signoff/nosvdba4/spec/table.md, build/signoff/vdba/spec/table.md and build/signoff/bias/spec/table.md of one whole run of .ci/run (make setup, make main, then make test) on a fresh clone of commit ed64e4d with an empty HOME and shared/ beside it, unchanged. The run exited 0 after 21.5 minutes of wall time and 134 CPU-minutes (user and system time of the whole run) on 8 cores, with 338 pytest cases passing. It ended SIGNOFF PASS for nosvdba4, bias and vdba and SIGNOFF OPEN for nosvdba, open only on the two rows with recorded attempts in signoff/pending, and signoff's fault check caught all six planted faults. Later commits change documents only. In nosvdba both VDBAs, with their trim arrays, and the bias cell are the extracted drawn cells, with identical parallel fingers folded (make folded), the plate drivers' buffers and the switches are simulated from their schematics, and the decoder from the netlist of its routed block, which signoff reports as "met on the schematic" for every row of a configuration of kind models. Every row is at the default trim code 32 unless it names a code. The model rows compare the Verilog-A model with those transistors, and the logic and flow rows come from Icarus and the ORFS flow. Worst is taken over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends where a row sweeps them, at both codes where a row sweeps them, and over the mismatch samples of the rows that draw them. The trim rows run at tt, ss_hot and ff_cold in CI, and at every corner, crossing and 40 mismatch samples in make trim (doc/trim.rst).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| band-pass f0, low range (2.3 MHz +-30%) | at least 1.61, at most 2.99 | 1.7284 | MHz | ss_hot | 1.7284 | 2.7551 | met on the schematic |
-| band-pass f0, high range (4.6 MHz +-30%) | at least 3.22, at most 5.98 | 3.4726 | MHz | ss_hot | 3.4726 | 5.5476 | met on the schematic |
-| f0 high range over f0 low range (2.00 +-5%) | at least 1.9, at most 2.1 | 2.0136 |  | ff_cold | 2.0091 | 2.0136 | met on the schematic |
-| f0 ratio over 40 mismatch samples, every sample | at least 1.9, at most 2.1 | 1.9367 |  | ff_cold sample 40 | 1.9367 | 2.0572 | met on the schematic |
-| band-pass Q, low range | at least 0.7, at most 1.4 | 1.0663 |  | ff_hot | 1.0424 | 1.0663 | met on the schematic |
-| band-pass Q, high range | at least 0.7, at most 1.4 | 1.1753 |  | ff_cold | 1.1159 | 1.1753 | met on the schematic |
-| band-pass peak gain, low range | at least -1.5, at most 1.5 | 0.33622 | dB | ff_cold | 0.093456 | 0.33622 | met on the schematic |
-| band-pass peak gain, high range | at least -1.5, at most 1.5 | 1.1631 | dB | ff_cold | 0.66412 | 1.1631 | met on the schematic |
-| THD at 100 mVpp input at f0, band-pass, low range | at most -40 | -44.377 | dB | ss_cold | -47.911 | -44.377 | met on the schematic |
+| band-pass f0, low range (2.3 MHz +-30%) | at least 1.61, at most 2.99 | 1.7307 | MHz | ss_hot | 1.7307 | 2.7589 | met on the schematic |
+| band-pass f0, high range (4.6 MHz +-30%) | at least 3.22, at most 5.98 | 3.4928 | MHz | ss_hot | 3.4928 | 5.5846 | met on the schematic |
+| f0 high range over f0 low range (2.00 +-5%) | at least 1.9, at most 2.1 | 2.0242 |  | ff_cold | 2.0182 | 2.0242 | met on the schematic |
+| f0 ratio over 40 mismatch samples, every sample | at least 1.9, at most 2.1 | 2.0609 |  | ff_cold sample 12 | 1.9853 | 2.0609 | met on the schematic |
+| band-pass Q, low range | at least 0.7, at most 1.4 | 0.98685 |  | ss_hot | 0.98685 | 1.022 | met on the schematic |
+| band-pass Q, high range | at least 0.7, at most 1.4 | 0.98904 |  | ss_cold | 0.98904 | 1.067 | met on the schematic |
+| band-pass peak gain, low range | at least -1.5, at most 1.5 | -0.37188 | dB | ss_hot | -0.37188 | -0.043098 | met on the schematic |
+| band-pass peak gain, high range | at least -1.5, at most 1.5 | 0.36373 | dB | ff_cold | -0.32457 | 0.36373 | met on the schematic |
+| THD at 100 mVpp input at f0, band-pass, low range | at most -40 | -45.934 | dB | ss_cold | -49.828 | -45.934 | met on the schematic |
 | supply power, high range, idle | at most 1.2 | 1.0914 | mW | tt | 1.0914 | 1.0914 | met on the schematic |
-| 2.3 MHz tone gain from a transient that starts at the supply ramp (typical) | at least -3, at most 1.5 | 0.21068 | dB | tt | 0.21068 | 0.21068 | met on the schematic |
-| 2.3 MHz tone gain from a transient that starts at the supply ramp | at least -3, at most 1.5 | 0.21068 | dB | tt | -1.2745 | 0.21068 | met on the schematic |
-| phase margin, buffer of the first VDBA | at least 45 | 70.89 | deg | ff_cold | 70.89 | 81.122 | met on the schematic |
-| phase margin, buffer of the second VDBA (filter output) | at least 45 | 49.298 | deg | ff_cold | 49.298 | 62.907 | met on the schematic |
-| phase margin, driver of the C1 plate (input V2) | at least 45 | 72.612 | deg | ff_cold | 72.612 | 82.401 | met on the schematic |
-| phase margin, driver of the C2 plate (input V3) | at least 45 | 54.447 | deg | ff_cold | 54.447 | 70.224 | met on the schematic |
+| 2.3 MHz tone gain from a transient that starts at the supply ramp (typical) | at least -3, at most 1.5 | -0.21512 | dB | tt | -0.21512 | -0.21512 | met on the schematic |
+| 2.3 MHz tone gain from a transient that starts at the supply ramp | at least -3, at most 1.5 | -1.6074 | dB | ss_hot | -1.6074 | -0.21512 | met on the schematic |
+| phase margin, buffer of the first VDBA | at least 45 | 70.206 | deg | ff_cold | 70.206 | 79.943 | met on the schematic |
+| phase margin, buffer of the second VDBA (filter output) | at least 45 | 49.271 | deg | ff_cold | 49.271 | 62.853 | met on the schematic |
+| phase margin, driver of the C1 plate (input V2) | at least 45 | 70.763 | deg | ff_cold | 70.763 | 80.811 | met on the schematic |
+| phase margin, driver of the C2 plate (input V3) | at least 45 | 54.767 | deg | ff_cold | 54.767 | 69.951 | met on the schematic |
 | current in the bias core's rppd branch 20 us after a 10 ns supply ramp | at least 2 | 9.3127 | uA | ss_cold vdd=1.08 | 9.3127 | 16.8 | met on the schematic |
 | current in the bias core's rppd branch 20 us after a 100 us supply ramp | at least 2 | 9.3127 | uA | ss_cold vdd=1.08 | 9.3127 | 16.8 | met on the schematic |
-| band-pass f0 of the Verilog-A model against the transistors, low range | at most 5 | 0.10703 | % | ss_cold | 0.0076154 | 0.10703 | met on the schematic |
+| band-pass f0 of the Verilog-A model against the transistors, low range | at most 5 | 0.11815 | % | ff_hot | 0.019511 | 0.11815 | met on the schematic |
 | self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs in the reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met |
-| setup slack, slow corner, 5% derate | at least 0 | 10.48 | ns | tt | 10.48 | 10.48 | met |
-| hold slack, slow corner, 5% derate | at least 0 | 0.482 | ns | tt | 0.482 | 0.482 | met |
-| setup slack, fast corner, 5% derate | at least 0 | 11.371 | ns | tt | 11.371 | 11.371 | met |
-| hold slack, fast corner, 5% derate | at least 0 | 0.2007 | ns | tt | 0.2007 | 0.2007 | met |
-| band-pass f0 drift from 27 C over 0 to 85 C, low range | at most 10 | 4.0808 | % | tt | 4.0808 | 4.0808 | met on the schematic (stretch) |
-| integrated output noise, 1 to 10 MHz, band-pass, low range | at most 200 | 145.03 | uV | ff_hot | 115.67 | 145.03 | met on the schematic (stretch) |
+| setup slack, slow corner, 5% derate | at least 0 | 10.406 | ns | tt | 10.406 | 10.406 | met |
+| hold slack, slow corner, 5% derate | at least 0 | 0.6798 | ns | tt | 0.6798 | 0.6798 | met |
+| setup slack, fast corner, 5% derate | at least 0 | 11.336 | ns | tt | 11.336 | 11.336 | met |
+| hold slack, fast corner, 5% derate | at least 0 | 0.2806 | ns | tt | 0.2806 | 0.2806 | met |
+| band-pass f0 drift from 27 C over 0 to 85 C, low range | at most 10 | 4.099 | % | tt | 4.099 | 4.099 | met on the schematic (stretch) |
+| integrated output noise, 1 to 10 MHz, band-pass, low range | at most 200 | 142.02 | uV | ff_hot | 112.54 | 142.02 | met on the schematic (stretch) |
+| band-pass peak gain of one section, low range, within half the cascade's window | at least -0.75, at most 0.75 | -0.37188 | dB | ss_hot | -0.37188 | -0.043098 | met on the schematic |
+| band-pass peak gain of one section, high range, within half the cascade's window | at least -0.75, at most 0.75 | 0.36373 | dB | ff_cold | -0.32457 | 0.36373 | met on the schematic |
 | start-up injector current 20 us after a 10 ns ramp | at most 10 | 2.6614 | nA | ff_hot vdd=1.32 | 0.0034784 | 2.6614 | met on the schematic |
 | start-up injector current 20 us after a 100 us ramp | at most 10 | 2.6614 | nA | ff_hot vdd=1.32 | 0.0034784 | 2.6614 | met on the schematic |
 | bias core current window after a 10 ns ramp | at least 5, at most 20 | 16.8 | uA | ff_hot vdd=1.32 | 9.3127 | 16.8 | met on the schematic |
@@ -272,12 +275,12 @@ The tables below are build/signoff/nosvdba/spec/table.md, build/signoff/vdba/spe
 | transmission gate on-resistance, worst over 0.55 to 0.65 V | at most 1 | 0.75687 | kohm | ss_cold | 0.15771 | 0.75687 | met on the schematic |
 | decoder outputs that miss the mode table, over all 16 input states | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | decoder outputs off their muted value with en low, after power-up with unknown inputs | at most 0 | 0 |  | tt | 0 | 0 | met |
-| low-pass gain at 100 kHz, low range | at least -1.5, at most 1.5 | -0.054063 | dB | ss_hot | -0.054063 | -0.03762 | met on the schematic |
-| high-pass gain at ten times f0, low range | at least -1.5, at most 1.5 | -0.38224 | dB | ss_hot | -0.38224 | -0.32887 | met on the schematic |
-| notch depth against the 100 kHz gain, low range | at most -20 | -25.401 | dB | ff_cold | -30.944 | -25.401 | met on the schematic |
-| notch frequency, low range | at least 1.61, at most 2.99 | 1.7305 | MHz | ss_hot | 1.7305 | 2.7526 | met on the schematic |
-| C1 plate driver output impedance at 4.6 MHz, in the filter | at most 50 | 43.042 | ohm | ss_hot | 24.982 | 43.042 | met on the schematic |
-| C2 plate driver output impedance at 4.6 MHz, in the filter | at most 50 | 42.89 | ohm | ss_hot | 25.014 | 42.89 | met on the schematic |
+| low-pass gain at 100 kHz, low range | at least -1.5, at most 1.5 | -0.055605 | dB | ss_hot | -0.055605 | -0.039196 | met on the schematic |
+| high-pass gain at ten times f0, low range | at least -1.5, at most 1.5 | -0.34871 | dB | ss_hot | -0.34871 | -0.28744 | met on the schematic |
+| notch depth against the 100 kHz gain, low range | at most -20 | -31.135 | dB | ss_cold | -45.015 | -31.135 | met on the schematic |
+| notch frequency, low range | at least 1.61, at most 2.99 | 1.7325 | MHz | ss_hot | 1.7325 | 2.7556 | met on the schematic |
+| C1 plate driver output impedance at 4.6 MHz, in the filter | at most 50 | 43.077 | ohm | ss_hot | 24.987 | 43.077 | met on the schematic |
+| C2 plate driver output impedance at 4.6 MHz, in the filter | at most 50 | 42.946 | ohm | ss_hot | 25.024 | 42.946 | met on the schematic |
 | buffer DC loop gain, 1.2 pF load | at least 46 | 52.929 | dB | tt | 52.929 | 52.929 | met on the schematic |
 | buffer closed-loop bandwidth, 1.2 pF load | at least 100 | 200.4 | MHz | tt | 200.4 | 200.4 | met on the schematic |
 | buffer phase margin, 1.2 pF load | at least 60 | 65.039 | deg | tt | 65.039 | 65.039 | met on the schematic |
@@ -292,50 +295,82 @@ The tables below are build/signoff/nosvdba/spec/table.md, build/signoff/vdba/spe
 | OTA tail current change from 1.08 to 1.32 V, bias cell alone | at least -0.4, at most 0.4 | 0.03638 | % | ss_cold | 0.026469 | 0.03638 | met |
 | least Vds over its saturation voltage in the bias cell, 1.08 V | at least 20 | 71.716 | mV | ss_hot | 71.716 | 101.42 | met |
 | OTA tail current over 40 mismatch samples, sigma over mean, bias cell alone | at most 0.007 | 0.0084399 |  | tt, sigma/mean of 40 samples | 0.0084399 | 0.0084399 | missed |
-| supply power, high range, idle, every corner | at most 2 | 1.7395 | mW | ff_hot | 0.76279 | 1.7395 | met on the schematic |
-| supply power, low range, idle | at most 2 | 1.5608 | mW | ff_hot | 0.68528 | 1.5608 | met on the schematic |
-| supply rejection at f0, band-pass, low range | at least 20 | 25.221 | dB | ff_hot | 25.221 | 25.973 | met on the schematic |
-| supply rejection at f0, band-pass, high range | at least 16 | 20.19 | dB | ff_cold | 20.19 | 20.924 | met on the schematic |
-| output DC level against vcm, band-pass, low range | at least -10, at most 10 | -5.7107 | mV | ff_hot | -5.7107 | -1.2057 | met on the schematic |
-| output DC level against vcm over 40 mismatch samples, every sample | at least -30, at most 30 | -13.285 | mV | ss_hot sample 9 | -13.285 | 9.5913 | met on the schematic |
-| peak disturbance on vin (1 kohm source) after a mode, range or enable change | at most 250 | 166.23 | mV | ff_cold | 23.33 | 166.23 | met on the schematic |
-| peak disturbance on vout after a mode, range or enable change | at most 100 | 16.463 | mV | ff_hot | 5.7802 | 16.463 | met on the schematic |
-| vout against vcm 4 us after en falls | at least -10, at most 10 | -5.6946 | mV | ff_hot | -5.6946 | -1.2025 | met on the schematic |
-| band-pass f0 of the Verilog-A model against the transistors, high range | at most 5 | 0.089395 | % | ss_cold | 0.011316 | 0.089395 | met on the schematic |
-| band-pass f0 of the Verilog-A model, low range | at least 1.61, at most 2.99 | 1.7287 | MHz | ss_hot | 1.7287 | 2.7553 | met on the schematic |
-| band-pass f0 of the Verilog-A model against the transistors at trim code 0, low range | at most 5 | 0.1065 | % | ff_cold | 0.0019596 | 0.1065 | met on the schematic |
-| band-pass f0 of the Verilog-A model against the transistors at trim code 63, low range | at most 5 | 0.11426 | % | ss_cold | 0.0085643 | 0.11426 | met on the schematic |
-| band-pass f0 of the Verilog-A model against the transistors at trim code 0, high range | at most 5 | 0.27078 | % | ff_cold | 0.016158 | 0.27078 | met on the schematic |
-| band-pass f0 of the Verilog-A model against the transistors at trim code 63, high range | at most 5 | 0.11229 | % | ss_cold | 0.011208 | 0.11229 | met on the schematic |
+| supply power, high range, idle, every corner | at most 2 | 1.7394 | mW | ff_hot | 0.76278 | 1.7394 | met on the schematic |
+| supply power, low range, idle | at most 2 | 1.5607 | mW | ff_hot | 0.68527 | 1.5607 | met on the schematic |
+| supply rejection at f0, band-pass, low range | at least 20 | 24.896 | dB | ff_cold | 24.896 | 25.564 | met on the schematic |
+| supply rejection at f0, band-pass, high range | at least 16 | 19.41 | dB | ss_cold | 19.41 | 19.988 | met on the schematic |
+| output DC level against vcm, band-pass, low range | at least -10, at most 10 | -5.709 | mV | ff_hot | -5.709 | -1.2057 | met on the schematic |
+| output DC level against vcm over 40 mismatch samples, every sample | at least -30, at most 30 | -15.807 | mV | ss_hot sample 7 | -15.807 | 14.017 | met on the schematic |
+| peak disturbance on vin (1 kohm source) after a mode, range or enable change | at most 250 | 218.03 | mV | ff_cold | 57.96 | 218.03 | met on the schematic |
+| peak disturbance on vout after a mode, range or enable change | at most 100 | 16.802 | mV | ff_hot | 5.1411 | 16.802 | met on the schematic |
+| vout against vcm 4 us after en falls | at least -10, at most 10 | -5.6928 | mV | ff_hot | -5.6928 | -1.2025 | met on the schematic |
+| band-pass f0 of the Verilog-A model against the transistors, high range | at most 5 | 0.085891 | % | ff_cold | 0.017651 | 0.085891 | met on the schematic |
+| band-pass f0 of the Verilog-A model, low range | at least 1.61, at most 2.99 | 1.731 | MHz | ss_hot | 1.731 | 2.7594 | met on the schematic |
+| band-pass f0 of the Verilog-A model against the transistors at trim code 0, low range | at most 5 | 0.10984 | % | ff_cold | 0.01739 | 0.10984 | met on the schematic |
+| band-pass f0 of the Verilog-A model against the transistors at trim code 63, low range | at most 5 | 0.13502 | % | ss_cold | 0.029242 | 0.13502 | met on the schematic |
+| band-pass f0 of the Verilog-A model against the transistors at trim code 0, high range | at most 5 | 0.39301 | % | ff_cold | 0.10491 | 0.39301 | met on the schematic |
+| band-pass f0 of the Verilog-A model against the transistors at trim code 63, high range | at most 5 | 0.070539 | % | ss_cold | 0.0068124 | 0.070539 | met on the schematic |
 | z-node capacitance besides its capacitor at code 0 (the drawn cell's wiring, devices and open plates), against the 0.45 pF allowance less the 50 fF route estimate | at most 400 | 323.07 | fF | ss_hot | 305.77 | 323.07 | met on the schematic |
-| band-pass f0 shift from 1.08 to 1.32 V, low range | at most 2 | 0.95174 | % | ss_cold | 0.68135 | 0.95174 | met on the schematic |
-| band-pass f0 shift from 1.08 to 1.32 V, high range | at most 2 | 1.1098 | % | ss_cold | 0.77339 | 1.1098 | met on the schematic |
-| band-pass f0, low range, over 40 mismatch samples, every sample | at least 1.61, at most 2.99 | 1.6861 | MHz | ss_hot sample 10 | 1.6861 | 2.9107 | met on the schematic |
-| band-pass f0, high range, over 40 mismatch samples, every sample | at least 3.22, at most 5.98 | 3.3807 | MHz | ss_hot sample 10 | 3.3807 | 5.6656 | met on the schematic |
-| THD at 100 mVpp at f0, low range, over 40 mismatch samples, every sample | at most -40 | -42.401 | dB | ss_cold sample 7 | -49.17 | -42.401 | met on the schematic |
-| f0 error against 2.3 MHz at the code found at the corner, low range | at most 1 | 0.4099 | % | ss_hot | 0.081129 | 0.4099 | met on the schematic |
-| band-pass Q at the code found at the corner, low range | at least 0.7, at most 1.4 | 1.0697 |  | ss_hot | 1.0557 | 1.0697 | met on the schematic |
-| band-pass peak gain at the code found at the corner, low range | at least -1.5, at most 1.5 | 0.29942 | dB | ff_cold | 0.21915 | 0.29942 | met on the schematic |
-| f0 at code 0 above 2.3 MHz, low range | at least 5 | 11.868 | % | ss_hot | 11.868 | 77.684 | met on the schematic |
-| f0 at code 63 below 2.3 MHz, low range | at least 5 | 8.8396 | % | ff_cold | 8.8396 | 42.889 | met on the schematic |
-| f0 step from code 31 to 32 over the unit array's step, low range | at least 0.5, at most 1.5 | 1.1056 |  | tt | 1.1002 | 1.1056 | met on the schematic |
-| f0 error at the code found at 27 C and 1.2 V, run at the corner's temperature and supply, low range | at most 5 | 3.0377 | % | ss_hot | 0.081129 | 3.0377 | met on the schematic |
-| f0 error in the field against the 2% goal, low range | at most 2 | 3.0377 | % | ss_hot | 0.081129 | 3.0377 | missed on the schematic (stretch) |
-| f0 error against 4.6 MHz at the code found at the corner, high range | at most 1 | 0.34393 | % | tt | 0.1013 | 0.34393 | met on the schematic |
-| band-pass Q at the code found at the corner, high range | at least 0.7, at most 1.4 | 1.1856 |  | ss_hot | 1.1372 | 1.1856 | met on the schematic |
-| band-pass peak gain at the code found at the corner, high range | at least -1.5, at most 1.5 | 1.0836 | dB | ss_hot | 0.94098 | 1.0836 | met on the schematic |
-| f0 at code 0 above 4.6 MHz, high range | at least 5 | 12.658 | % | ss_hot | 12.658 | 79.139 | met on the schematic |
-| f0 at code 63 below 4.6 MHz, high range | at least 5 | 8.3322 | % | ff_cold | 8.3322 | 42.716 | met on the schematic |
-| f0 step from code 31 to 32 over the unit array's step, high range | at least 0.5, at most 1.5 | 1.115 |  | tt | 1.0991 | 1.115 | met on the schematic |
-| f0 error at the code found at 27 C and 1.2 V, run at the corner's temperature and supply, high range | at most 5 | 3.6672 | % | ss_hot | 0.34393 | 3.6672 | met on the schematic |
-| f0 error in the field against the 2% goal, high range | at most 2 | 3.6672 | % | ss_hot | 0.34393 | 3.6672 | missed on the schematic (stretch) |
-| phase margin, buffer of the first VDBA, trim codes 0 and 63 | at least 45 | 70.543 | deg | ff_cold code=63 | 70.543 | 81.382 | met on the schematic |
-| phase margin, buffer of the second VDBA (filter output), trim codes 0 and 63 | at least 45 | 48.612 | deg | ff_cold code=63 | 48.612 | 63.033 | met on the schematic |
-| phase margin, driver of the C1 plate (input V2), trim codes 0 and 63 | at least 45 | 70.062 | deg | ff_cold code=63 | 70.062 | 83.391 | met on the schematic |
-| phase margin, driver of the C2 plate (input V3), trim codes 0 and 63 | at least 45 | 52.085 | deg | ff_cold code=63 | 52.085 | 71.519 | met on the schematic |
+| band-pass f0 shift from 1.08 to 1.32 V, low range | at most 2 | 0.9564 | % | ss_cold | 0.68848 | 0.9564 | met on the schematic |
+| band-pass f0 shift from 1.08 to 1.32 V, high range | at most 2 | 1.1415 | % | ss_cold | 0.77732 | 1.1415 | met on the schematic |
+| band-pass f0, low range, over 40 mismatch samples, every sample | at least 1.61, at most 2.99 | 1.6931 | MHz | ss_hot sample 29 | 1.6931 | 2.8453 | met on the schematic |
+| band-pass f0, high range, over 40 mismatch samples, every sample | at least 3.22, at most 5.98 | 3.4295 | MHz | ss_hot sample 29 | 3.4295 | 5.7114 | met on the schematic |
+| THD at 100 mVpp at f0, low range, over 40 mismatch samples, every sample | at most -40 | -43.695 | dB | ss_cold sample 15 | -56.575 | -43.695 | met on the schematic |
+| f0 error against 2.3 MHz at the code found at the corner, low range | at most 1 | 0.40232 | % | ff_cold | 0.21534 | 0.40232 | met on the schematic |
+| band-pass Q at the code found at the corner, low range | at least 0.7, at most 1.4 | 1.0072 |  | ff_cold | 1.0072 | 1.0122 | met on the schematic |
+| band-pass peak gain at the code found at the corner, low range | at least -1.5, at most 1.5 | -0.24524 | dB | ss_hot | -0.24524 | -0.093013 | met on the schematic |
+| f0 at code 0 above 2.3 MHz, low range | at least 5 | 12.127 | % | ss_hot | 12.127 | 78.097 | met on the schematic |
+| f0 at code 63 below 2.3 MHz, low range | at least 5 | 8.7734 | % | ff_cold | 8.7734 | 42.85 | met on the schematic |
+| f0 step from code 31 to 32 over the unit array's step, low range | at least 0.5, at most 1.5 | 1.0982 |  | ss_hot | 1.0916 | 1.0982 | met on the schematic |
+| f0 error at the code found at 27 C and 1.2 V, run at the corner's temperature and supply, low range | at most 5 | 4.0743 | % | ss_hot | 0.23137 | 4.0743 | met on the schematic |
+| f0 error in the field against the 2% goal, low range | at most 2 | 4.0743 | % | ss_hot | 0.23137 | 4.0743 | missed on the schematic (stretch) |
+| f0 error against 4.6 MHz at the code found at the corner, high range | at most 1 | 0.3347 | % | tt | 0.21793 | 0.3347 | met on the schematic |
+| band-pass Q at the code found at the corner, high range | at least 0.7, at most 1.4 | 1.033 |  | ff_cold | 1.033 | 1.0477 | met on the schematic |
+| band-pass peak gain at the code found at the corner, high range | at least -1.5, at most 1.5 | 0.14329 | dB | ff_cold | 0.08311 | 0.14329 | met on the schematic |
+| f0 at code 0 above 4.6 MHz, high range | at least 5 | 13.721 | % | ss_hot | 13.721 | 80.974 | met on the schematic |
+| f0 at code 63 below 4.6 MHz, high range | at least 5 | 7.9109 | % | ff_cold | 7.9109 | 42.484 | met on the schematic |
+| f0 step from code 31 to 32 over the unit array's step, high range | at least 0.5, at most 1.5 | 1.1148 |  | tt | 1.1044 | 1.1148 | met on the schematic |
+| f0 error at the code found at 27 C and 1.2 V, run at the corner's temperature and supply, high range | at most 5 | 4.1783 | % | ss_hot | 0.3347 | 4.1783 | met on the schematic |
+| f0 error in the field against the 2% goal, high range | at most 2 | 4.1783 | % | ss_hot | 0.3347 | 4.1783 | missed on the schematic (stretch) |
+| phase margin, buffer of the first VDBA, trim codes 0 and 63 | at least 45 | 69.908 | deg | ff_cold code=63 | 69.908 | 80.32 | met on the schematic |
+| phase margin, buffer of the second VDBA (filter output), trim codes 0 and 63 | at least 45 | 48.579 | deg | ff_cold code=63 | 48.579 | 62.997 | met on the schematic |
+| phase margin, driver of the C1 plate (input V2), trim codes 0 and 63 | at least 45 | 69.269 | deg | ff_cold code=63 | 69.269 | 81.471 | met on the schematic |
+| phase margin, driver of the C2 plate (input V3), trim codes 0 and 63 | at least 45 | 52.48 | deg | ff_cold code=63 | 52.48 | 71.331 | met on the schematic |
 | trim switch gates off the state of code 32, 8 to 12 us after the supply ramp | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| peak excursion of vout within 2 us of a code change from 0 to 63 and back, 40 mVpp tone included | at most 100 | 21.774 | mV | ff_cold | 19.043 | 21.774 | met on the schematic |
+| peak excursion of vout within 2 us of a code change from 0 to 63 and back, 40 mVpp tone included | at most 100 | 20.897 | mV | ff_cold | 18.247 | 20.897 | met on the schematic |
 | trim switch gates off the state of their code in the last 2 us of codes 0, 63 and 0 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+
+The fourth-order cascade, signoff/nosvdba4.toml, from the same run, with both sections' VDBAs and the bias extracted and folded as in nosvdba, at code 32 and without mismatch:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| gain of a 2.3 MHz tone 8 to 12 us after a 10 ns supply ramp, band-pass, low range | at least -3, at most 1.5 | -0.43169 | dB | tt | -0.43169 | -0.43169 | met on the schematic |
+| trim switch gates of all four VDBAs off their code-32 levels in the measuring window | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| band-pass f0, low range, the geometric mean of the -3 dB edges | at least 1.61, at most 2.99 | 1.732 | MHz | ss_hot | 1.732 | 2.7608 | met on the schematic |
+| band-pass f0, high range, the geometric mean of the -3 dB edges | at least 3.22, at most 5.98 | 3.5027 | MHz | ss_hot | 3.5027 | 5.5937 | met on the schematic |
+| f0 high range over f0 low range | at least 1.9, at most 2.1 | 2.0263 |  | tt | 2.0223 | 2.0263 | met on the schematic |
+| band-pass peak gain, low range | at least -1.5, at most 1.5 | -0.7427 | dB | ss_hot | -0.7427 | -0.081109 | met on the schematic |
+| band-pass peak gain, high range | at least -1.5, at most 1.5 | 0.72158 | dB | ff_cold | -0.65051 | 0.72158 | met on the schematic |
+| -3 dB bandwidth over f0, low range | at least 45, at most 75 | 65.285 | % | ss_cold | 62.902 | 65.285 | met on the schematic |
+| attenuation at f0/4 against the peak, low range | at least 22 | 23.295 | dB | ss_hot | 23.295 | 23.895 | met on the schematic |
+| attenuation at 4 f0 against the peak, low range | at least 22 | 23.747 | dB | ss_hot | 23.747 | 24.436 | met on the schematic |
+| THD at 100 mVpp input at f0, band-pass, low range | at most -40 | -43.586 | dB | ss_cold | -46.796 | -43.586 | met on the schematic |
+| bias core current 20 us after a 10 ns ramp, both sections on the bias | at least 5, at most 20 | 16.8 | uA | ff_hot vdd=1.32 | 9.3127 | 16.8 | met on the schematic |
+| bias core current 20 us after a 100 us ramp, both sections on the bias | at least 5, at most 20 | 16.8 | uA | ff_hot vdd=1.32 | 9.3127 | 16.8 | met on the schematic |
+| start-up injector current 20 us after a 10 ns ramp | at most 10 | 2.6614 | nA | ff_hot vdd=1.32 | 0.0034784 | 2.6614 | met on the schematic |
+| start-up injector current 20 us after a 100 us ramp | at most 10 | 2.6614 | nA | ff_hot vdd=1.32 | 0.0034784 | 2.6614 | met on the schematic |
+| phase margin of the first section's output buffer in the cascade, band-pass, high range | at least 45 | 65.768 | deg | ff_cold | 65.768 | 75.175 | met on the schematic |
+| phase margin of the first section's output buffer in the cascade, low-pass, high range | at least 45 | 67.618 | deg | ff_cold | 67.618 | 76.379 | met on the schematic |
+| phase margin of the first section's output buffer in the cascade, high-pass, high range | at least 45 | 64.314 | deg | ff_cold | 64.314 | 74.208 | met on the schematic |
+| phase margin of the first section's output buffer in the cascade, notch, high range | at least 45 | 69.957 | deg | ff_cold | 69.957 | 76.812 | met on the schematic |
+| low-pass gain at 100 kHz, low range | at least -1.5, at most 1.5 | -0.11108 | dB | ss_hot | -0.11108 | -0.078292 | met on the schematic |
+| high-pass gain at ten times f0, low range | at least -1.5, at most 1.5 | -0.90046 | dB | ss_hot | -0.90046 | -0.78324 | met on the schematic |
+| notch depth against the 100 kHz gain, low range | at most -20 | -62.362 | dB | ss_cold | -86.832 | -62.362 | met on the schematic |
+| notch frequency, low range | at least 1.61, at most 2.99 | 1.7378 | MHz | ss_hot | 1.7378 | 2.7405 | met on the schematic |
+| -6 dB envelope width at the output over the input's, 2.3 MHz Gaussian burst of 60% bandwidth, 100 mVpp | at most 1.3 | 1.2149 |  | tt | 1.2149 | 1.2149 | met on the schematic |
+| supply power, high range, idle | at most 2.4 | 2.1187 | mW | tt | 2.1187 | 2.1187 | met on the schematic |
+| band-pass f0 of two model sections in series against the transistors' cascade, low range | at most 5 | 0.28787 | % | ff_hot | 0.078348 | 0.28787 | met on the schematic |
+| band-pass f0 of two model sections in series against the transistors' cascade, high range | at most 5 | 0.48018 | % | ff_hot | 0.27648 | 0.48018 | met on the schematic |
 
 The drawn VDBA alone, extracted, in benches/vdba.sp, with vbn and vbb from the extracted bias cell:
 
@@ -349,7 +384,7 @@ The drawn bias cell alone, extracted, in benches/bias_supply.sp:
 |---|---|---|---|---|---|---|---|
 | OTA tail current change from 1.08 to 1.32 V, drawn bias cell alone, extracted | at least -0.4, at most 0.4 | 0.036399 | % | ss_cold | 0.026197 | 0.036399 | met |
 
-Two rows stay open in signoff/pending with the records of their attempts (doc/attempts): the tail's top device is 33.3 mV short of its own saturation voltage at the 0.53 V trough at ss_hot (Design failures, Tail margin at the hot corners), and the bias cell's share of the tail current's mismatch is 0.84% against 0.7% (Design failures, Bias cell mismatch; 0.79% on Magic's unfolded netlist in the run of bda6a5b). The crossing rows of make crossings and make trim stand there too.
+Two rows stay open in signoff/pending with the records of their attempts (doc/attempts): the tail's top device is 33.3 mV short of its own saturation voltage at the 0.53 V trough at ss_hot (Design failures, Tail margin at the hot corners), and the bias cell's share of the tail current's mismatch is 0.84% against 0.7% (Design failures, Bias cell mismatch; 0.79% on Magic's unfolded netlist in the run of bda6a5b). The crossing rows of make crossings and make trim, the section's THD aim of -46 dB (-45.93 dB for the biquad at ss_cold) and the sections' tracking under mismatch in make records stand there too. make crossings and make trim were not rerun after the split into sections and C1's plate lead, so doc/crossings.rst and doc/trim.rst hold the runs named in them.
 
 ## Running it
 
@@ -368,6 +403,6 @@ On a fresh machine with the IHP SG13G2 kit under PDK_ROOT, ngspice, Icarus Veril
 
 The project needs the sign-off command `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While items in signoff/pending are open, the verdict is SIGNOFF OPEN.
 
-.ci/run runs `make setup`, `make main` and `make test` on the clean clone, so both of the first two commands are proved on every landing. The whole run of commit a6c4058 took 19.6 minutes and 119 CPU-minutes on 8 cores, under the 30 minutes and 200 CPU-minutes that CI has; by its CPU time, 2 cores would take about an hour (not run). Of its 19.6 minutes, signoff run of signoff/nosvdba.toml took 13.5 minutes for the rows (809 s) and 4.0 minutes for the planted faults (239 s). The run of commit bda6a5b, before the filter simulated the folded cells, took 43.5 minutes and 269 CPU-minutes: every operating point of the whole filter took 6 to 8 s in dynamic gmin stepping, on 640 transistors where the folded cells hold 173 (Design failures, CI time of the whole filter).
+.ci/run runs `make setup`, `make main` and `make test` on the clean clone, so both of the first two commands are proved on every landing. The whole run of commit ed64e4d took 21.5 minutes and 134 CPU-minutes on 8 cores, under the 30 minutes and 200 CPU-minutes that CI has; by its CPU time, 2 cores would take a little over an hour (not run). Of its 21.5 minutes, signoff run of signoff/nosvdba.toml took 12.3 minutes for the rows (738 s) and 3.4 minutes for the planted faults (201 s), and signoff run of signoff/nosvdba4.toml 2.9 minutes for the rows (175 s) and 0.8 minutes for its fault (46 s). The cascade's benches were timed at tt before they were added (signoff sim, one thread each): bandpass 21 s, thd 36 s, main 41 s, stability 52 s, modes 28 s, power 25 s, pulse 58 s, model 34 s and startup 33 s a supply end. The run of commit bda6a5b, before the filter simulated the folded cells, took 43.5 minutes and 269 CPU-minutes: every operating point of the whole filter took 6 to 8 s in dynamic gmin stepping, on 640 transistors where the folded cells hold 173 (Design failures, CI time of the whole filter).
 
 `make trim` at every corner, crossing and 40 mismatch samples took 77 minutes on 6 cores (431 CPU-minutes), before the filter simulated the folded cells.
