@@ -381,5 +381,6 @@ The items below stand open in signoff/pending, with their figures:
 - The tail's top device is 33.3 mV short of its own saturation voltage at the 0.53 V common-mode trough at ss_hot, where the OTA's gm falls 1.9%. It is positive at the other four corners. Four attempts, each of which broke the buffers' phase margin, the OTA's HD2 or the linearity, are recorded with the row.
 - The bias cell's tail current under mismatch is 0.84% sigma over mean at tt against a budget of 0.7%, after four recorded attempts (0.79% on Magic's unfolded netlist, whose fingers draw their width and length errors apart). The f0 rows under mismatch are met.
 - The trim's error in the field at the ff crossing at 85 C and 1.08 V (make trim): 5.4% (low range) and 5.6% (high range) against 5%, from the untrimmed filter's own drift with temperature.
+- The cascade's two sections detune by up to 6.96% under mismatch (make records, ff_cold sample 20), against the 3% bound of the records, while the cascade's peak, bandwidth and attenuation hold over the same samples.
 - Each section aims for -46 dB THD nominal at every corner, so that the cascade keeps 2 dB at its -40 dB row. The biquad reads -45.93 dB at ss_cold and -48.9 dB or lower at the other corners, and the cascade's row is met at -43.59 dB worst.
 - Rows of the crossing runs outside CI: the tail margin at 85 C and 1.08 V (-62.9 mV with ss devices and bcs passives, -1.7 mV with ff devices), the OTA's HD3 0.1 dB short at ff with wcs passives at 0 C and 1.08 V, and the buffer's 60 deg budget at tt, which reads 58.2 deg at two crossings. THD and every buffer in the filter hold their rows at every crossing.
