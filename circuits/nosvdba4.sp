@@ -14,16 +14,16 @@ Xdecoder mode0 mode1 range en trim5 trim4 trim3 trim2 trim1 trim0 sel1 sel1_n se
 + t5 t4 t3 t2 t1 t0 t5_n t4_n t3_n t2_n t1_n t0_n vdd vss decoder
 
 * FIRST SECTION
-* Its output mid drives, through the isolation gate, the second section's closed input gates.
+* Its output mid drives, through the isolation resistor, the second section's closed input gates.
 Xsection1 vin mid vcm sel1 sel1_n sel2 sel2_n sel3 sel3_n rng rng_n t5 t4 t3 t2 t1 t0 t5_n t4_n t3_n t2_n t1_n t0_n
 + vbn vbb w1a w1a sense_mid v2a v2a v3a v3a vdd vss section
 
 * INTER-STAGE ISOLATION
 * The first section's output buffer sees the second section's closed gates and their inputs as a
-* load that cost it 6 deg in notch (39.6 deg at ff_cold). About 1 kohm in series hides that load
-* above the buffer's unity-gain frequency, outside the second section's loops, so the peak holds.
-* A poly resistor, because a MOS gate this narrow reaches several kohm at ss_cold and takes 0.5 dB
-* off the high-pass band at ten times f0.
+* load that took it to 39.6 deg in notch at ff_cold. About 1 kohm in series hides that load above
+* the buffer's unity-gain frequency, outside the second section's loops, so the peak holds. A poly
+* resistor, because a narrow always-on MOS gate reaches several kohm at ss_cold, where it took the
+* high-pass band at ten times f0 to -2.3 dB.
 XRI mid mid2 vss rppd w=2u l=8u b=0 $ about 1 kohm: 64 deg or more in every mode, high-pass band within 0.93 dB
 
 * SECOND SECTION

@@ -258,11 +258,16 @@ def half_width(time, signal):
     return crossing(last + 1, last) - crossing(first - 1, first)
 
 
+def about_rest(time, wave, vcm):
+    """A waveform against vcm, less its own level in the first tenth of the record, before the pulse."""
+    signal = wave - vcm
+    return signal - np.median(signal[time < time[0] + 0.1 * (time[-1] - time[0])])
+
+
 def pulse_figures(path):
     """Envelope widths at the input and output, each about its own level before the pulse."""
     time, (vin, vout, vcm) = read_waveforms(path, 3)
-    quiet = time < time[0] + 0.1 * (time[-1] - time[0])
-    widths = [half_width(time, wave - vcm - np.median((wave - vcm)[quiet])) for wave in (vin, vout)]
+    widths = [half_width(time, about_rest(time, wave, vcm)) for wave in (vin, vout)]
     return [("pulse_in_us", widths[0] * 1e6), ("pulse_out_us", widths[1] * 1e6), ("pulse_ratio", widths[1] / widths[0])]
 
 

@@ -10,7 +10,7 @@ import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from biquad_fit import envelope, read_ac, read_waveforms  # noqa: E402
+from biquad_fit import about_rest, envelope, read_ac, read_waveforms  # noqa: E402
 from datasheet_table import CORNERS, TableError, read_values  # noqa: E402
 
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:purple", "ff_cold": "tab:green", "ff_hot": "tab:red"}
@@ -189,12 +189,12 @@ def cascade_plot(spec, out):
 def pulse_plot(spec, out):
     time, (vin, vout, vcm) = read_waveforms(need(spec / "pulse" / "tt" / "pulse.dat"), 3)
     figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
-    quiet = time < time[0] + 0.1 * (time[-1] - time[0])
     for axis, wave, title in ((axes[0], vin, "input, vin"), (axes[1], vout, "output, vout")):
-        signal = 1e3 * (wave - vcm - np.median((wave - vcm)[quiet]))
+        signal = 1e3 * about_rest(time, wave, vcm)
+        outline = envelope(signal)
         axis.plot(time * 1e6, signal, color="black", linewidth=0.8)
-        axis.plot(time * 1e6, envelope(signal), color="tab:red", linewidth=1)
-        axis.axhline(envelope(signal).max() / 2, color="grey", linewidth=0.8, linestyle=":")
+        axis.plot(time * 1e6, outline, color="tab:red", linewidth=1)
+        axis.axhline(outline.max() / 2, color="grey", linewidth=0.8, linestyle=":")
         axis.set_xlim(1, 6)
         axis.set_xlabel("time (us)")
         axis.set_title(title, fontsize=10)

@@ -158,7 +158,7 @@ def main(argv=None):
     parser.add_argument("--project-title", default="Further characteristics", help="title of the project rows' table")
     args = parser.parse_args(argv)
     try:
-        locked = read_rows(args.locked) if args.locked else {}
+        locked = read_rows(args.locked)
         project = read_rows(args.project)
         values = read_values(args.values)
     except TableError as error:

@@ -51,7 +51,6 @@ set supply = "$&supply"
 foreach range low high
   ac dec 200 100k 100meg
   wrdata cascade_{$range}.dat v(vout)
-  wrdata first_{$range}.dat v(xdut.mid)
   meas ac peak max vm(vout)
   meas ac first_peak max vm(xdut.mid)
   let edge = peak/sqrt(2)
