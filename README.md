@@ -234,7 +234,7 @@ The planted fault that halves OTA A's PMOS output mirror moves the model's low-r
 
 ## Results
 
-The tables below are build/signoff/nosvdba/spec/table.md, build/signoff/nosvdba4/spec/table.md, build/signoff/vdba/spec/table.md and build/signoff/bias/spec/table.md of one whole run of .ci/run (make setup, make main, then make test) on a fresh clone of commit ed64e4d with an empty HOME and shared/ beside it, unchanged. The run exited 0 after 21.5 minutes of wall time and 134 CPU-minutes (user and system time of the whole run) on 8 cores, with 338 pytest cases passing. It ended SIGNOFF PASS for nosvdba4, bias and vdba and SIGNOFF OPEN for nosvdba, open only on the two rows with recorded attempts in signoff/pending, and signoff's fault check caught all six planted faults. Later commits change documents only. In nosvdba both VDBAs, with their trim arrays, and the bias cell are the extracted drawn cells, with identical parallel fingers folded (make folded), the plate drivers' buffers and the switches are simulated from their schematics, and the decoder from the netlist of its routed block, which signoff reports as "met on the schematic" for every row of a configuration of kind models. Every row is at the default trim code 32 unless it names a code. The model rows compare the Verilog-A model with those transistors, and the logic and flow rows come from Icarus and the ORFS flow. Worst is taken over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends where a row sweeps them, at both codes where a row sweeps them, and over the mismatch samples of the rows that draw them. The trim rows run at tt, ss_hot and ff_cold in CI, and at every corner, crossing and 40 mismatch samples in make trim (doc/trim.rst).
+The tables below are build/signoff/nosvdba/spec/table.md, build/signoff/nosvdba4/spec/table.md, build/signoff/vdba/spec/table.md and build/signoff/bias/spec/table.md of one whole run of .ci/run (make setup, make main, then make test) on a fresh clone of commit ed64e4d with an empty HOME and shared/ beside it, unchanged. The run exited 0 after 21.5 minutes of wall time and 134 CPU-minutes (user and system time of the whole run) on 8 cores, with 338 pytest cases passing. It ended SIGNOFF PASS for nosvdba4, bias and vdba and SIGNOFF OPEN for nosvdba, open only on the two rows with recorded attempts in signoff/pending, and signoff's fault check caught all six planted faults. Later commits change documents, and then comments in circuits/nosvdba4.sp, one unused data file that the cascade's band-pass bench wrote, and the structure of tools/biquad_fit.py, tools/datasheet_plots.py and tools/datasheet_table.py with the same outputs. For those, pytest, the cascade's bandpass bench at tt, the pulse figure and the cascade's datasheet table and plot were rerun and matched, and the whole CI was not. In nosvdba both VDBAs, with their trim arrays, and the bias cell are the extracted drawn cells, with identical parallel fingers folded (make folded), the plate drivers' buffers and the switches are simulated from their schematics, and the decoder from the netlist of its routed block, which signoff reports as "met on the schematic" for every row of a configuration of kind models. Every row is at the default trim code 32 unless it names a code. The model rows compare the Verilog-A model with those transistors, and the logic and flow rows come from Icarus and the ORFS flow. Worst is taken over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), at both supply ends where a row sweeps them, at both codes where a row sweeps them, and over the mismatch samples of the rows that draw them. The trim rows run at tt, ss_hot and ff_cold in CI, and at every corner, crossing and 40 mismatch samples in make trim (doc/trim.rst).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
